@@ -1,0 +1,27 @@
+* spmuller__c2_1 -- two-input Muller C-element, non-inverting output Q.
+* Written by hand from the circuit (LVS reference), not from the layout.
+*
+* Core: the classical CMOS Schmitt trigger with its input split in two.
+*   pull-down stack  QB -N1(A)- X -N0(B)- VGND      pull-up stack QB -P1(A)- Y -P0(B)- VPWR
+*   feedback pair    N2: X to VPWR, gate QB         P2: Y to VGND, gate QB
+* With A = B tied this is Fig. 1 of the Schmitt-trigger paper (N0 N1 N2 / P0 P1 P2).
+* The feedback pair sets the hysteresis; it cannot hold QB while the
+* inputs disagree (X or Y is left floating), so a weak long-channel keeper
+* (NK, PK: W 0.42, L 1.0, gate Q) makes the cell static.
+* Output inverter NI/PI drives Q.
+*
+* Feedback ratio drawn (interim, to be redesigned with the model, issue 3):
+*   n side beta2/beta0 = (0.42/0.15)/(0.74/0.15) = 0.568
+*   p side beta2/beta0 = (0.42/0.15)/(1.12/0.15) = 0.375
+.subckt spmuller__c2_1 A B Q VGND VNB VPB VPWR
+XN0 X B VGND VNB sky130_fd_pr__nfet_01v8 w=0.74 l=0.15
+XN1 QB A X VNB sky130_fd_pr__nfet_01v8 w=0.74 l=0.15
+XN2 VPWR QB X VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XP0 Y B VPWR VPB sky130_fd_pr__pfet_01v8 w=1.12 l=0.15
+XP1 QB A Y VPB sky130_fd_pr__pfet_01v8 w=1.12 l=0.15
+XP2 VGND QB Y VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XNK QB Q VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=1
+XPK QB Q VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=1
+XNI Q QB VGND VNB sky130_fd_pr__nfet_01v8 w=0.74 l=0.15
+XPI Q QB VPWR VPB sky130_fd_pr__pfet_01v8 w=1.12 l=0.15
+.ends

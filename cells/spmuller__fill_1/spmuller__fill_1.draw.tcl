@@ -1,0 +1,3 @@
+# spmuller__fill_1: rails, wells and implant bands only
+sp::frame spmuller__fill_1 1
+sp::finish spmuller__fill_1

@@ -1,0 +1,3 @@
+// spmuller__fill_1: filler, no logic.
+module spmuller__fill_1 ();
+endmodule

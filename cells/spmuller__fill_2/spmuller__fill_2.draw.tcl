@@ -1,0 +1,3 @@
+# spmuller__fill_2: rails, wells and implant bands only
+sp::frame spmuller__fill_2 2
+sp::finish spmuller__fill_2

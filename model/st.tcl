@@ -1,0 +1,453 @@
+#!/usr/bin/env tclsh
+# model/st.tcl -- DC model of the classical six-transistor CMOS Schmitt trigger
+# (strong inversion), after da Silva Jr., Melek, Galup-Montoro, Schneider,
+# "Inadequacy of the classical formulation of the CMOS Schmitt trigger",
+# Int. J. Circ. Theor. Appl., 2021, doi:10.1002/cta.2992.
+#
+# Plain Tcl 8.6, no extensions.  Usage as a library:
+#     source model/st.tcl
+#     set p [st::params ratio 0.5]          ;# dict of circuit parameters
+#     st::numerical $p                      ;# -> {ViH ViL ViW}
+#     st::classical $p ; st::eq3 $p ; st::eq15 $p ; st::general $p
+# Usage as a program: see st::usage below (tclsh model/st.tcl --help).
+#
+# Circuit (node names follow the paper's Fig. 1):
+#   N0: GND-X,  gate Vi          P0: VDD-Y, gate Vi
+#   N1: X-Vo,   gate Vi          P1: Y-Vo,  gate Vi
+#   N2: VDD-X,  gate Vo          P2: Y-GND, gate Vo
+# All NMOS bulks at GND, all PMOS bulks at VDD.  Strengths are normalised to
+# beta0 = 1; `ratio` is beta2/beta0 and `beta1` is beta1/beta0.  The P network
+# uses the same betas as the N network (the paper's assumption).
+#
+# Transistor model: symmetric strong-inversion law with slope factor n
+# (paper eqs. 1a-1c and 16-17 with Table 1).  With the pinch-off voltage
+# VP = (VG - VT)/n (NMOS, all voltages from GND) the drain current is
+#     I(D->S) = beta * n * ( q(VP - VS) - q(VP - VD) ),   q(x) = max(x,0)^2
+# which covers cutoff, saturation and triode with one expression, and is
+# odd under exchange of the two channel terminals.  A PMOS is the same law
+# written in "mirror" coordinates u = VDD - v, with threshold -VTP.
+#
+# Numerical solver (see st::sweep):
+#   * For a given (Vi, Vo) the internal nodes X and Y each satisfy a scalar
+#     KCL that is monotonically decreasing in the node voltage; they are
+#     solved by safeguarded Newton (Newton steps kept inside a shrinking
+#     bisection bracket, falling back to bisection), warm started.
+#   * The output node KCL G(Vo) = I(P1 into Vo) - I(N1 out of Vo) is not
+#     monotonic (that is the hysteresis).  At every input step the new Vo
+#     is the root of G reached by the physical relaxation dVo/dt ~ G from
+#     the previous solution: we walk from the previous Vo in the direction
+#     of sign(G) with growing steps (capped at 1 mV) until G changes sign,
+#     then refine the bracket with the Illinois (regula falsi) method.  This
+#     stays on the current stable branch while it exists and only jumps at
+#     the fold, so no premature branch switching.
+#   * Vi is swept 0 -> VDD and then VDD -> 0 on a grid of `step` (default
+#     1 mV).  To save time the sweep first advances in coarse strides of
+#     `coarse` grid points; when the output crosses VDD/2 inside a stride,
+#     the stride is redone point by point on the fine grid from the last
+#     pre-crossing state.  Because tracking a branch does not depend on the
+#     stride, this gives the same grid point as a full fine sweep (checked
+#     by tests/checks/model_paper.tcl; use `--full` to disable).
+#   * On the rising sweep let Vi_k be the first grid input at which
+#     Vo < VDD/2; the fold lies in (Vi_k - step, Vi_k], and ViH is reported
+#     as the midpoint Vi_k - step/2 (error <= step/2).  ViL likewise on the
+#     falling sweep (first grid input with Vo > VDD/2, plus step/2).
+
+namespace eval st {
+    variable tol 1e-12
+}
+
+# ---------------------------------------------------------------- parameters
+proc st::params {args} {
+    set p [dict create ratio 1.0 vtn 0.2 vtp -0.2 vdd 1.0 nn 1.0 np 1.0 \
+               beta1 1.0 step 0.001 coarse 16 full 0]
+    foreach {k v} $args {
+        if {![dict exists $p $k]} { error "unknown parameter '$k'" }
+        dict set p $k $v
+    }
+    return $p
+}
+
+# ------------------------------------------------------------ device / halves
+# One half circuit (the N network, or the P network in mirror coordinates).
+# vi, vo: gate input and output, vt > 0, n slope factor, b1 b2 strengths
+# (b0 = 1), vdd rail of the feedback device's far terminal.
+# Solves KCL at the internal node x; returns the x found and the current
+# flowing from the output node into the half (through the series device).
+# x0 is the warm-start guess.
+proc st::half {vi vo vt n b1 b2 vdd x0} {
+    set pin [expr {($vi - $vt) / $n}]    ;# pinch-off of the two input devices
+    set pfb [expr {($vo - $vt) / $n}]    ;# pinch-off of the feedback device
+    # F(x) = I(fb: vdd->x) + I(series: vo->x) - I(bottom: x->0), decreasing.
+    set lo 0.0; set hi $vdd
+    set x $x0
+    if {$x < $lo || $x > $hi} { set x [expr {0.5*$vdd}] }
+    for {set it 0} {$it < 200} {incr it} {
+        set a [expr {$pfb - $x}];   if {$a < 0} { set a 0.0 }
+        set c [expr {$pin - $x}];   if {$c < 0} { set c 0.0 }
+        set e [expr {$pfb - $vdd}]; if {$e < 0} { set e 0.0 }
+        set g [expr {$pin - $vo}];  if {$g < 0} { set g 0.0 }
+        set f0 [expr {$pin > 0 ? $pin*$pin : 0.0}]
+        set F [expr {$b2*($a*$a - $e*$e) + $b1*($c*$c - $g*$g) - ($f0 - $c*$c)}]
+        if {$F > 0} { set lo $x } else { set hi $x }
+        set dF [expr {-2.0*($b2*$a + ($b1 + 1.0)*$c)}]
+        if {$dF < 0} {
+            set xn [expr {$x - $F/$dF}]
+            if {$xn <= $lo || $xn >= $hi} { set xn [expr {0.5*($lo + $hi)}] }
+        } else {
+            set xn [expr {0.5*($lo + $hi)}]
+        }
+        if {abs($xn - $x) < 1e-14 || $hi - $lo < 1e-14} { set x $xn; break }
+        set x $xn
+    }
+    # current vo -> x through the series device (times n, as in eq. 16)
+    set c [expr {$pin - $x}];  if {$c < 0} { set c 0.0 }
+    set g [expr {$pin - $vo}]; if {$g < 0} { set g 0.0 }
+    return [list $x [expr {$n*$b1*($c*$c - $g*$g)}]]
+}
+
+# Net current into the output node for output voltage vo (normalised by
+# beta0).  Updates the warm-start caches st::X and st::Yu.
+proc st::G {vi vo} {
+    variable P; variable X; variable Yu
+    lassign [st::half $vi $vo $P(vtn) $P(nn) $P(b1) $P(b2) $P(vdd) $X] X iN
+    # P network in mirror coordinates u = VDD - v
+    lassign [st::half [expr {$P(vdd) - $vi}] [expr {$P(vdd) - $vo}] \
+                 [expr {-$P(vtp)}] $P(np) $P(b1) $P(b2) $P(vdd) $Yu] Yu iP
+    # The N half's return is scaled by nn, P half by np (eq. 16/17 form).
+    return [expr {$iP - $iN}]
+}
+
+# Output voltage at input vi reached from previous output vprev.
+proc st::solveVo {vi vprev} {
+    variable P
+    set vdd $P(vdd)
+    set ga [st::G $vi $vprev]
+    if {$ga == 0} { return $vprev }
+    set dir [expr {$ga > 0 ? 1.0 : -1.0}]
+    set a $vprev; set h 1e-6; set hmax 1e-3
+    while 1 {
+        set b [expr {$a + $dir*$h}]
+        if {$b >= $vdd} { set b $vdd } elseif {$b <= 0} { set b 0.0 }
+        set gb [st::G $vi $b]
+        if {$gb == 0} { return $b }
+        if {($gb > 0) != ($ga > 0)} break
+        if {$b == $vdd || $b == 0.0} { return $b }
+        set a $b; set ga $gb
+        set h [expr {min(2.0*$h, $hmax)}]
+    }
+    # Illinois refinement on [a,b]
+    set side 0
+    for {set it 0} {$it < 100} {incr it} {
+        set c [expr {($a*$gb - $b*$ga) / ($gb - $ga)}]
+        if {abs($b - $a) < 1e-12} break
+        set gc [st::G $vi $c]
+        if {$gc == 0} { return $c }
+        if {($gc > 0) == ($gb > 0)} {
+            set b $c; set gb $gc
+            if {$side == -1} { set ga [expr {$ga/2.0}] }
+            set side -1
+        } else {
+            set a $c; set ga $gc
+            if {$side == 1} { set gb [expr {$gb/2.0}] }
+            set side 1
+        }
+        if {abs($gc) < 1e-16} { return $c }
+    }
+    return $c
+}
+
+proc st::load {p} {
+    variable P
+    array unset P
+    set P(vtn) [dict get $p vtn]; set P(vtp) [dict get $p vtp]
+    set P(vdd) [dict get $p vdd]; set P(nn) [dict get $p nn]
+    set P(np) [dict get $p np];   set P(b1) [dict get $p beta1]
+    set P(b2) [dict get $p ratio]
+}
+
+# Full quasi-static sweep.  Returns dict with ViH ViL ViW and, if `curve`
+# is a variable name, stores the visited points {vi vo} of both sweeps
+# (up list, down list) there (use with full=1 for a complete VTC).
+proc st::sweep {p {curveVar ""}} {
+    variable X; variable Yu; variable P
+    st::load $p
+    set vdd  $P(vdd)
+    set step [dict get $p step]
+    set N [expr {int(round($vdd/$step))}]
+    set K [expr {[dict get $p full] ? 1 : max(1, int([dict get $p coarse]))}]
+    set half [expr {0.5*$vdd}]
+    set up {}; set down {}
+    # state: vo, X, Yu.  Start at Vi = 0 with output high.
+    set X [expr {$vdd - $P(vtn)}]; set Yu 0.0
+    set vo $vdd
+    set res {}
+    foreach {dirn k0 k1} [list 1 0 $N -1 $N 0] {
+        set k $k0; set found ""
+        set vo [st::solveVo [expr {$k*$step}] $vo]
+        while {$k != $k1} {
+            # next coarse index (aligned to multiples of K), clipped at k1
+            if {$dirn > 0} {
+                set kn [expr {min(($k/$K + 1)*$K, $k1)}]
+            } else {
+                set kn [expr {max((($k + $K - 1)/$K - 1)*$K, $k1)}]
+            }
+            set save [list $vo $X $Yu]
+            set von [st::solveVo [expr {$kn*$step}] $vo]
+            set crossed [expr {$found eq "" && \
+                (($dirn > 0 && $von < $half) || ($dirn < 0 && $von > $half))}]
+            if {$crossed && abs($kn - $k) > 1} {
+                # redo this stride point by point
+                lassign $save vo X Yu
+                for {set j [expr {$k + $dirn}]} {1} {incr j $dirn} {
+                    set vo [st::solveVo [expr {$j*$step}] $vo]
+                    if {$curveVar ne ""} {
+                        if {$dirn > 0} { lappend up [expr {$j*$step}] $vo } \
+                        else { lappend down [expr {$j*$step}] $vo }
+                    }
+                    if {($dirn > 0 && $vo < $half) || ($dirn < 0 && $vo > $half)} {
+                        set found [expr {($j - 0.5*$dirn)*$step}]; break
+                    }
+                }
+                set k $j
+                continue
+            }
+            set vo $von; set k $kn
+            if {$curveVar ne ""} {
+                if {$dirn > 0} { lappend up [expr {$k*$step}] $vo } \
+                else { lappend down [expr {$k*$step}] $vo }
+            }
+            if {$crossed} { set found [expr {($k - 0.5*$dirn)*$step}] }
+        }
+        lappend res $found
+    }
+    if {$curveVar ne ""} { upvar 1 $curveVar cv; set cv [list $up $down] }
+    lassign $res vih vil
+    if {$vih eq "" || $vil eq ""} { return [list $vih $vil ""] }
+    return [list $vih $vil [expr {$vih - $vil}]]
+}
+
+proc st::numerical {p} { return [st::sweep $p] }
+
+# ------------------------------------------------------------ closed forms
+# Classical wide-hysteresis formulas (paper eqs. 2a-2c).
+proc st::classical {p} {
+    dict with p {}
+    set s [expr {sqrt($ratio)}]
+    set vih [expr {($vtn + $vdd*$s) / (1.0 + $s)}]
+    set vil [expr {($vtp + $vdd) / (1.0 + $s)}]
+    return [list $vih $vil [expr {$vih - $vil}]]
+}
+
+# Inverter switching threshold (equal N and P strengths, n = 1).
+proc st::vmid {p} {
+    dict with p {}
+    return [expr {0.5*($vdd + $vtn + $vtp)}]
+}
+
+# Width from reference [4] of the paper (paper eq. 3, beta0 = beta1).  The
+# formula gives only a width; thresholds are reported centred on vmid.
+proc st::eq3 {p} {
+    dict with p {}
+    if {$ratio <= 0} { set w 0.0 } else {
+        set w [expr {($vdd + 0.5*($vtp - $vtn)) / (1.0 + sqrt(1.0/$ratio))}]
+    }
+    set m [st::vmid $p]
+    return [list [expr {$m + 0.5*$w}] [expr {$m - 0.5*$w}] $w]
+}
+
+# Weak-feedback width (paper eq. 15; derived there for VTN = -VTP, n = 1);
+# thresholds centred on vmid, as in the paper's weak-feedback expansions.
+proc st::eq15 {p} {
+    dict with p {}
+    set veff [expr {$vdd - $vtn + $vtp}]
+    set w [expr {0.25*$ratio*pow(sqrt(1.0/(1.0 + $beta1)) + 2.0*$vtn/$veff, 2)*$veff}]
+    set m [st::vmid $p]
+    return [list [expr {$m + 0.5*$w}] [expr {$m - 0.5*$w}] $w]
+}
+
+# Bisection for a sign change of command prefix `f` on [a,b]; scans the
+# interval from `a` towards `b` in `nscan` pieces and returns the first root.
+proc st::bisect {f a b {nscan 400}} {
+    set fa [{*}$f $a]
+    if {$fa == 0} { return $a }
+    set h [expr {($b - $a)/double($nscan)}]
+    for {set i 1} {$i <= $nscan} {incr i} {
+        set x [expr {$a + $i*$h}]
+        set fx [{*}$f $x]
+        if {$fx == 0} { return $x }
+        if {($fx > 0) != ($fa > 0)} {
+            set lo [expr {$x - $h}]; set hi $x; set flo $fa
+            for {set j 0} {$j < 200 && abs($hi - $lo) > 1e-15} {incr j} {
+                set m [expr {0.5*($lo + $hi)}]
+                set fm [{*}$f $m]
+                if {($fm > 0) == ($flo > 0)} { set lo $m; set flo $fm } else { set hi $m }
+            }
+            return [expr {0.5*($lo + $hi)}]
+        }
+        set fa $fx
+    }
+    return ""
+}
+
+# Residual of the general high-threshold equation (paper eq. 24) in H =
+# VDD + VTP - ViH.  Symmetric use for eq. 25: swap roles via arguments.
+#   nr = n_same/n_other, nself = slope factor in the (1-alpha)/n term,
+#   vt = VTP for eq. 24 (enters as -VTP) or -VTN for eq. 25.
+proc st::gres {nr nself r b1 vt veff h} {
+    set al [expr {$r/(1.0 + $r)}]
+    set q  [expr {1.0 - $al*$al}]
+    set k  [expr {1.0 + sqrt($nr/(1.0 + $b1)*$q) - (1.0 - $al)/$nself}]
+    return [expr {$nr*$h*$h*$q + $r*pow($h*$k - $vt, 2) - pow($veff - $h, 2)}]
+}
+
+# General thresholds (paper eqs. 24-25), alpha = beta2/(beta0+beta2).
+# H = VDD + VTP - ViH and L = ViL - VTN are found by bisection.  The
+# physical root is the one nearest the inverter point (largest H, L), so we
+# scan from H = VEFF downwards (where the residual is positive).
+proc st::general {p} {
+    dict with p {}
+    set veff [expr {$vdd - $vtn + $vtp}]
+    set r $ratio
+    # eq. 24: n_N/n_P ratio, (1-alpha)/n_P, "- VTP" in the bracket
+    set H [st::bisect [list st::gres [expr {$nn/$np}] $np $r $beta1 $vtp $veff] \
+               $veff [expr {$vtp - $vdd}]]
+    # eq. 25: n_P/n_N ratio, (1-alpha)/n_N, "+ VTN" in the bracket
+    set L [st::bisect [list st::gres [expr {$np/$nn}] $nn $r $beta1 [expr {-$vtn}] $veff] \
+               $veff [expr {-$vtn - $vdd}]]
+    if {$H eq "" || $L eq ""} { return [list "" "" ""] }
+    set vih [expr {$vdd + $vtp - $H}]
+    set vil [expr {$L + $vtn}]
+    return [list $vih $vil [expr {$vih - $vil}]]
+}
+
+set st::methods {numerical classical eq3 eq15 general}
+
+proc st::all {p} {
+    set out {}
+    foreach m $st::methods { dict set out $m [st::$m $p] }
+    return $out
+}
+
+# ------------------------------------------------------------ table / plot
+proc st::table_ratios {{n 25} {lo 0.05} {hi 20.0}} {
+    set rs {}
+    for {set i 0} {$i < $n} {incr i} {
+        lappend rs [expr {$lo*pow($hi/$lo, $i/double($n - 1))}]
+    }
+    return $rs
+}
+
+proc st::fmt {x} { if {$x eq ""} { return "" } ; return [format %.6f $x] }
+
+proc st::write_table {p outdir} {
+    file mkdir $outdir
+    set csv [file join $outdir schmitt_table.csv]
+    set fh [open $csv w]
+    set hdr [list ratio]
+    foreach m $st::methods { lappend hdr ${m}_ViH ${m}_ViL ${m}_ViW }
+    puts $fh [join $hdr ,]
+    foreach r [st::table_ratios] {
+        dict set p ratio $r
+        set row [list [format %.6g $r]]
+        dict for {m v} [st::all $p] { foreach x $v { lappend row [st::fmt $x] } }
+        puts $fh [join $row ,]
+    }
+    close $fh
+    puts "wrote $csv"
+    if {[auto_execok gnuplot] eq ""} {
+        puts "gnuplot not found on PATH; skipping [file join $outdir schmitt_table.png]"
+        return
+    }
+    set png [file join $outdir schmitt_table.png]
+    set veff [expr {[dict get $p vdd] - [dict get $p vtn] + [dict get $p vtp]}]
+    set script [string map [list @CSV@ $csv @PNG@ $png] {
+set datafile separator ","
+set terminal pngcairo size 900,600 noenhanced
+set output "@PNG@"
+set logscale x
+set xrange [0.04:25]
+set xlabel "beta2/beta0"
+set ylabel "hysteresis width ViW (V)"
+set key top left
+set grid
+set yrange [0:*]
+plot "@CSV@" using 1:4 with linespoints pt 7 lc rgb "#7030a0" title "numerical (1a-1b, KCL sweep)", \
+     "@CSV@" using 1:($7>0?$7:1/0) with lines lw 2 title "classical (2c)", \
+     "@CSV@" using 1:10 with lines dt 2 title "eq. (3)", \
+     "@CSV@" using 1:($1<=2?$13:1/0) with lines dt 3 lw 2 title "weak feedback (15)", \
+     "@CSV@" using 1:16 with points pt 6 ps 1.5 lc rgb "black" title "general (24)-(25)"
+}]
+    if {[catch {exec gnuplot << $script} err]} {
+        # pngcairo may be missing in minimal builds; fall back to png
+        set script [string map {pngcairo png} $script]
+        if {[catch {exec gnuplot << $script} err2]} {
+            puts "gnuplot failed: [lindex [split $err2 \n] 0]"
+            return
+        }
+    }
+    puts "wrote $png"
+}
+
+# ------------------------------------------------------------ command line
+proc st::usage {} {
+    return "usage: tclsh model/st.tcl \[--ratio R\] \[--vtn V\] \[--vtp V\] \[--vdd V\]\
+\[--n N | --nn N --np N\] \[--beta1 B\] \[--step S\] \[--full\] \[--table OUTDIR\]"
+}
+
+proc st::main {argv} {
+    set p [st::params]
+    set table ""
+    set numkeys {--ratio ratio --vtn vtn --vtp vtp --vdd vdd --nn nn --np np \
+                     --beta1 beta1 --step step}
+    for {set i 0} {$i < [llength $argv]} {incr i} {
+        set a [lindex $argv $i]
+        switch -- $a {
+            -h - --help { puts [st::usage]; return 0 }
+            --full { dict set p full 1; continue }
+        }
+        if {$a ni {--ratio --vtn --vtp --vdd --n --nn --np --beta1 --step --table}} {
+            return -code error "unknown option '$a'"
+        }
+        if {$i + 1 >= [llength $argv]} { return -code error "option $a needs a value" }
+        set v [lindex $argv [incr i]]
+        if {$a eq "--table"} { set table $v; continue }
+        if {![string is double -strict $v]} {
+            return -code error "option $a expects a number, got '$v'"
+        }
+        if {$a eq "--n"} { dict set p nn $v; dict set p np $v; continue }
+        dict set p [dict get $numkeys $a] $v
+    }
+    dict with p {
+        if {$vdd <= 0} { return -code error "--vdd must be > 0" }
+        if {$vtn <= 0 || $vtn >= $vdd} { return -code error "--vtn must be in (0, vdd)" }
+        if {$vtp >= 0 || -$vtp >= $vdd} { return -code error "--vtp must be in (-vdd, 0)" }
+        if {$vdd - $vtn + $vtp <= 0} { return -code error "vdd - vtn + vtp must be > 0" }
+        if {$ratio < 0} { return -code error "--ratio must be >= 0" }
+        if {$beta1 <= 0} { return -code error "--beta1 must be > 0" }
+        if {$nn < 1 || $np < 1} { return -code error "slope factors must be >= 1" }
+        if {$step <= 0 || $step > 0.001} { return -code error "--step must be in (0, 0.001]" }
+    }
+    if {$table ne ""} {
+        set t0 [clock milliseconds]
+        st::write_table $p $table
+        puts [format "table computed in %.2f s" [expr {([clock milliseconds]-$t0)/1000.0}]]
+        return 0
+    }
+    dict for {m v} [st::all $p] {
+        lassign $v h l w
+        set f {}
+        foreach x [list $h $l $w] {
+            if {$x eq ""} { lappend f n/a } else { lappend f [format %.6f $x] }
+        }
+        puts [format "%-9s ViH=%s ViL=%s ViW=%s" $m {*}$f]
+    }
+    return 0
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {st::main $argv} rc]} {
+        puts stderr "st.tcl: error: $rc"
+        exit 1
+    }
+    exit $rc
+}

@@ -1,0 +1,46 @@
+# Magic batch: every view of one cell into build/<cell>/.
+#   CELL=<cell> BUILD=<dir> magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc scripts/views.tcl
+# Writes <cell>.gds, <cell>.lef, <cell>.lvs.spice (LVS netlist),
+# <cell>.rc.spice (R+C netlist from extresist), <cell>.cdl.
+set root [file normalize [file dirname [info script]]/..]
+set cell $env(CELL)
+set out [file normalize $env(BUILD)]
+set mag $root/cells/$cell/$cell.mag
+proc die {msg} { puts stderr $msg; quit -noprompt; exit 1 }
+if {![file readable $mag]} { die "views: $mag: no such layout" }
+file mkdir $out
+addpath $root/cells/$cell
+if {[catch {load $cell -silent} err] || [cellname list top] eq ""} { die "views: $mag: cannot load: $err" }
+select top cell
+set bb [property FIXED_BBOX]
+if {$bb eq ""} { die "views: $mag: no FIXED_BBOX (not a row cell?)" }
+cd $out
+gds write $cell.gds
+# LEF (pins on their own layers, everything else kept as drawn obstructions)
+select clear
+lef write $cell.lef
+# LVS netlist
+extract path $out
+extract do local
+extract no resistance
+extract all
+ext2spice lvs
+ext2spice -o $cell.lvs.spice
+# CDL flavour of the same netlist
+ext2spice cthresh infinite
+ext2spice format cdl
+catch {ext2spice -o $cell.cdl}
+# R+C netlist
+ext2spice format ngspice
+extract do resistance
+extract all
+ext2sim labels on
+ext2sim
+extresist tolerance 10
+extresist all
+ext2spice lvs
+ext2spice cthresh 0
+ext2spice rthresh 0
+ext2spice extresist on
+ext2spice -o $cell.rc.spice
+quit -noprompt
