@@ -30,7 +30,10 @@ ext2spice -o $cell.lvs.spice
 ext2spice cthresh infinite
 ext2spice format cdl
 catch {ext2spice -o $cell.cdl}
-# R+C netlist
+# R+C netlist (only for cells with devices: extresist has nothing to do
+# without them)
+set fh [open $cell.lvs.spice r]; set net [read $fh]; close $fh
+if {![regexp -line {^X} $net]} { quit -noprompt }
 ext2spice format ngspice
 extract do resistance
 extract all

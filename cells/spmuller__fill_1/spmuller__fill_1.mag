@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797385633
+timestamp 1797386426
 << checkpaint >>
 rect -1298 -1309 1394 1975
 << nwell >>

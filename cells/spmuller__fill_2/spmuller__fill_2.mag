@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797385634
+timestamp 1797386427
 << checkpaint >>
 rect -1298 -1309 1490 1975
 << nwell >>

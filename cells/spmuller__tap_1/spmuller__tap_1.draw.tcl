@@ -1,7 +1,7 @@
 # spmuller__tap_1: substrate tap to VGND and n-well tap to VPWR, 0.48 wide
 sp::frame spmuller__tap_1 1 0
-sp::hints PSDM 0 -0.19 0.48 1.66
-sp::hints NSDM 0 1.66 0.48 3.52
+sp::hints PSDM 0 -0.19 0.48 0.98
+sp::hints NSDM 0 2.32 0.48 3.52
 sp::rect psubdiff 0.155 0.25 0.325 0.85
 sp::cut psubdiffcont 0.24 0.55
 sp::rect locali 0.155 0 0.325 0.72

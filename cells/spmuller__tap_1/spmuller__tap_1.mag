@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797385635
+timestamp 1797386453
 << checkpaint >>
 rect -1298 -1309 1394 1975
 << nwell >>
@@ -50,6 +50,6 @@ rlabel nwell 0 580 96 666 0 VPB
 port 4 nsew
 << properties >>
 string FIXED_BBOX 0 0 96 666
-string MASKHINTS_PSDM 0 -38 96 332
-string MASKHINTS_NSDM 0 332 96 704
+string MASKHINTS_PSDM 0 -38 96 196
+string MASKHINTS_NSDM 0 464 96 704
 << end >>
