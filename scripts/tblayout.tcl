@@ -40,8 +40,12 @@ if {$env(MODE) eq "cell"} {
     set cells $env(CELLS)
     set top tb_abut
 }
+# CELLDIR (optional): a folder searched first, e.g. a damaged copy of a cell
+if {[info exists env(CELLDIR)]} { addpath [file normalize $env(CELLDIR)] }
 foreach c $cells {
-    if {![file readable $root/cells/$c/$c.mag]} { die "tblayout: $root/cells/$c/$c.mag: no such layout" }
+    set f $root/cells/$c/$c.mag
+    if {[info exists env(CELLDIR)] && [file exists $env(CELLDIR)/$c.mag]} { set f $env(CELLDIR)/$c.mag }
+    if {![file readable $f]} { die "tblayout: $f: no such layout" }
     addpath $root/cells/$c
 }
 if {$env(MODE) eq "abut"} {

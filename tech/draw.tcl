@@ -54,14 +54,15 @@ proc sp::polypad {x y} {
 proc sp::pin {name layer x1 y1 x2 y2 class use idx} {
     box values [f $x1]um [f $y1]um [f $x2]um [f $y2]um
     label $name c $layer
-    port make $idx
-    port class $class
-    port use $use
+    # name the port: other labels may lie under the same box
+    port $name make $idx
+    port $name class $class
+    port $name use $use
 }
 
 # The row frame of a cell NSITES wide: boundary, rails with mcons, wells,
 # full-width implant bands and the four power/body ports.
-proc sp::frame {cellname nsites {implants 1}} {
+proc sp::frame {cellname nsites {implants 1} {bodypins 1}} {
     variable H
     variable SITE
     set W [expr {$nsites*$SITE}]
@@ -69,6 +70,9 @@ proc sp::frame {cellname nsites {implants 1}} {
     select top cell
     erase
     property FIXED_BBOX "0um 0um [f $W]um [f $H]um"
+    property LEFclass CORE
+    property LEFsite unit
+    property LEFsymmetry "X Y"
     # li1 and met1 rails
     rect locali 0 -0.085 $W 0.085
     rect locali 0 [expr {$H-0.085}] $W [expr {$H+0.085}]
@@ -90,8 +94,12 @@ proc sp::frame {cellname nsites {implants 1}} {
     # ports: power on met1 (the half inside the cell), body labels on the wells
     pin VGND metal1 0 0 $W 0.245 inout ground 1
     pin VPWR metal1 0 [expr {$H-0.245}] $W $H inout power 2
-    pin VNB pwell 0 0 $W 0.5 inout ground 3
-    pin VPB nwell 0 2.9 $W $H inout power 4
+    # the VNB pin shape covers the whole pwell: Magic writes no pwell drawing to
+    # GDS, so the pin layer is the only pwell shape a LEF check can find
+    if {$bodypins} {
+        pin VNB pwell 0 0 $W 1.66 inout ground 3
+        pin VPB nwell 0 2.9 $W $H inout power 4
+    }
     return $W
 }
 

@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797386426
+timestamp 1797386632
 << checkpaint >>
 rect -1298 -1309 2258 1975
 << nwell >>
@@ -304,10 +304,10 @@ rlabel metal1 0 0 960 49 0 VGND
 port 1 nsew ground bidirectional
 rlabel metal1 0 617 960 666 0 VPWR
 port 2 nsew power bidirectional
-rlabel pwell 0 0 960 100 0 VNB
-port 3 nsew
+rlabel pwell 0 0 960 332 0 VNB
+port 3 nsew ground bidirectional
 rlabel nwell 0 580 960 666 0 VPB
-port 4 nsew
+port 4 nsew power bidirectional
 rlabel locali 459 267 493 333 0 A
 port 5 nsew signal input
 rlabel locali 563 267 597 333 0 B
@@ -316,6 +316,9 @@ rlabel locali 39 368 73 593 0 Q
 port 7 nsew signal output
 << properties >>
 string FIXED_BBOX 0 0 960 666
+string LEFclass CORE
+string LEFsite unit
+string LEFsymmetry X Y
 string MASKHINTS_NSDM 0 -38 960 332
 string MASKHINTS_PSDM 0 332 960 704
 << end >>

@@ -1,5 +1,6 @@
 # spmuller__decap_4: NMOS gate tied to VPWR over a VGND channel, PMOS gate tied to VGND
 sp::frame spmuller__decap_4 4
+property LEFclass "CORE SPACER"
 sp::rect ndiff 0.275 0.35 1.645 0.80
 sp::rect pdiff 0.275 2.00 1.645 2.96
 sp::rect poly 0.56 0.22 1.36 0.93

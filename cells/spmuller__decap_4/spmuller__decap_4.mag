@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797386427
+timestamp 1797386633
 << checkpaint >>
 rect -1298 -1309 1682 1975
 << nwell >>
@@ -117,12 +117,15 @@ rlabel metal1 0 0 384 49 0 VGND
 port 1 nsew ground bidirectional
 rlabel metal1 0 617 384 666 0 VPWR
 port 2 nsew power bidirectional
-rlabel pwell 0 0 384 100 0 VNB
-port 3 nsew
+rlabel pwell 0 0 384 332 0 VNB
+port 3 nsew ground bidirectional
 rlabel nwell 0 580 384 666 0 VPB
-port 4 nsew
+port 4 nsew power bidirectional
 << properties >>
 string FIXED_BBOX 0 0 384 666
+string LEFclass CORE SPACER
+string LEFsite unit
+string LEFsymmetry X Y
 string MASKHINTS_NSDM 0 -38 384 332
 string MASKHINTS_PSDM 0 332 384 704
 << end >>

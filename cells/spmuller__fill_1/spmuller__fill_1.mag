@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797386426
+timestamp 1797386633
 << checkpaint >>
 rect -1298 -1309 1394 1975
 << nwell >>
@@ -30,12 +30,15 @@ rlabel metal1 0 0 96 49 0 VGND
 port 1 nsew ground bidirectional
 rlabel metal1 0 617 96 666 0 VPWR
 port 2 nsew power bidirectional
-rlabel pwell 0 0 96 100 0 VNB
-port 3 nsew
+rlabel pwell 0 0 96 332 0 VNB
+port 3 nsew ground bidirectional
 rlabel nwell 0 580 96 666 0 VPB
-port 4 nsew
+port 4 nsew power bidirectional
 << properties >>
 string FIXED_BBOX 0 0 96 666
+string LEFclass CORE SPACER
+string LEFsite unit
+string LEFsymmetry X Y
 string MASKHINTS_NSDM 0 -38 96 332
 string MASKHINTS_PSDM 0 332 96 704
 << end >>

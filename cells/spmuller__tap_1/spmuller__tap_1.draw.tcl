@@ -1,5 +1,7 @@
-# spmuller__tap_1: substrate tap to VGND and n-well tap to VPWR, 0.48 wide
-sp::frame spmuller__tap_1 1 0
+# spmuller__tap_1: substrate tap to VGND and n-well tap to VPWR, 0.48 wide.
+# Like the kit's tap it has only VGND and VPWR pins: the wells are those nets.
+sp::frame spmuller__tap_1 1 0 0
+property LEFclass "CORE WELLTAP"
 sp::hints PSDM 0 -0.19 0.48 0.98
 sp::hints NSDM 0 2.32 0.48 3.52
 sp::rect psubdiff 0.155 0.25 0.325 0.85

@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797386453
+timestamp 1797386635
 << checkpaint >>
 rect -1298 -1309 1394 1975
 << nwell >>
@@ -44,12 +44,11 @@ rlabel metal1 0 0 96 49 0 VGND
 port 1 nsew ground bidirectional
 rlabel metal1 0 617 96 666 0 VPWR
 port 2 nsew power bidirectional
-rlabel pwell 0 0 96 100 0 VNB
-port 3 nsew
-rlabel nwell 0 580 96 666 0 VPB
-port 4 nsew
 << properties >>
 string FIXED_BBOX 0 0 96 666
+string LEFclass CORE WELLTAP
+string LEFsite unit
+string LEFsymmetry X Y
 string MASKHINTS_PSDM 0 -38 96 196
 string MASKHINTS_NSDM 0 464 96 704
 << end >>

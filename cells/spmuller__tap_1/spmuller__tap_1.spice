@@ -1,4 +1,5 @@
-* spmuller__tap_1 -- well and substrate tap: no devices. VNB is tied to VGND
-* and VPB to VPWR by the taps themselves; in LVS the body nets merge with the rails.
-.subckt spmuller__tap_1 VGND VNB VPB VPWR
+* spmuller__tap_1 -- well and substrate tap. No devices: the p+ tap ties the
+* substrate to VGND and the n+ tap ties the n-well to VPWR, so the wells are
+* the VGND and VPWR nets and the cell has only those two pins.
+.subckt spmuller__tap_1 VGND VPWR
 .ends

@@ -1,0 +1,17 @@
+# Merge per-cell LEF macros into one library LEF (deterministic: cells in
+# sorted order, one header).  tclsh scripts/mergelef.tcl OUT IN.lef ...
+set out [lindex $argv 0]
+set body {}
+foreach f [lsort [lrange $argv 1 end]] {
+    if {![file readable $f]} { puts stderr "mergelef: $f: no such LEF"; exit 1 }
+    set fh [open $f]; set t [read $fh]; close $fh
+    if {![regexp {(?s)(MACRO .*?END \S+)\s*\n(END LIBRARY)?} $t - macro]} {
+        puts stderr "mergelef: $f: no MACRO found"; exit 1
+    }
+    append body $macro\n\n
+}
+set fh [open $out w]
+puts -nonewline $fh "VERSION 5.7 ;\nNOWIREEXTENSIONATPIN ON ;\nDIVIDERCHAR \"/\" ;\nBUSBITCHARS \"\[\]\" ;\n\n"
+puts -nonewline $fh $body
+puts $fh "END LIBRARY"
+close $fh
