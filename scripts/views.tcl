@@ -5,11 +5,14 @@
 set root [file normalize [file dirname [info script]]/..]
 set cell $env(CELL)
 set out [file normalize $env(BUILD)]
-set mag $root/cells/$cell/$cell.mag
+set celldir $root/cells/$cell
+# CELLDIR (optional): take the .mag from another folder (damage tests)
+if {[info exists env(CELLDIR)]} { set celldir [file normalize $env(CELLDIR)] }
+set mag $celldir/$cell.mag
 proc die {msg} { puts stderr $msg; quit -noprompt; exit 1 }
 if {![file readable $mag]} { die "views: $mag: no such layout" }
 file mkdir $out
-addpath $root/cells/$cell
+addpath $celldir
 if {[catch {load $cell -silent} err] || [cellname list top] eq ""} { die "views: $mag: cannot load: $err" }
 select top cell
 set bb [property FIXED_BBOX]

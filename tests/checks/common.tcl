@@ -26,10 +26,16 @@ proc known_cell {cell} {
 
 proc run_magic {script envs} {
     global env
-    set saved [array get env]
-    foreach {k v} $envs { set env($k) $v }
+    set saved {}
+    foreach {k v} $envs {
+        if {[info exists env($k)]} { dict set saved $k $env($k) }
+        set env($k) $v
+    }
     set rc [catch {exec magic -dnull -noconsole -rcfile $::magicrc $script 2>@1} out]
-    array unset env; array set env $saved
+    # restore element by element (unsetting the whole env array unlinks it)
+    foreach {k v} $envs {
+        if {[dict exists $saved $k]} { set env($k) [dict get $saved $k] } else { unset env($k) }
+    }
     return [list $rc $out]
 }
 

@@ -1,0 +1,76 @@
+# Damage (mutation) tests: the checks run on damaged copies in build/damage/
+# and each damage must be caught by the check that owns it. A damage that
+# passes its check is a failing test.
+#   (a) li1 spacing cut below the rule in a copy of c2_1  -> drc_magic and drc_klayout
+#   (b) the only contact of a node removed (c2_1 node X)  -> lvs
+#   (c) an inner node of the C-element cut (QB strap)     -> lvs and sim
+#   (d) a LEF pin moved off its shape                     -> lef
+source [file dirname [info script]]/checks/common.tcl
+need_env PDK_ROOT
+set cell spmuller__c2_1
+set D $root/build/damage
+file delete -force $D
+file mkdir $D
+
+# apply Magic commands to a copy of the cell, return the copy's folder
+proc damaged {name cmds} {
+    global root cell D
+    set dir $D/$name
+    file mkdir $dir
+    file copy -force $root/cells/$cell/$cell.mag $dir/
+    set fh [open $dir/edit.tcl w]
+    puts $fh "addpath $dir\nload $cell -silent\n$cmds\nselect top cell\nsave $cell\nquit -noprompt"
+    close $fh
+    lassign [run_magic $dir/edit.tcl {}] rc log
+    if {$rc} { die "damage: $dir/edit.tcl: Magic failed" }
+    return $dir
+}
+proc views {dir} {
+    global root cell
+    lassign [run_magic $root/scripts/views.tcl [list CELL $cell BUILD $dir/views CELLDIR $dir]] rc log
+    if {$rc || ![file exists $dir/views/$cell.lvs.spice]} { die "damage: $dir: extraction failed: [string range $log end-1500 end]" }
+    return $dir/views
+}
+# run a check; return the list of its FAIL lines
+proc fails {args} {
+    catch {exec {*}$args 2>@1} out
+    return [lsearch -all -inline -regexp [split $out \n] {^FAIL }]
+}
+proc expect {name owners found} {
+    set missed {}
+    foreach o $owners { if {![llength [lsearch -all -regexp $found "^FAIL $o "]]} { lappend missed $o } }
+    result [expr {![llength $missed]}] damage $name \
+        [expr {[llength $missed] ? "not caught by [join $missed {, }]" : "caught by [join $owners {, }]"}]
+}
+
+# (a) a 0.17 x 0.17 li1 square 0.10 um right of the Q strip (li.3 asks 0.17)
+set dir [damaged a_li_spacing {box values 0.465um 2.5um 0.635um 2.67um; paint locali}]
+expect a_li_spacing {drc_magic drc_klayout} \
+    [fails tclsh $root/tests/checks/drc.tcl $cell --celldir $dir --out $dir/drc]
+
+# (b) node X: its only contact on the N0/N1 junction (2.64, 0.88) removed
+set dir [damaged b_contact {box values 2.555um 0.795um 2.725um 0.965um; erase ndiffc; paint ndiff}]
+set v [views $dir]
+expect b_contact {lvs} [fails tclsh $root/tests/checks/lvs.tcl $cell --layout $v/$cell.lvs.spice --out $v]
+
+# (c) inner node QB: the met1 strap from the n stack to the p stack cut
+set dir [damaged c_inner_node {box values 2.095um 1.60um 2.325um 1.95um; erase metal1}]
+set v [views $dir]
+expect c_inner_node {lvs sim} [concat \
+    [fails tclsh $root/tests/checks/lvs.tcl $cell --layout $v/$cell.lvs.spice --out $v] \
+    [fails tclsh $root/tests/checks/sim.tcl $cell tt --netlist $v/$cell.rc.spice]]
+
+# (d) LEF pin A moved 1 um right, off its li1 pad
+file mkdir $D/d_lef_pin
+set lef [readfile $root/build/$cell/$cell.lef]
+set at [string first "PIN A\n" $lef]
+if {$at < 0 || ![regexp -start $at -indices {RECT ([0-9.]+) ([0-9.-]+) ([0-9.]+) } $lef - ix1 - ix2]} {
+    die "damage: build/$cell/$cell.lef: pin A rectangle not found"
+}
+# x1 and x2 of the first rectangle of pin A, each moved 1 um right
+set x1 [string range $lef {*}$ix1]
+set x2 [string range $lef {*}$ix2]
+set moved [string replace $lef {*}$ix2 [format %.3f [expr {$x2+1}]]]
+set moved [string replace $moved {*}$ix1 [format %.3f [expr {$x1+1}]]]
+set fh [open $D/d_lef_pin/$cell.lef w]; puts -nonewline $fh $moved; close $fh
+expect d_lef_pin {lef} [fails /usr/bin/python3 $root/tests/checks/lef.py $cell $D/d_lef_pin/$cell.lef $root/build/$cell/$cell.gds]

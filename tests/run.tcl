@@ -1,0 +1,90 @@
+# spmuller test runner: every check on every cell, in parallel.
+#   tclsh tests/run.tcl [-j N] [cell ...]
+# Each check is a command that prints "PASS <check> <subject> ..." or
+# "FAIL <check> <subject>: ..." lines. A command that exits non-zero without
+# printing a FAIL line counts as one failure. Ends with "N passed, N failed"
+# and exits non-zero on any failure. A summary goes to build/results.txt
+# (read by scripts/report.tcl).
+set root [file normalize [file dirname [info script]]/..]
+cd $root
+set jobs 2
+set cells {}
+for {set i 0} {$i < [llength $argv]} {incr i} {
+    set a [lindex $argv $i]
+    if {$a eq "-j"} { set jobs [lindex $argv [incr i]] } else { lappend cells $a }
+}
+if {![llength $cells]} {
+    foreach d [lsort [glob -type d cells/spmuller__*]] { lappend cells [file tail $d] }
+}
+foreach c $cells {
+    if {![file isdirectory cells/$c]} { puts stderr "run: cells/$c: unknown cell"; exit 2 }
+}
+set py /usr/bin/python3
+set cmds {}
+foreach c $cells {
+    lappend cmds [list tclsh tests/checks/drc.tcl $c]
+    lappend cmds [list tclsh tests/checks/lvs.tcl $c]
+    lappend cmds [list $py tests/checks/lef.py $c build/$c/$c.lef build/$c/$c.gds]
+    foreach corner {tt ss} { lappend cmds [list tclsh tests/checks/sim.tcl $c $corner] }
+}
+lappend cmds [list tclsh tests/checks/drc.tcl --abut {*}$cells]
+lappend cmds [list tclsh tests/checks/sanity.tcl]
+lappend cmds [list tclsh tests/checks/committed.tcl]
+lappend cmds [list tclsh tests/checks/model_paper.tcl]
+lappend cmds [list tclsh tests/damage.tcl]
+
+set pass 0
+set fail 0
+set running 0
+set results {}
+proc start {cmd} {
+    global running
+    set fh [open |[concat $cmd [list 2>@1]] r]
+    fconfigure $fh -blocking 0 -buffering line
+    set ::buf($fh) {}
+    set ::cmdof($fh) $cmd
+    fileevent $fh readable [list collect $fh]
+    incr running
+}
+proc collect {fh} {
+    global pass fail running results
+    while {[gets $fh line] >= 0} {
+        if {[regexp {^(PASS|FAIL) } $line]} {
+            puts $line
+            lappend results $line
+            if {[string match PASS* $line]} { incr pass } else { incr fail }
+            lappend ::buf($fh) $line
+        } else {
+            lappend ::other($fh) $line
+        }
+    }
+    if {[eof $fh]} {
+        fconfigure $fh -blocking 1
+        set rc [catch {close $fh}]
+        set sawfail [llength [lsearch -all $::buf($fh) FAIL*]]
+        if {$rc && !$sawfail} {
+            set why [lindex [lsearch -all -inline -not [set ::other($fh)] {}] end]
+            set line "FAIL job [lindex $::cmdof($fh) 1] [lrange $::cmdof($fh) 2 3]: exited with an error: $why"
+            puts $line; lappend results $line; incr fail
+        }
+        incr running -1
+        set ::tick 1
+    }
+}
+foreach c $cmds { set ::other(x) {} }
+set queue $cmds
+while {[llength $queue] || $running} {
+    while {$running < $jobs && [llength $queue]} {
+        set cmd [lindex $queue 0]
+        set queue [lrange $queue 1 end]
+        if {[catch {start $cmd} err]} {
+            set line "FAIL job $cmd: $err"
+            puts $line; lappend results $line; incr fail
+        }
+    }
+    if {$running} { vwait ::tick }
+}
+file mkdir build
+set fh [open build/results.txt w]; puts $fh [join [lsort $results] \n]; close $fh
+puts "$pass passed, $fail failed"
+exit [expr {$fail ? 1 : 0}]
