@@ -24,7 +24,7 @@ tools:
 define VIEWRULE
 $(BUILD)/$(1)/$(1).gds: cells/$(1)/$(1).mag scripts/views.tcl
 	@mkdir -p $(BUILD)/$(1)
-	@CELL=$(1) BUILD=$(BUILD)/$(1) $$(MAGIC) scripts/views.tcl > $(BUILD)/$(1)/views.log 2>&1 \
+	@cd $(BUILD)/$(1) && CELL=$(1) BUILD=. $$(MAGIC) $(CURDIR)/scripts/views.tcl > views.log 2>&1 \
 	  || { echo "views: cells/$(1)/$(1).mag: Magic failed (see $(BUILD)/$(1)/views.log)" >&2; exit 1; }
 	@test -s $$@ || { echo "views: cells/$(1)/$(1).mag: no GDS written (see $(BUILD)/$(1)/views.log)" >&2; exit 1; }
 	@echo "views $(1)"
@@ -40,7 +40,7 @@ lef: $(BUILD)/spmuller.lef
 # regenerate the .mag sources from the drawing scripts (not part of "all":
 # the .mag files are the committed layout)
 mag:
-	@for c in $(CELLS); do CELL=$$c $(MAGIC) scripts/draw.tcl > /dev/null || exit 1; echo "drawn $$c"; done
+	@for c in $(CELLS); do (cd cells/$$c && CELL=$$c $(MAGIC) $(CURDIR)/scripts/draw.tcl > /dev/null) || exit 1; echo "drawn $$c"; done
 
 check: all
 	@tclsh tests/run.tcl -j $(JOBS) $(CELLS)

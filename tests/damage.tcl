@@ -19,7 +19,7 @@ proc damaged {name cmds} {
     file mkdir $dir
     file copy -force $root/cells/$cell/$cell.mag $dir/
     set fh [open $dir/edit.tcl w]
-    puts $fh "addpath $dir\nload $cell -silent\n$cmds\nselect top cell\nsave $cell\nquit -noprompt"
+    puts $fh "addpath $dir\nload $dir/$cell -silent\n$cmds\nselect top cell\nsave $dir/$cell\nquit -noprompt"
     close $fh
     lassign [run_magic $dir/edit.tcl {}] rc log
     if {$rc} { die "damage: $dir/edit.tcl: Magic failed" }

@@ -25,6 +25,7 @@ foreach c $cells {
     lappend cmds [list tclsh tests/checks/drc.tcl $c]
     lappend cmds [list tclsh tests/checks/lvs.tcl $c]
     lappend cmds [list $py tests/checks/lef.py $c build/$c/$c.lef build/$c/$c.gds]
+    lappend cmds [list $py tests/checks/xor.py $c build/$c/$c.gds]
     foreach corner {tt ss} { lappend cmds [list tclsh tests/checks/sim.tcl $c $corner] }
 }
 lappend cmds [list tclsh tests/checks/drc.tcl --abut {*}$cells]

@@ -31,7 +31,15 @@ proc run_magic {script envs} {
         if {[info exists env($k)]} { dict set saved $k $env($k) }
         set env($k) $v
     }
+    # run in an empty folder of its own: Magic finds cells in its working
+    # directory first, and a stray .mag there must never shadow a cell
+    set here [pwd]
+    set cwd $::root/build/.magic/[pid]
+    file mkdir $cwd
+    cd $cwd
     set rc [catch {exec magic -dnull -noconsole -rcfile $::magicrc $script 2>@1} out]
+    cd $here
+    file delete -force $cwd
     # restore element by element (unsetting the whole env array unlinks it)
     foreach {k v} $envs {
         if {[dict exists $saved $k]} { set env($k) [dict get $saved $k] } else { unset env($k) }
