@@ -33,6 +33,7 @@ lappend cmds [list tclsh tests/checks/sanity.tcl]
 lappend cmds [list tclsh tests/checks/committed.tcl]
 lappend cmds [list tclsh tests/checks/model_paper.tcl]
 lappend cmds [list tclsh tests/damage.tcl]
+if {"spmuller__ac2_1" in $cells} { lappend cmds [list tclsh tests/damage_ac2.tcl] }
 
 set pass 0
 set fail 0

@@ -1,0 +1,33 @@
+* spmuller__ac2_1 -- asymmetric C-element, non-inverting output Q.
+* Written by hand from the circuit (LVS reference), not from the layout.
+*
+* Function: Q rises when A = P = 1, falls when A = M = 0, holds otherwise.
+* A acts on both edges, P (plus) only on the rising one, M (minus) only on
+* the falling one: P drives only the pull-down stack, M only the pull-up.
+*
+* Core: the c2_1 Schmitt-trigger C-element with the second input split.
+*   pull-down stack  QB -N1(P)- X -N0(A)- VGND    pull-up stack QB -P1(M)- Y -P0(A)- VPWR
+*   feedback pair    N2: X to VPWR, gate QB       P2: Y to VGND, gate QB
+* (A, the input common to both stacks, is the rail-side device of each.)
+* Q = 0 (QB = 1): QB falls only when A = P = 1 (N0 must first pull X down
+* against N2). Q = 1 (QB = 0): QB rises only when A = M = 0. Any other
+* input vector leaves QB isolated from one rail by an off device in each
+* stack, and a weak long-channel keeper (NK, PK: W 0.42, L 1.0, gate Q)
+* holds it: the cell is static.
+* Output inverter NI/PI drives Q.
+*
+* Feedback ratio drawn (interim, to be redesigned with the model):
+*   n side beta2/beta0 = (0.42/0.15)/(0.74/0.15) = 0.568
+*   p side beta2/beta0 = (0.42/0.15)/(1.12/0.15) = 0.375
+.subckt spmuller__ac2_1 A M P Q VGND VNB VPB VPWR
+XN0 X A VGND VNB sky130_fd_pr__nfet_01v8 w=0.74 l=0.15
+XN1 QB P X VNB sky130_fd_pr__nfet_01v8 w=0.74 l=0.15
+XN2 VPWR QB X VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XP0 Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=1.12 l=0.15
+XP1 QB M Y VPB sky130_fd_pr__pfet_01v8 w=1.12 l=0.15
+XP2 VGND QB Y VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XNK QB Q VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=1
+XPK QB Q VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=1
+XNI Q QB VGND VNB sky130_fd_pr__nfet_01v8 w=0.74 l=0.15
+XPI Q QB VPWR VPB sky130_fd_pr__pfet_01v8 w=1.12 l=0.15
+.ends

@@ -1,0 +1,87 @@
+# Damage (mutation) tests for spmuller__ac2_1, the asymmetric C-element:
+# its P (rising-edge) and M (falling-edge) inputs swapped. Each damage must
+# be caught by LVS and by simulation. Outputs under build/damage/ac2_*/.
+#   (a) P and M pin labels swapped in a copy of the layout
+#       -> lvs (copy's extraction vs the schematic) and sim (copy's R+C netlist)
+#   (b) P and M swapped in a copy of the schematic (gates and port list)
+#       -> lvs (the layout vs the copy) and sim (the copy itself as netlist:
+#          its devices are the kit's subcircuits, which sim.tcl's model .lib
+#          defines, so the schematic simulates without parasitics)
+# A precondition guards (b): the unswapped schematic must pass the same sim,
+# so that a failure of the copy is due to the swap.
+source [file dirname [info script]]/checks/common.tcl
+need_env PDK_ROOT
+cd $root
+set cell spmuller__ac2_1
+set D $root/build/damage
+foreach d [glob -nocomplain -directory $D ac2_*] { file delete -force $d }
+file mkdir $D
+set sch $root/cells/$cell/$cell.spice
+set lvsnet $root/build/$cell/$cell.lvs.spice
+foreach f [list $root/cells/$cell/$cell.mag $sch $lvsnet] {
+    if {![file readable $f]} { die "damage_ac2: $f: missing (draw the cell and build its views first)" }
+}
+
+proc views {dir} {
+    global root cell
+    lassign [run_magic $root/scripts/views.tcl [list CELL $cell BUILD $dir/views CELLDIR $dir]] rc log
+    if {$rc || ![file exists $dir/views/$cell.rc.spice]} { die "damage_ac2: $dir: extraction failed: [string range $log end-1500 end]" }
+    return $dir/views
+}
+# run a check; return the list of its FAIL lines
+proc fails {args} {
+    catch {exec {*}$args 2>@1} out
+    return [lsearch -all -inline -regexp [split $out \n] {^FAIL }]
+}
+proc expect {name owners found} {
+    set missed {}
+    foreach o $owners { if {![llength [lsearch -all -regexp $found "^FAIL $o "]]} { lappend missed $o } }
+    result [expr {![llength $missed]}] damage $name \
+        [expr {[llength $missed] ? "not caught by [join $missed {, }]" : "caught by [join $owners {, }]"}]
+}
+# swap the whole words P and M in text (lines starting with * left alone)
+proc swap_pm {text} {
+    set out {}
+    foreach line [split $text \n] {
+        if {![string match {\**} $line]} {
+            set line [string map {@@P@@ M @@M@@ P} [regsub -all {\mM\M} [regsub -all {\mP\M} $line @@P@@] @@M@@]]
+        }
+        lappend out $line
+    }
+    return [join $out \n]
+}
+
+# (a) layout: the rlabel texts of the P and M pins swapped in a copy of the .mag
+set dir $D/ac2_a_layout_pins
+file mkdir $dir
+set mag [readfile $root/cells/$cell/$cell.mag]
+set n 0
+set out {}
+foreach line [split $mag \n] {
+    if {[regexp {^(rlabel locali( -?\d+){4} \d+ )([PM])$} $line - head - pin]} {
+        set line $head[expr {$pin eq "P" ? "M" : "P"}]
+        incr n
+    }
+    lappend out $line
+}
+if {$n != 2} { die "damage_ac2: $cell.mag: expected the two li1 labels P and M, found $n" }
+set fh [open $dir/$cell.mag w]; puts -nonewline $fh [join $out \n]; close $fh
+set v [views $dir]
+expect a_layout_pins {lvs sim} [concat \
+    [fails tclsh $root/tests/checks/lvs.tcl $cell --layout $v/$cell.lvs.spice --out $v] \
+    [fails tclsh $root/tests/checks/sim.tcl $cell tt --netlist $v/$cell.rc.spice]]
+
+# (b) schematic: P and M swapped in a copy of the .spice
+set dir $D/ac2_b_schematic_pins
+file mkdir $dir
+set t [readfile $sch]
+set swapped [swap_pm $t]
+if {$swapped eq $t} { die "damage_ac2: $sch: no P or M to swap" }
+set fh [open $dir/$cell.spice w]; puts -nonewline $fh $swapped; close $fh
+if {[llength [fails tclsh $root/tests/checks/sim.tcl $cell tt --netlist $sch]]} {
+    result 0 damage b_schematic_pins "precondition: the unswapped schematic $sch fails sim tt"
+} else {
+    expect b_schematic_pins {lvs sim} [concat \
+        [fails tclsh $root/tests/checks/lvs.tcl $cell --schematic $dir/$cell.spice --out $dir] \
+        [fails tclsh $root/tests/checks/sim.tcl $cell tt --netlist $dir/$cell.spice]]
+}
