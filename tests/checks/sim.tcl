@@ -15,16 +15,26 @@
 #   The model is explored in Icarus (BFS over output states: each state is
 #   reached by a recorded prefix and every input vector is tried from it).
 #   A stimulus is then built that starts with a vector forcing a known state
-#   (all inputs low for a C-element) and visits every (reachable state,
-#   input vector) pair, one input change per step whenever possible; then,
-#   for every state that has a vector under which the model holds (a vector
-#   that holds at least two states, e.g. A=1 B=0 for a C-element), one
-#   10 us hold step in that state.  The whole sequence is re-run in Icarus
-#   and that result is the expected output.  ngspice runs it once: 2 ns
-#   steps with 50 ps input edges, 5 fF load per output, each output sampled
-#   10 ps before the next edge; a hold step is also checked over its whole
-#   window (min / max after the first 2 ns).  A sample passes if a 1 is
-#   >= 0.9 VDD and a 0 is <= 0.1 VDD.
+#   (fewest inputs high: A=B=0 for a C-element, RESET_B=0 for a resettable
+#   one) and visits every (reachable state, input vector) pair, one input
+#   change per step whenever possible (multi-input changes only for pairs
+#   that need them; their edges follow the Verilog input declaration order,
+#   100 ps apart, and the model is run with the same order, so an arbiter
+#   sees no exact tie); then, for every state that has a
+#   vector under which the model holds (a vector that holds at least two
+#   states, e.g. A=1 B=0 for a C-element), one 10 us hold step in that
+#   state.  The whole sequence is re-run in Icarus and that result is the
+#   expected output.  ngspice runs it once: 2 ns steps with 50 ps input
+#   edges, 5 fF load per output, each output sampled 10 ps before the next
+#   edge; a hold step is also checked over its whole window (min / max after
+#   its first 2 ns).  A sample passes if a 1 is >= 0.9 VDD and a 0 is
+#   <= 0.1 VDD.
+#   Static hold: 10 us is far shorter than the time a floating node takes to
+#   leak away (fF / pA ~ ms at tt), so a cell without keepers passes it.  The
+#   same ngspice run therefore also carries, per hold step, a copy of the
+#   cell driven into the held state and left at the hold vector for 10 s of
+#   simulated time (cheap: the step size grows to 1 ms); its output must
+#   then still be within 10 % of the rail.
 #
 # Cells without ports (tap, fill, decap): DC test on the extracted netlist
 #   (rc.spice, else lvs.spice): VDD on VPWR/VPB, 0 on VGND/VNB, .op, supply
@@ -32,9 +42,11 @@
 #       1 nA at 25 C and -40 C (tt, ff), 10 nA at 100 C (ss, sf, fs).
 #   These cells contain no conducting path between the rails: only gate
 #   oxide (decap), the n-well / p-substrate junction and wiring.  The sky130
-#   models give femto-amperes for the decap_4 (measured ~5e-16 A at tt,
-#   ~3e-13 A at ss 100 C); the bound sits orders of magnitude above that and
-#   still detects any resistive path below ~1.6-1.8 GOhm (tt) / 160 MOhm (ss),
+#   models give ~5e-16 A for the decap_4 at every corner (no gate tunnelling
+#   in the 01v8 models; this is the gmin floor) and 0 for tap / fill; the
+#   bound sits six orders of magnitude above that, leaves room for real
+#   junction leakage at 100 C, and still detects any resistive path below
+#   ~1.8 GOhm (tt) / 160 MOhm (ss) between the rails,
 #   i.e. any short or stray device channel.  For decap_* the capacitance
 #   VPWR-VGND is also measured (AC, 1 MHz, 1 V: C = |Im I| / (2 pi f)) and
 #   must lie in
@@ -56,22 +68,37 @@
 # Work files go to build/<cell>/sim_<corner>/ (a separate directory
 # sim_<corner>_<crc> when --netlist / --verilog are given).
 #
-# How the check was verified to be able to fail (by hand, 2025-12, c2_1):
-#   * copy of the rc netlist with X6 (series NMOS, gate A) gate on VGND.t0:
-#       FAIL ... step 3 (A=1 B=1): Q expected 1, measured 0.000 V
-#   * copy with the keepers X3 / X8 deleted: see result noted below
-#   * --verilog with an OR gate (assign Q = A | B):
-#       FAIL ... Q expected 1, measured 0.000 V  (A=0 B=1 step)
-#   * decap_4 netlist without X0 or X1: FAIL (C = 5.10 / 8.12 fF < 9.59 fF)
-#   * unknown cell / corner, missing netlist, broken Verilog: exit 2.
-
+# How the check was verified to be able to fail (by hand, with copies of
+# the netlists outside the repository, all five corners unless stated):
+#   * c2_1 rc netlist, X6 (series NMOS, gate A) with its gate on VGND:
+#       FAIL ... step 2 (A=1 B=1): Q expected 1, measured 0.000 V at end
+#   * c2_1 without the keepers X3 / X8: passes the 10 us hold at tt / ss /
+#     ff / sf (the node only drifts over ms), FAILs in the static copy:
+#       tt: hold step 13 (A=1 B=0): Q expected 1, measured 0.000 V after 10 s
+#       ff: hold step 10 (A=1 B=0): Q expected 0, measured 1.950 V after 10 s
+#     (fs already fails at the end of the 10 us hold).
+#   * c2_1 without keepers and feedback pair (X0 X2 X3 X8): FAIL every corner.
+#   * --verilog with an OR gate: FAIL step 1 (A=0 B=1): Q expected 1,
+#     measured 0.000 V; with an AND gate: FAIL step 3 (A=0 B=1): Q expected
+#     0, measured 1.800 V.
+#   * decap_4 without the PMOS / without the NMOS / NMOS gate on VGND:
+#     FAIL, C = 5.11 / 8.12 / 8.12 fF outside 9.59..14.7 fF (tt, ss).
+#   * decap_4 with 1 GOhm VPWR-VGND: FAIL at tt (1.8 nA > 1 nA), PASS at ss
+#     (1.6 nA < 10 nA), as the bounds intend.
+#   * unknown cell / corner, missing netlist, Verilog with a syntax error,
+#     ngspice not on PATH: exit 2 with a one-line message.
+# Runtime (one core): c2_1 ~9-15 s at tt and at ss (up to ~40 s on a heavily
+# loaded machine; ~5 s of it is loading the models); decap/tap/fill ~5 s.
+#
 set here [file dirname [file normalize [info script]]]
 source [file join $here simlib.tcl]
 
 set period   2e-9       ;# step period
 set edge     50e-12     ;# input rise / fall
+set skew     100e-12    ;# between inputs changing in the same step
 set sampleAdv 10e-12    ;# sample this long before the next edge
-set holdTime 10e-6      ;# static hold step
+set holdTime 10e-6      ;# hold step of the main sequence
+set staticTime 10.0     ;# hold of the static copies (see "Static hold")
 set cload    5e-15      ;# load per output
 set lowLeak  1e-9       ;# DC supply current bounds (see header)
 set hotLeak  10e-9
@@ -134,6 +161,7 @@ proc guarded {body} {
     return $res
 }
 
+guarded {simlib::compile_check $vfile $cell $dir}
 set ports [guarded {simlib::verilog_ports $vfile $cell}]
 set ins  [dict get $ports inputs]
 set outs [dict get $ports outputs]
@@ -212,10 +240,10 @@ if {[catch {simlib::build_walk $m} w]} { badinput "$vfile: model cannot be walke
 set steps [dict get $w steps]
 set seq {}
 foreach s $steps { lappend seq [lindex $s 0] }
-set exp [lindex [guarded {simlib::run_model $vfile $cell $ins $outs [list $seq] $dir}] 0]
+set exp [lindex [guarded {simlib::run_model $vfile $cell $ins $outs [list $seq] $dir 1}] 0]
 foreach s $steps e $exp {
     if {[lindex $s 1] ne $e} {
-        puts stderr "sim: warning: model has state beyond its outputs (walk predicted [lindex $s 1], Icarus $e); using Icarus"
+        puts stderr "sim: warning: walk predicted [lindex $s 1], Icarus run of the sequence gives $e (state beyond the outputs, or a multi-input change resolved by input order); using Icarus"
         break
     }
 }
@@ -245,8 +273,19 @@ set b [expr {$ni-1}]
 foreach p $ins {
     set prev [expr {([lindex $seq 0] >> $b) & 1}]
     set pwl [list 0 [expr {$prev*$vdd}]]
+    set pv [lindex $seq 0]
     foreach v $seq t $starts {
         set bit [expr {($v >> $b) & 1}]
+        # inputs changing in the same step switch in declaration order,
+        # $skew apart (as in the model run: no ties for an arbiter)
+        set order 0
+        set bb [expr {$ni-1}]
+        while {$bb > $b} {
+            if {(($v ^ $pv) >> $bb) & 1} { incr order }
+            incr bb -1
+        }
+        set pv $v
+        set t [expr {$t + $order*$skew}]
         if {$bit != $prev} {
             lappend pwl [format %.10g $t] [expr {$prev*$vdd}] [format %.10g [expr {$t+$edge}]] [expr {$bit*$vdd}]
             set prev $bit
@@ -259,18 +298,67 @@ set map {}
 foreach p $ins  { dict set map $p in_$p }
 foreach p $outs { dict set map $p out_$p; append deck "Cl_$p out_$p 0 [format %g $cload]\n" }
 append deck [simlib::instance $cell $sports $map]
-# tstep 10 ps but a max step of 100 ns: ngspice otherwise caps the step at
-# tstep, which costs minutes over the 10 us holds; edges are breakpoints.
-append deck ".tran 10p [format %.10g $tstop] 0 100n\n"
+# Static hold: per hold step, a static copy of the cell whose inputs start
+# at a vector that forces the held state, then flip one at a time (one per
+# step period) to the hold vector through vectors under which the model
+# keeps the state, and stay there until the end of the transient, after
+# staticTime.  That is long against every leakage time constant of a
+# node left floating (C ~ fF, I ~ pA gives ms at tt), so the end value is
+# the static equilibrium; a cell that holds only dynamically (e.g. keepers
+# missing) loses the state here while it passes the 10 us hold.  (A DC
+# operating point with .nodeset, or a DC sweep, does not work for this: on
+# the R+C netlist ngspice falls back to gmin stepping or jumps between the
+# two stable solutions.)
+set reach [dict get $w reach]
+set tmain $tstop
+set k 0
+foreach s $steps {
+    if {[lindex $s 2]} {
+        set v [lindex $s 0]; set e [lindex $exp $k]
+        set path [simlib::hold_path $m $reach $e $v]
+        if {![llength $path]} {
+            badinput "$vfile: no single-input path from a forcing vector to hold vector [vecstr $v] in state $e"
+        }
+        set smap {}
+        set b [expr {$ni-1}]
+        foreach p $ins {
+            set prev [expr {([lindex $path 0] >> $b) & 1}]
+            set pwl [list 0 [expr {$prev*$vdd}]]
+            set i 0
+            foreach u [lrange $path 1 end] {
+                incr i
+                set bit [expr {($u >> $b) & 1}]
+                if {$bit != $prev} {
+                    set t [expr {$i*$period}]
+                    lappend pwl [format %.10g $t] [expr {$prev*$vdd}] [format %.10g [expr {$t+$edge}]] [expr {$bit*$vdd}]
+                    set prev $bit
+                }
+            }
+            append deck "Vst${k}_$p st${k}_in_$p 0 PWL([join $pwl { }])\n"
+            dict set smap $p st${k}_in_$p
+            incr b -1
+        }
+        foreach p $outs { dict set smap $p st${k}_$p }
+        append deck [string map [list Xdut Xst$k] [simlib::instance $cell $sports $smap]]
+        set tstop [expr {max($tstop, $staticTime)}]
+    }
+    incr k
+}
+# tstep 10 ps but max step 1 ms: ngspice otherwise caps the step at tstep,
+# which costs minutes over the holds; input edges are breakpoints and the
+# local truncation error control keeps the 2 ns steps accurate (checked
+# against a run capped at 10 ps: samples agree within 0.1 mV).
+append deck ".tran 10p [format %.10g $tstop] 0 1m\n"
 set k 0
 foreach s $steps t $starts {
-    set tend [expr {$k+1 < [llength $starts] ? [lindex $starts $k+1] : $tstop}]
+    set tend [expr {$k+1 < [llength $starts] ? [lindex $starts $k+1] : $tmain}]
     set j 0
     foreach p $outs {
         append deck [format ".meas tran m%d_%d FIND v(out_%s) AT=%.10g\n" $k $j $p [expr {$tend-$sampleAdv}]]
         if {[lindex $s 2]} {
             append deck [format ".meas tran lo%d_%d MIN v(out_%s) FROM=%.10g TO=%.10g\n" $k $j $p [expr {$t+$period}] $tend]
             append deck [format ".meas tran hi%d_%d MAX v(out_%s) FROM=%.10g TO=%.10g\n" $k $j $p [expr {$t+$period}] $tend]
+            append deck [format ".meas tran st%d_%d FIND v(st%d_%s) AT=%.10g\n" $k $j $k $p $tstop]
         }
         incr j
     }
@@ -283,7 +371,7 @@ puts stderr "deck: $deckf"
 
 set out [simlib::ngspice $dir tran.spice]
 set meas [dict create]
-foreach {- n v} [regexp -all -inline -line {^\s*((?:m|lo|hi)\d+_\d+)\s*=\s*([-+0-9.eE]+)} $out] {
+foreach {- n v} [regexp -all -inline -line {^\s*((?:m|lo|hi|st)\d+_\d+)\s*=\s*([-+0-9.eE]+)} $out] {
     dict set meas $n $v
 }
 set vhi [expr {0.9*$vdd}]; set vlo [expr {0.1*$vdd}]
@@ -294,23 +382,24 @@ foreach s $steps e $exp {
     foreach p $outs {
         set want [string index $e $j]
         set kind [expr {[lindex $s 2] ? "hold step" : "step"}]
-        foreach n [list m${k}_$j {*}[expr {[lindex $s 2] ? [list lo${k}_$j hi${k}_$j] : {}}]] {
+        foreach n [list m${k}_$j {*}[expr {[lindex $s 2] ? [list lo${k}_$j hi${k}_$j st${k}_$j] : {}}]] {
             if {![dict exists $meas $n]} {
                 set err [simlib::ngspice_error $out]
                 result 0 "no ngspice measurement $n ($kind $k)[expr {$err ne {} ? ": $err" : ""}] (see [file join $dir tran.out])"
             }
         }
-        set x [dict get $meas m${k}_$j]
-        set what "at end"
+        set checks [list [dict get $meas m${k}_$j] "at end"]
         if {[lindex $s 2]} {
-            # worst value over the hold window
-            if {$want} { set x [dict get $meas lo${k}_$j] } else { set x [dict get $meas hi${k}_$j] }
-            set what "worst over 10us"
+            # worst value over the hold window, then the DC equilibrium
+            lappend checks [dict get $meas [expr {$want ? "lo" : "hi"}]${k}_$j] "worst over 10us" \
+                [dict get $meas st${k}_$j] "after [format %g $staticTime] s (static copy)"
         }
-        if {($want && $x < $vhi) || (!$want && $x > $vlo)} {
-            result 0 [format "%s %d (%s): %s expected %s, measured %.3f V %s (limit %s %.3f V)" \
-                          $kind $k [vecstr $v] $p $want $x $what [expr {$want ? ">=" : "<="}] \
-                          [expr {$want ? $vhi : $vlo}]]
+        foreach {x what} $checks {
+            if {($want && $x < $vhi) || (!$want && $x > $vlo)} {
+                result 0 [format "%s %d (%s): %s expected %s, measured %.3f V %s (limit %s %.3f V)" \
+                              $kind $k [vecstr $v] $p $want $x $what [expr {$want ? ">=" : "<="}] \
+                              [expr {$want ? $vhi : $vlo}]]
+            }
         }
         incr j
     }

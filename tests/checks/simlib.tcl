@@ -110,7 +110,11 @@ proc simlib::verilog_ports {path cell} {
 # integer input vectors (bit i-1 of a vector = first input ... MSB first).
 # Returns, per sequence, the list of output strings ("01", "x0", ...) after
 # each step.
-proc simlib::run_model {vfile cell ins outs seqs workdir} {
+# With stagger, inputs changing in one step are applied in declaration
+# order 1 ns apart (as the ngspice deck does); exploration uses
+# simultaneous changes, so that f(state, vector) does not depend on the
+# previous vector.
+proc simlib::run_model {vfile cell ins outs seqs workdir {stagger 0}} {
     set ni [llength $ins]; set no [llength $outs]
     set tb "`timescale 1ns/1ps\nmodule sim_tb;\n"
     set k 0
@@ -125,7 +129,19 @@ proc simlib::run_model {vfile cell ins outs seqs workdir} {
         append tb "  initial begin\n"
         set s 0
         foreach v $seq {
-            append tb "    i$k = $ni'd$v; #99 \$display(\"R $k $s %b\", o$k); #1;\n"
+            if {$stagger} {
+                # inputs assigned one at a time in declaration order, 1 ns
+                # apart: the order sim.tcl gives changes in the same step
+                append tb "   "
+                set b [expr {$ni-1}]
+                foreach p $ins {
+                    append tb " i$k\[$b\] = 1'b[expr {($v >> $b) & 1}]; #1;"
+                    incr b -1
+                }
+                append tb " #[expr {99-$ni}] \$display(\"R $k $s %b\", o$k); #1;\n"
+            } else {
+                append tb "    i$k = $ni'd$v; #99 \$display(\"R $k $s %b\", o$k); #1;\n"
+            }
             incr s
         }
         append tb "  end\n"
@@ -149,6 +165,14 @@ proc simlib::run_model {vfile cell ins outs seqs workdir} {
         }
     }
     return $res
+}
+
+# the file must compile on its own with <cell> as top module
+proc simlib::compile_check {vfile cell workdir} {
+    if {[catch {exec iverilog -g2012 -s $cell -o [file join $workdir model_check.vvp] $vfile 2>@1} msg]} {
+        set msg [string trim $msg]
+        bad "$vfile: Verilog does not compile with iverilog (top $cell): [lindex [split $msg \n] 0]"
+    }
 }
 
 proc simlib::hamming {a b} {
@@ -228,7 +252,7 @@ proc simlib::reset_vector {m} {
 
 # Shortest path (list of vectors) over nodes (state, vector) from (s,u) to a
 # node satisfying pred {s u}; single-input changes only if single, else any
-# vector.  Returns {} if unreachable, "HERE" is the empty path.
+# vector.  Returns {} if unreachable, else {found <path>} (path may be empty).
 proc simlib::bfs {m s u pred single} {
     set f [dict get $m f]
     set vectors [dict get $m vectors]
@@ -361,6 +385,38 @@ proc simlib::build_walk {m} {
     }
     return [dict create steps $steps nwalk $nwalk reach $reach v0 $v0 s0 $s0 \
                 pairs [dict size $cov]]
+}
+
+# Quasi-static path for the DC hold check of state s under hold vector h:
+# start at a vector that forces s from every reachable state, then flip one
+# input at a time through vectors under which the model stays in s, ending
+# at h.  Returns the vector list, or {} if there is none.
+proc simlib::hold_path {m reach s h} {
+    set f [dict get $m f]
+    set queue {}; set prev [dict create]
+    foreach g [dict get $m vectors] {
+        set ok 1
+        foreach t $reach { if {[dict get $f $t,$g] ne $s} { set ok 0; break } }
+        if {$ok} { lappend queue $g; dict set prev $g {} }
+    }
+    while {[llength $queue]} {
+        set next {}
+        foreach u $queue {
+            if {$u == $h} {
+                set path [list $u]
+                while {[dict get $prev $u] ne ""} { set u [dict get $prev $u]; set path [linsert $path 0 $u] }
+                return $path
+            }
+            foreach v [dict get $m vectors] {
+                if {[hamming $u $v] != 1 || [dict exists $prev $v]} continue
+                if {[dict get $f $s,$v] ne $s} continue
+                dict set prev $v $u
+                lappend next $v
+            }
+        }
+        set queue $next
+    }
+    return {}
 }
 
 # ---------------------------------------------------------------- ngspice
