@@ -7,7 +7,10 @@
 * With A = B tied this is Fig. 1 of the Schmitt-trigger paper (N0 N1 N2 / P0 P1 P2).
 * The feedback pair sets the hysteresis; it cannot hold QB while the
 * inputs disagree (X or Y is left floating), so a weak long-channel keeper
-* (NK, PK: W 0.42, L 1.0, gate Q) makes the cell static.
+* (NK, PK: W 0.42, L 1.8, gate Q) makes the cell static. L = 1.8 because the
+* reset (A = B = 0 from Q = 1) is a fight of the 2-high PMOS stack against NK:
+* with NK fully on, the stack lifts QB to 0.46 V (L 1.0) / 1.17 V (L 1.8) at
+* sf -40 C 1.6 V, 0.72 / 1.34 V at ss -40 C 1.6 V; the inverter trips near 0.8 V.
 * Output inverter NI/PI drives Q.
 *
 * Feedback ratio drawn (interim, to be redesigned with the model, issue 3):
@@ -20,8 +23,8 @@ XN2 VPWR QB X VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XP0 Y B VPWR VPB sky130_fd_pr__pfet_01v8 w=1.12 l=0.15
 XP1 QB A Y VPB sky130_fd_pr__pfet_01v8 w=1.12 l=0.15
 XP2 VGND QB Y VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
-XNK QB Q VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=1
-XPK QB Q VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=1
+XNK QB Q VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=1.8
+XPK QB Q VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=1.8
 XNI Q QB VGND VNB sky130_fd_pr__nfet_01v8 w=0.74 l=0.15
 XPI Q QB VPWR VPB sky130_fd_pr__pfet_01v8 w=1.12 l=0.15
 .ends

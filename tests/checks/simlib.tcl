@@ -14,6 +14,10 @@ namespace eval simlib {
         ff {section ff temp -40 vdd 1.95}
         sf {section sf temp 100 vdd 1.6}
         fs {section fs temp 100 vdd 1.6}
+        ss_n40 {section ss temp -40 vdd 1.6}
+        sf_n40 {section sf temp -40 vdd 1.6}
+        fs_n40 {section fs temp -40 vdd 1.6}
+        sf_n40_1v95 {section sf temp -40 vdd 1.95}
     }
     variable supplyHigh {VPWR VPB}
     variable supplyLow  {VGND VNB}
