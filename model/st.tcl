@@ -9,6 +9,10 @@
 #     set p [st::params ratio 0.5]          ;# dict of circuit parameters
 #     st::numerical $p                      ;# -> {ViH ViL ViW}
 #     st::classical $p ; st::eq3 $p ; st::eq15 $p ; st::general $p
+#     st::generalnp $p                      ;# eqs. 20-23 with unequal networks
+# Extensions for the sky130 fit (model/fit.tcl, model/window.tcl): unequal
+# N/P networks (kp ratiop beta1p vtn2 vtp2) and the C-element keeper
+# (keepn keepp vtkn vtkp invn invp); see "Unequal networks" below.
 # Usage as a program: see st::usage below (tclsh model/st.tcl --help).
 #
 # Circuit (node names follow the paper's Fig. 1):
@@ -59,12 +63,34 @@ namespace eval st {
 # ---------------------------------------------------------------- parameters
 proc st::params {args} {
     set p [dict create ratio 1.0 vtn 0.2 vtp -0.2 vdd 1.0 nn 1.0 np 1.0 \
-               beta1 1.0 step 0.001 coarse 16 full 0]
+               beta1 1.0 step 0.001 coarse 16 full 0 \
+               kp 1.0 ratiop "" beta1p "" vtn2 "" vtp2 "" \
+               keepn 0.0 keepp 0.0 vtkn "" vtkp "" invn 1.0 invp ""]
     foreach {k v} $args {
         if {![dict exists $p $k]} { error "unknown parameter '$k'" }
         dict set p $k $v
     }
     return $p
+}
+
+# Unequal networks (extension for the sky130 fit, model/fit.tcl; the paper
+# example leaves them at their defaults and is unchanged):
+#   kp      betaP0/betaN0 (P network strength relative to N), default 1
+#   ratiop  betaP2/betaP0, default = ratio;  beta1p betaP1/betaP0, default = beta1
+#   vtn2    threshold of the feedback NMOS N2, default = vtn
+#   vtp2    threshold of the feedback PMOS P2, default = vtp
+# The N network keeps beta0 = 1; the P half's current is scaled by kp.
+# Keeper (the C-element cells' weak feedback on the output node, not in the
+# paper; off by default):
+#   keepn, keepp  betaNK/betaN0, betaPK/betaN0 (0 = no keeper)
+#   vtkn, vtkp    keeper thresholds (default vtn, vtp)
+#   invn, invp    output inverter NI, PI strengths in betaN0 (default 1, kp);
+#                 the inverter gives Q(vo), which gates NK (vo->GND) and
+#                 PK (VDD->vo).  Only st::numerical models the keeper.
+proc st::get {p k {dflt ""}} {
+    set v [dict get $p $k]
+    if {$v eq ""} { return [dict get $p $dflt] }
+    return $v
 }
 
 # ------------------------------------------------------------ device / halves
@@ -74,9 +100,10 @@ proc st::params {args} {
 # Solves KCL at the internal node x; returns the x found and the current
 # flowing from the output node into the half (through the series device).
 # x0 is the warm-start guess.
-proc st::half {vi vo vt n b1 b2 vdd x0} {
+proc st::half {vi vo vt n b1 b2 vdd x0 {vt2 ""}} {
+    if {$vt2 eq ""} { set vt2 $vt }
     set pin [expr {($vi - $vt) / $n}]    ;# pinch-off of the two input devices
-    set pfb [expr {($vo - $vt) / $n}]    ;# pinch-off of the feedback device
+    set pfb [expr {($vo - $vt2) / $n}]   ;# pinch-off of the feedback device
     # F(x) = I(fb: vdd->x) + I(series: vo->x) - I(bottom: x->0), decreasing.
     set lo 0.0; set hi $vdd
     set x $x0
@@ -109,12 +136,53 @@ proc st::half {vi vo vt n b1 b2 vdd x0} {
 # beta0).  Updates the warm-start caches st::X and st::Yu.
 proc st::G {vi vo} {
     variable P; variable X; variable Yu
-    lassign [st::half $vi $vo $P(vtn) $P(nn) $P(b1) $P(b2) $P(vdd) $X] X iN
+    lassign [st::half $vi $vo $P(vtn) $P(nn) $P(b1) $P(b2) $P(vdd) $X $P(vtn2)] X iN
     # P network in mirror coordinates u = VDD - v
     lassign [st::half [expr {$P(vdd) - $vi}] [expr {$P(vdd) - $vo}] \
-                 [expr {-$P(vtp)}] $P(np) $P(b1) $P(b2) $P(vdd) $Yu] Yu iP
-    # The N half's return is scaled by nn, P half by np (eq. 16/17 form).
-    return [expr {$iP - $iN}]
+                 [expr {-$P(vtp)}] $P(np) $P(b1p) $P(b2p) $P(vdd) $Yu \
+                 [expr {-$P(vtp2)}]] Yu iP
+    # The N half's return is scaled by nn, P half by np (eq. 16/17 form);
+    # the P half is in units of betaP0 = kp * betaN0.
+    set g [expr {$P(kp)*$iP - $iN}]
+    if {$P(keep)} {
+        # weak keeper (C-element cells): NK vo->GND and PK VDD->vo, both
+        # gated by Q = output inverter(vo)
+        set q [st::inverter $vo]
+        set u [expr {$P(vdd) - $vo}]
+        set ikn [st::ids [expr {($q - $P(vtkn))/$P(nn)}] 0.0 $vo $P(nn)]
+        set ikp [st::ids [expr {($P(vdd) - $q + $P(vtkp))/$P(np)}] 0.0 $u $P(np)]
+        set g [expr {$g + $P(keepp)*$ikp - $P(keepn)*$ikn}]
+    }
+    return $g
+}
+
+# Symmetric square-law channel current (beta = 1) for pinch-off vp,
+# source vs and drain vd (eq. 16 form, all in the device's own coordinates).
+proc st::ids {vp vs vd n} {
+    set a [expr {$vp - $vs}]; if {$a < 0} { set a 0.0 }
+    set b [expr {$vp - $vd}]; if {$b < 0} { set b 0.0 }
+    return [expr {$n*($a*$a - $b*$b)}]
+}
+
+# Output inverter: Q for input vo (NI beta invn, PI beta invp, in betaN0
+# units, same thresholds and slope factors as the stacks), by bisection on
+# the monotonic KCL at Q.
+proc st::inverter {vo} {
+    variable P
+    set vdd $P(vdd)
+    set vpn [expr {($vo - $P(vtn))/$P(nn)}]
+    set vpp [expr {($vdd - $vo + $P(vtp))/$P(np)}]
+    if {$vpn <= 0} { return $vdd }
+    if {$vpp <= 0} { return 0.0 }
+    set lo 0.0; set hi $vdd
+    for {set i 0} {$i < 50} {incr i} {
+        set q [expr {0.5*($lo + $hi)}]
+        set f [expr {$P(invp)*[st::ids $vpp 0.0 [expr {$vdd - $q}] $P(np)] \
+                     - $P(invn)*[st::ids $vpn 0.0 $q $P(nn)]}]
+        if {$f > 0} { set lo $q } else { set hi $q }
+        if {$hi - $lo < 1e-7} break
+    }
+    return [expr {0.5*($lo + $hi)}]
 }
 
 # Output voltage at input vi reached from previous output vprev.
@@ -163,6 +231,13 @@ proc st::load {p} {
     set P(vdd) [dict get $p vdd]; set P(nn) [dict get $p nn]
     set P(np) [dict get $p np];   set P(b1) [dict get $p beta1]
     set P(b2) [dict get $p ratio]
+    set P(kp) [dict get $p kp]
+    set P(b1p) [st::get $p beta1p beta1]; set P(b2p) [st::get $p ratiop ratio]
+    set P(vtn2) [st::get $p vtn2 vtn];   set P(vtp2) [st::get $p vtp2 vtp]
+    set P(keepn) [dict get $p keepn];    set P(keepp) [dict get $p keepp]
+    set P(keep) [expr {$P(keepn) > 0 || $P(keepp) > 0}]
+    set P(vtkn) [st::get $p vtkn vtn];   set P(vtkp) [st::get $p vtkp vtp]
+    set P(invn) [dict get $p invn];      set P(invp) [st::get $p invp kp]
 }
 
 # Full quasi-static sweep.  Returns dict with ViH ViL ViW and, if `curve`
@@ -230,11 +305,17 @@ proc st::numerical {p} { return [st::sweep $p] }
 
 # ------------------------------------------------------------ closed forms
 # Classical wide-hysteresis formulas (paper eqs. 2a-2c).
+# ViH involves only the N network and ViL only the P network, so with
+# unequal networks ViH uses `ratio` and ViL `ratiop`; a feedback threshold
+# vtn2 (vtp2) different from vtn (vtp) enters through N2's (P2's) overdrive.
+# With the defaults these are exactly (2a)-(2b).
 proc st::classical {p} {
-    dict with p {}
-    set s [expr {sqrt($ratio)}]
-    set vih [expr {($vtn + $vdd*$s) / (1.0 + $s)}]
-    set vil [expr {($vtp + $vdd) / (1.0 + $s)}]
+    set vdd [dict get $p vdd]; set vtn [dict get $p vtn]; set vtp [dict get $p vtp]
+    set vtn2 [st::get $p vtn2 vtn]; set vtp2 [st::get $p vtp2 vtp]
+    set s  [expr {sqrt([dict get $p ratio])}]
+    set sp [expr {sqrt([st::get $p ratiop ratio])}]
+    set vih [expr {($vtn + ($vdd - $vtn2 + $vtn)*$s) / (1.0 + $s)}]
+    set vil [expr {($vtp + $vdd + ($vtp2 - $vtp)*$sp) / (1.0 + $sp)}]
     return [list $vih $vil [expr {$vih - $vil}]]
 }
 
@@ -320,6 +401,68 @@ proc st::general {p} {
     return [list $vih $vil [expr {$vih - $vil}]]
 }
 
+# ---- eqs. (20)-(23) with unequal networks (extension, not in the paper).
+# The paper reaches (24) from (20)-(23) "after lengthy algebra" with equal
+# N and P strengths.  Here the same approximations are kept -- VOH from
+# (18)-(20), N0 triode, N1 and N2 saturated, the opposing P0-P1 series pair
+# in triode as one device of strength b0*b1/(b0+b1) (eq. 21), I(N1) = I(P1)
+# -- but every strength, slope factor and threshold is the network's own,
+# and the two equations are solved numerically: for a trial Vi the KCL at X
+# (23) fixes VX (monotonic, bisection), then I(N1) - I(P1) is scanned from
+# the inverter side for its first sign change, as st::general does for H.
+# ViL is the same computation on the mirrored circuit.  Where the trial Vi
+# turns the opposing network off (H <= 0, strong feedback) the residual is
+# N0's minus N2's current with VX = Vi - VT, i.e. the classical (2a)-(2b)
+# condition (with slope factor n), instead of the polynomial continuation
+# of (24).  With equal networks it reproduces st::general to solver
+# precision below the wide-loop ratio (VEFF/VTP)^2 (see reports/schmitt.md).
+#   self network  : vt n b0(=1) b1 b2 vt2 (feedback device threshold)
+#   other network : vto no k (= its beta0 / self beta0) b1o (its b1/b0)
+proc st::gen_side {vdd vt n b1 b2 vt2 vto no k b1o} {
+    set al [expr {$b2/(1.0 + $b2)}]
+    set beq [expr {$k*$b1o/(1.0 + $b1o)}]      ;# series P0-P1, in self beta0
+    set f [list apply {{vdd vt n b1 b2 vt2 vto no beq al vi} {
+        set a [expr {($vi - $vt)/$n}]
+        if {$a <= 0} { return -1.0 }
+        set H [expr {$vdd - $vto - $vi}]       ;# other network's overdrive
+        if {$H <= 0} {
+            # opposing network off: VOH = VDD, I(N1) = 0, VX = a: the
+            # threshold is where N0 and N2 carry equal current (classical)
+            set c [expr {max(($vdd - $vt2)/$n - $a, 0.0)}]
+            return [expr {$a*$a - $b2*$c*$c}]
+        }
+        set voh [expr {$vdd - (1.0 - $al)*$H/$no}]
+        set c [expr {($voh - $vt2)/$n}]
+        # KCL at X: b0[a^2-(a-x)^2] - b1 (a-x)^2 - b2 q(c-x)^2 = 0, x in [0,a]
+        set lo 0.0; set hi $a
+        for {set i 0} {$i < 100} {incr i} {
+            set x [expr {0.5*($lo + $hi)}]
+            set cx [expr {$c - $x}]; if {$cx < 0} { set cx 0.0 }
+            set F [expr {$a*$a - ($a-$x)*($a-$x) - $b1*($a-$x)*($a-$x) - $b2*$cx*$cx}]
+            if {$F < 0} { set lo $x } else { set hi $x }
+        }
+        set iN1 [expr {$n*$b1*($a-$x)*($a-$x)}]
+        set u [expr {$H/$no}]; set d [expr {$u - ($vdd - $voh)}]
+        set iP1 [expr {$no*$beq*($u*$u - $d*$d)}]
+        return [expr {$iN1 - $iP1}]
+    }} $vdd $vt $n $b1 $b2 $vt2 $vto $no $beq $al]
+    return [st::bisect $f [expr {$vt + 1e-9}] $vdd 2000]
+}
+
+proc st::generalnp {p} {
+    set vdd [dict get $p vdd]
+    set vtn [dict get $p vtn]; set vtp [expr {-[dict get $p vtp]}]
+    set vtn2 [st::get $p vtn2 vtn]; set vtp2 [expr {-[st::get $p vtp2 vtp]}]
+    set nn [dict get $p nn]; set np [dict get $p np]; set kp [dict get $p kp]
+    set b1 [dict get $p beta1]; set b2 [dict get $p ratio]
+    set b1p [st::get $p beta1p beta1]; set b2p [st::get $p ratiop ratio]
+    set vih [st::gen_side $vdd $vtn $nn $b1 $b2 $vtn2 $vtp $np $kp $b1p]
+    set u   [st::gen_side $vdd $vtp $np $b1p $b2p $vtp2 $vtn $nn [expr {1.0/$kp}] $b1]
+    if {$vih eq "" || $u eq ""} { return [list "" "" ""] }
+    set vil [expr {$vdd - $u}]
+    return [list $vih $vil [expr {$vih - $vil}]]
+}
+
 set st::methods {numerical classical eq3 eq15 general}
 
 proc st::all {p} {
@@ -391,21 +534,26 @@ plot "@CSV@" using 1:4 with linespoints pt 7 lc rgb "#7030a0" title "numerical (
 # ------------------------------------------------------------ command line
 proc st::usage {} {
     return "usage: tclsh model/st.tcl \[--ratio R\] \[--vtn V\] \[--vtp V\] \[--vdd V\]\
-\[--n N | --nn N --np N\] \[--beta1 B\] \[--step S\] \[--full\] \[--table OUTDIR\]"
+\[--n N | --nn N --np N\] \[--beta1 B\] \[--step S\] \[--full\] \[--table OUTDIR\]\
+\[--kp K\] \[--ratiop R\] \[--beta1p B\] \[--vtn2 V\] \[--vtp2 V\]\
+(unequal networks: also prints 'generalnp', eqs. 20-23 solved per network)"
 }
 
 proc st::main {argv} {
     set p [st::params]
     set table ""
     set numkeys {--ratio ratio --vtn vtn --vtp vtp --vdd vdd --nn nn --np np \
-                     --beta1 beta1 --step step}
+                     --beta1 beta1 --step step --kp kp --ratiop ratiop \
+                     --beta1p beta1p --vtn2 vtn2 --vtp2 vtp2}
+    set unequal 0
     for {set i 0} {$i < [llength $argv]} {incr i} {
         set a [lindex $argv $i]
         switch -- $a {
             -h - --help { puts [st::usage]; return 0 }
             --full { dict set p full 1; continue }
         }
-        if {$a ni {--ratio --vtn --vtp --vdd --n --nn --np --beta1 --step --table}} {
+        if {$a ni {--ratio --vtn --vtp --vdd --n --nn --np --beta1 --step --table
+                   --kp --ratiop --beta1p --vtn2 --vtp2}} {
             return -code error "unknown option '$a'"
         }
         if {$i + 1 >= [llength $argv]} { return -code error "option $a needs a value" }
@@ -415,6 +563,7 @@ proc st::main {argv} {
             return -code error "option $a expects a number, got '$v'"
         }
         if {$a eq "--n"} { dict set p nn $v; dict set p np $v; continue }
+        if {$a in {--kp --ratiop --beta1p --vtn2 --vtp2}} { set unequal 1 }
         dict set p [dict get $numkeys $a] $v
     }
     dict with p {
@@ -423,6 +572,9 @@ proc st::main {argv} {
         if {$vtp >= 0 || -$vtp >= $vdd} { return -code error "--vtp must be in (-vdd, 0)" }
         if {$vdd - $vtn + $vtp <= 0} { return -code error "vdd - vtn + vtp must be > 0" }
         if {$ratio < 0} { return -code error "--ratio must be >= 0" }
+        if {$kp <= 0} { return -code error "--kp must be > 0" }
+        if {$ratiop ne "" && $ratiop < 0} { return -code error "--ratiop must be >= 0" }
+        if {$beta1p ne "" && $beta1p <= 0} { return -code error "--beta1p must be > 0" }
         if {$beta1 <= 0} { return -code error "--beta1 must be > 0" }
         if {$nn < 1 || $np < 1} { return -code error "slope factors must be >= 1" }
         if {$step <= 0 || $step > 0.001} { return -code error "--step must be in (0, 0.001]" }
@@ -440,6 +592,13 @@ proc st::main {argv} {
             if {$x eq ""} { lappend f n/a } else { lappend f [format %.6f $x] }
         }
         puts [format "%-9s ViH=%s ViL=%s ViW=%s" $m {*}$f]
+    }
+    if {$unequal} {
+        set f {}
+        foreach x [st::generalnp $p] {
+            if {$x eq ""} { lappend f n/a } else { lappend f [format %.6f $x] }
+        }
+        puts [format "%-9s ViH=%s ViL=%s ViW=%s" generalnp {*}$f]
     }
     return 0
 }

@@ -26,6 +26,7 @@ foreach c $cells {
     lappend cmds [list tclsh tests/checks/lvs.tcl $c]
     lappend cmds [list $py tests/checks/lef.py $c build/$c/$c.lef build/$c/$c.gds]
     lappend cmds [list $py tests/checks/xor.py $c build/$c/$c.gds]
+    lappend cmds [list tclsh tests/checks/window.tcl $c]
     # sign-off corners of the issue: tt and ss. The cold corners where the
     # keeper fight is hardest are measured by scripts/cold.tcl into
     # reports/cold.md (known failures there are open work, see that report).
