@@ -48,13 +48,13 @@ set dir [damaged a_li_spacing {box values 0.465um 2.5um 0.635um 2.67um; paint lo
 expect a_li_spacing {drc_magic drc_klayout} \
     [fails tclsh $root/tests/checks/drc.tcl $cell --celldir $dir --out $dir/drc]
 
-# (b) node X: its only contact on the N0/N1 junction (2.64, 0.88) removed
-set dir [damaged b_contact {box values 2.555um 0.795um 2.725um 0.965um; erase ndiffc; paint ndiff}]
+# (b) node X: its only contact on the N0/N1 junction (3.44, 0.88) removed
+set dir [damaged b_contact {box values 3.355um 0.795um 3.525um 0.965um; erase ndiffc; paint ndiff}]
 set v [views $dir]
 expect b_contact {lvs} [fails tclsh $root/tests/checks/lvs.tcl $cell --layout $v/$cell.lvs.spice --out $v]
 
 # (c) inner node QB: the met1 strap from the n stack to the p stack cut
-set dir [damaged c_inner_node {box values 2.095um 1.60um 2.325um 1.95um; erase metal1}]
+set dir [damaged c_inner_node {box values 2.895um 1.60um 3.125um 1.95um; erase metal1}]
 set v [views $dir]
 expect c_inner_node {lvs sim} [concat \
     [fails tclsh $root/tests/checks/lvs.tcl $cell --layout $v/$cell.lvs.spice --out $v] \
