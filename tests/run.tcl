@@ -38,6 +38,8 @@ lappend cmds [list tclsh tests/checks/committed.tcl]
 lappend cmds [list tclsh tests/checks/model_paper.tcl]
 lappend cmds [list tclsh tests/damage.tcl]
 if {"spmuller__ac2_1" in $cells} { lappend cmds [list tclsh tests/damage_ac2.tcl] }
+if {"spmuller__mutex_1" in $cells} { lappend cmds [list tclsh tests/checks/mutex.tcl] }
+if {"spmuller__lctrl_1" in $cells} { lappend cmds [list tclsh tests/checks/lctrl_ring.tcl] }
 
 set pass 0
 set fail 0
