@@ -12,8 +12,23 @@
 * Q = 0 (QB = 1): QB falls only when A = P = 1 (N0 must first pull X down
 * against N2). Q = 1 (QB = 0): QB rises only when A = M = 0. Any other
 * input vector leaves QB isolated from one rail by an off device in each
-* stack, and a weak long-channel keeper (NK, PK: W 0.42, L 1.0, gate Q)
+* stack, and a weak long-channel keeper (NK, PK: W 0.42, L 1.8, gate Q)
 * holds it: the cell is static.
+* Keeper length: NK must lose against the two-PMOS stack when A = M = 0
+* (QB rising with Q = 1, NK fully on), PK against the two-NMOS stack when
+* A = P = 1.  L = 1.0 was too strong at cold skewed corners (the stack only
+* lifted QB to 0.46 V at sf -40 C 1.6 V, 0.72 V at ss -40 C 1.6 V, 0.81 V
+* at sf -40 C 1.95 V, inverter trip about 0.8 V), so both keeper devices
+* are L = 1.8.  With L = 1.8 (this schematic, Q held at the rail):
+*   clear, A = M = 0 vs NK:  QB lifted to 1.17 V at sf -40 C 1.6 V (worst;
+*     inverter trip 0.67 V there: 0.51 V margin), 1.34 V at ss -40 C 1.6 V
+*     (trip 0.74 V), 1.51 V at sf -40 C 1.95 V (trip 0.82 V)
+*   set, A = P = 1 vs PK:    QB pulled to <= 0.022 V at every corner
+*     (inverter trip >= 0.67 V)
+* Checked at schematic level and on the R+C netlist, every transition and
+* the 10 us / static hold: tt 25 C 1.8 V, ss 100 C and -40 C 1.6 V, ff
+* -40 C and 100 C 1.95 V, sf and fs at -40 C 1.6 V, -40 C 1.95 V and
+* 100 C 1.6 V.
 * Output inverter NI/PI drives Q.
 *
 * Feedback ratio drawn (interim, to be redesigned with the model):
@@ -26,8 +41,8 @@ XN2 VPWR QB X VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XP0 Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=1.12 l=0.15
 XP1 QB M Y VPB sky130_fd_pr__pfet_01v8 w=1.12 l=0.15
 XP2 VGND QB Y VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
-XNK QB Q VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=1
-XPK QB Q VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=1
+XNK QB Q VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=1.8
+XPK QB Q VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=1.8
 XNI Q QB VGND VNB sky130_fd_pr__nfet_01v8 w=0.74 l=0.15
 XPI Q QB VPWR VPB sky130_fd_pr__pfet_01v8 w=1.12 l=0.15
 .ends
