@@ -6,7 +6,7 @@ if {![file readable build/results.txt]} { puts stderr "report: build/results.txt
 set fh [open build/results.txt]; set lines [split [read $fh] \n]; close $fh
 proc status {check cell} {
     foreach l $::lines {
-        if {[regexp "^(PASS|FAIL) $check $cell(?: \\((.*)\\)|: (.*))?$" $l - st d1 d2]} {
+        if {[regexp "^(PASS|FAIL) $check ${cell}(?: \\((.*)\\)|: (.*))?$" $l - st d1 d2]} {
             return [list $st "$d1$d2"]
         }
     }

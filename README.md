@@ -85,4 +85,28 @@ missing tool, an unknown cell, a `.mag` that does not load).
 
 ## Measured
 
-See `reports/cells.md` (per cell: area, sites, DRC counts, LVS, simulation).
+- Full check on a clean clone, 14 cells: `time bash .ci/run` -> 134 passed,
+  0 failed, 5 min 49 s wall on 8 cores (33 min 46 s user CPU). On 2 cores
+  (`taskset -c 0,1 bash .ci/run`, 12 cells, while other jobs loaded the
+  machine) it took 24 min 5 s; from the CPU time, expect about 17-20 min on 2
+  idle cores. The issue's 10-minute goal for the first cells is not met for
+  the whole library: the ngspice runs (two corners, a 10 s static copy, the
+  window and the mutex/ring benches) dominate.
+- `reports/cells.md` (per cell: sites, area, DRC counts, LVS, simulation),
+  from `make check && make report`.
+- `reports/cold.md`: the same simulation at ss and sf, -40 C, 1.6 V
+  (`tclsh scripts/cold.tcl -j 8`, 43 s on 8 cores); not part of the sign-off
+  check. c3_1, c2_2, drcd2_1 and lctrl_1 fail the reset there (keeper too
+  strong against the series stack): open.
+- `reports/schmitt.md`, `reports/mutex.md`, `reports/lctrl.md`: model, fit,
+  windows, tau, ring cycle time, each with its command.
+
+## Known defects (open)
+
+- The Schmitt feedback pair with split inputs draws static current in half
+  of the hold states (e.g. c2_1 with A=1, B=0, Q=1: P0 and P2 both on;
+  45-120 uA at tt). Proposed fix: take the feedback drains from input A
+  instead of the rails.
+- Every C-element misses its area goal (c2_1: 12 sites against 6).
+- Liberty files (issue 7) are not yet produced: `scripts/char*.tcl` are work
+  in progress and not wired into `make`.
