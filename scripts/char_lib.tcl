@@ -495,6 +495,9 @@ proc char::models {cd} {
     return ".lib $lib [dict get $cd section]\n.temp [dict get $cd temp]\n.option tnom=25\n"
 }
 proc char::ngspice {dir deck} {
+    # one thread: ngspice's OpenMP device loop busy-waits when the jobs
+    # outnumber the cores (measured: 15x slower with 2 jobs on 2 cores)
+    set ::env(OMP_NUM_THREADS) 1
     set here [pwd]
     cd $dir
     set rc [catch {exec ngspice -b $deck 2>@1} out]
