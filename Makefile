@@ -2,7 +2,9 @@
 #   make            all views of all cells into build/, merged LEF build/spmuller.lef
 #   make check      the full sign-off check (tests/run.tcl), ends "N passed, N failed"
 #   make lef        refresh the committed lib/spmuller.lef from build/
-#   make report     regenerate reports/cells.md from the last check
+#   make liberty    refresh the committed lib/spmuller__<corner>.lib from build/lib/
+#   make report     regenerate reports/cells.md from the last check and
+#                   reports/vs_kit.md from build/lib
 # Parallel across cells: make -j$(nproc)
 
 SHELL   := /bin/bash
@@ -13,9 +15,12 @@ MAGIC    = magic -dnull -noconsole -rcfile $(MAGICRC)
 JOBS    ?= $(shell nproc)
 
 VIEWS := $(foreach c,$(CELLS),$(BUILD)/$(c)/$(c).gds)
+CORNERS := tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95
+LIBS    := $(foreach k,$(CORNERS),$(BUILD)/lib/spmuller__$(k).lib)
+CHARSRC := scripts/char.tcl scripts/char_lib.tcl reports/mutex.md
 
-.PHONY: all check lef report tools clean mag
-all: tools $(VIEWS) $(BUILD)/spmuller.lef
+.PHONY: all check lef liberty report tools clean mag
+all: tools $(VIEWS) $(BUILD)/spmuller.lef $(LIBS)
 
 tools:
 	@tclsh scripts/tools.tcl
@@ -37,6 +42,21 @@ $(BUILD)/spmuller.lef: $(VIEWS) scripts/mergelef.tcl
 lef: $(BUILD)/spmuller.lef
 	cp $< lib/spmuller.lef
 
+# Liberty: one ngspice characterisation per (cell, corner), in parallel under
+# make -j, then one merge per corner
+define CHARRULE
+$(BUILD)/char/$(2)/$(1).lib: $(BUILD)/$(1)/$(1).gds cells/$(1)/$(1).v $(CHARSRC)
+	@tclsh scripts/char.tcl $(1) $(2)
+endef
+$(foreach c,$(CELLS),$(foreach k,$(CORNERS),$(eval $(call CHARRULE,$(c),$(k)))))
+
+$(BUILD)/lib/spmuller__%.lib: $(foreach c,$(CELLS),$(BUILD)/char/%/$(c).lib)
+	@mkdir -p $(BUILD)/lib
+	@tclsh scripts/char.tcl --merge $* --out $@
+
+liberty: $(LIBS)
+	cp $(LIBS) lib/
+
 # regenerate the .mag sources from the drawing scripts (not part of "all":
 # the .mag files are the committed layout)
 mag:
@@ -47,6 +67,7 @@ check: all
 
 report:
 	@tclsh scripts/report.tcl
+	@tclsh scripts/vs_kit.tcl --libdir $(BUILD)/lib
 
 clean:
 	rm -rf $(BUILD)

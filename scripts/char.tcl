@@ -23,9 +23,10 @@
 #     of the 7 x 7 grid, each with its own supply source, input sources and
 #     load capacitor, run the same walk in one transient.  Input edges are
 #     linear ramps of slew / 0.6 (0-100 %, so the 20-80 % slew is the index).
-#     Each step lasts a fixed time per corner; the outputs must have reached
-#     their new rail (within 10 % of VDD) before the next step, else the run
-#     fails.
+#     Each step lasts a fixed time per corner; at its end every output must
+#     be at its logic level (within 10 % of VDD of the rail) and settled
+#     (moved less than 1 % of VDD over the step's last quarter), else the run
+#     fails (a step too short is retried with 1.5 x, then 2.25 x the time).
 #   * Per step and copy (.meas): delay 50 % in -> 50 % out, output slew 20-80
 #     %, energy drawn from the supply over the step, charge drawn from the
 #     switching input's source.
@@ -41,9 +42,9 @@
 #   * Pin capacitance: charge drawn from the input source over the step / VDD,
 #     largest over the walk's changes of that pin edge, at slew index 3 /
 #     load index 3 (0.122 ns, the middle of the grid).
-#   * Leakage: one DC operating point per stable (state, inputs) pair, on
-#     separate copies with DC inputs and .nodeset on the outputs (state-holding
-#     cells); when = inputs and outputs.  cell_leakage_power = mean.
+#   * Leakage: per stable (state, inputs) pair a copy walked into the pair and
+#     held for 10 us; mean supply current over the last 1 us (see the leakage
+#     deck below); when = inputs and outputs.  cell_leakage_power = mean.
 #   * Cells without signal pins (tap, fill, decap): area, pg_pins, leakage
 #     (DC, only if the netlist has devices).
 #   * State-holding cells are written with a statetable (inputs, one internal
@@ -71,7 +72,7 @@ proc usage {} {
 proc die {msg} { puts stderr "char: $msg"; exit 2 }
 
 # ----------------------------------------------------------- one cell
-proc char_cell {cell corner} {
+proc char_cell {cell corner {tscale 1.0}} {
     global stepT tmax tStart simOpts
     set t0 $tStart
     set root $char::root
@@ -131,7 +132,7 @@ proc char_cell {cell corner} {
     }
     set start [char::start $m]
     set walk [char::walk $m $evs $start $targets [dict values $quiet]]
-    set T [dict get $stepT $corner]
+    set T [expr {[dict get $stepT $corner] * $tscale}]
     if {[info exists ::env(CHAR_T)]} { set T $::env(CHAR_T) }
     set slews $char::slews
     set loads [char::loads $cell]
@@ -215,6 +216,7 @@ proc char_cell {cell corner} {
                 set oi 0
                 foreach o $outs {
                     append meas ".meas tran f${s}_${oi}_$j FIND v(n${j}_[string tolower $o]) AT=[format %.9g [expr {$t0 + ($s + 1) * $T - 20e-12}]]\n"
+                    append meas ".meas tran g${s}_${oi}_$j FIND v(n${j}_[string tolower $o]) AT=[format %.9g [expr {$t0 + ($s + 0.75) * $T}]]\n"
                     incr oi
                 }
             }
@@ -244,25 +246,49 @@ proc char_cell {cell corner} {
     append d "rusage traniter tranpoints trantime\n.endc\n.end\n"
     char::writefile [file join $dir char.sp] $d
 
-    # leakage deck: one copy per stable pair, DC inputs, .nodeset outputs
+    # leakage deck: one copy per stable pair, its inputs walked from the
+    # forcing vector into the pair (2 ns steps, 50 ps edges), then held to
+    # 10 us (floating nodes relax: 20 us changed the mean by < 2 % on
+    # spmuller__c2_1 tt); leakage = mean supply current over the last 1 us, and the outputs must be in the pair's state.  (A DC
+    # operating point with .nodeset on the outputs was tried first: for the
+    # mutex with both requests high it converged to the metastable point.)
     set stable [dict get $m stable]
     set dl "* leakage $cell $corner (scripts/char.tcl)\n[char::models $cd]"
     append dl ".include [file normalize $rc]\n"
     set l 0
-    set prints {}
+    set lmeas ""
+    set lend 10e-6
     foreach sv $stable {
         lassign $sv st v
+        set path [char::path $evs $start $sv]
         set map {}
-        foreach p $ins b [split $v ""] { dict set map $p nl${l}_[string tolower $p]; append dl "Vli${l}_[string tolower $p] nl${l}_[string tolower $p] 0 [expr {$b * $vdd}]\n" }
-        foreach p $outs b [split $st ""] { dict set map $p nl${l}_[string tolower $p]; append dl ".nodeset v(nl${l}_[string tolower $p])=[expr {$b * $vdd}]\n" }
+        set ip 0
+        foreach p $ins {
+            set ramps {}
+            set s 0
+            foreach ei $path {
+                set e [lindex $evs $ei]
+                if {[dict get $e ip] == $ip} { lappend ramps [list [expr {1e-9 + 2e-9 * $s}] [string index [dict get $e v] $ip] [string index [dict get $e v2] $ip]] }
+                incr s
+            }
+            dict set map $p nl${l}_[string tolower $p]
+            append dl "Vli${l}_[string tolower $p] nl${l}_[string tolower $p] 0 [char::pwl [string index [lindex $start 1] $ip] $ramps 50e-12 $vdd]\n"
+            incr ip
+        }
+        set oi 0
+        foreach p $outs {
+            dict set map $p nl${l}_[string tolower $p]
+            append dl ".nodeset v(nl${l}_[string tolower $p])=[expr {[string index [lindex $start 0] $oi] * $vdd}]\n"
+            append lmeas ".meas tran lv${l}_$oi FIND v(nl${l}_[string tolower $p]) AT=$lend\n"
+            incr oi
+        }
         append dl "Vl$l vl$l 0 $vdd\n"
         append dl [char::inst XL$l $cell $ports vl$l 0 $map]
-        lappend prints "i(vl$l)"
+        append lmeas ".meas tran lc$l AVG i(vl$l) FROM=[expr {$lend - 1e-6}] TO=$lend\n"
         incr l
     }
-    append dl ".option klu\n.control\nop\n"
-    foreach p $prints { append dl "print $p\n" }
-    append dl ".endc\n.end\n"
+    append dl $lmeas
+    append dl ".option method=gear klu\n.tran 1n $lend\n.end\n"
     char::writefile [file join $dir leak.sp] $dl
 
     set val [char::values [char::ngspice $dir leak.sp]]
@@ -277,7 +303,8 @@ proc char_cell {cell corner} {
         }
     }
     set kcap [expr {$ci * 7 + $cj}]
-    # ---- checks: every arc step and the final copy ended at its new rails
+    # ---- checks: every output at the end of every switching step (and of
+    # every step for the largest load) is at its logic level and settled
     set s 0
     foreach ei $walk {
         set e [lindex $evs $ei]
@@ -287,8 +314,16 @@ proc char_cell {cell corner} {
                 set key f${s}_${oi}_$k
                 if {[dict exists $val $key]} {
                     set want [expr {[string index [dict get $e s2] $oi] * $vdd}]
-                    if {abs([dict get $val $key] - $want) > 0.02 * $vdd} {
-                        error "$cell $corner: step $s ([dict get $e pin] [dict get $e iedge]) copy $k: $o at [format %.3f [dict get $val $key]] V, expected [format %.2f $want] V at the end of the step (step too short?)"
+                    set v1 [dict get $val $key]
+                    set v0 [need $val g${s}_${oi}_$k]
+                    set what "$cell $corner: step $s ([dict get $e pin] [dict get $e iedge]) copy $k: $o"
+                    # logic level: within 10 % of the rail (the sim check's rule)
+                    if {abs($v1 - $want) > 0.1 * $vdd} {
+                        error "$what at [format %.3f $v1] V at the end of the step, expected [format %.2f $want] V"
+                    }
+                    # settled: moved less than 1 % of VDD over the last quarter of the step
+                    if {abs($v1 - $v0) > 0.01 * $vdd} {
+                        return -code error -errorcode {CHAR SHORT} "$what still moving at the end of the step ([format %.3f $v0] -> [format %.3f $v1] V over the last quarter)"
                     }
                 }
                 incr oi
@@ -302,7 +337,15 @@ proc char_cell {cell corner} {
     set l 0
     foreach sv $stable {
         lassign $sv st v
-        set cur [need $val i(vl$l)]
+        set cur [need $val lc$l]
+        set oi 0
+        foreach o $outs {
+            set want [expr {[string index $st $oi] * $vdd}]
+            if {abs([need $val lv${l}_$oi] - $want) > 0.1 * $vdd} {
+                error "$cell $corner: leakage state [char::cond [concat $ins $outs] $v$st]: $o at [format %.3f [need $val lv${l}_$oi]] V after 1 ms"
+            }
+            incr oi
+        }
         lappend leaks [list [char::cond [concat $ins $outs] "$v$st"] [expr {-$cur * $vdd * 1e9}]]
         dict set leakW $sv [expr {-$cur * $vdd}]
         incr l
@@ -319,6 +362,7 @@ proc char_cell {cell corner} {
     }
     # ---- arcs
     set t "    cell (\"$cell\") \{\n"
+    append t [char::meta_comment $cell $corner $ind]
     append t "${ind}area : [dict get $lef area];\n"
     set sum 0.0
     foreach lk $leaks { set sum [expr {$sum + [lindex $lk 1]}] }
@@ -557,7 +601,14 @@ if {$a0 eq "--merge"} {
     if {![file isdirectory [file join $char::root cells $cell]]} { die "cells/$cell: unknown cell" }
     if {[catch {char::cornername $corner} cn]} { die $cn }
     set t0 [clock milliseconds]
-    if {[catch {char_cell $cell $cn} err]} {
+    # a step too short for an output to settle: retry with 1.5 x, twice
+    set tscale 1.0
+    while {[catch {char_cell $cell $cn $tscale} err opts]} {
+        if {[lrange [dict get $opts -errorcode] 0 1] eq {CHAR SHORT} && $tscale < 2.0} {
+            set tscale [expr {$tscale * 1.5}]
+            puts "char: $cell $cn: $err: retrying with steps x $tscale"
+            continue
+        }
         puts stderr "char: $cell $cn: $err"
         exit 1
     }

@@ -389,6 +389,30 @@ proc char::walk {m evs start targets {groups {}} {beam 3000}} {
     }
     return [walk_greedy $m $evs $start [concat $targets [lmap g $groups {lindex $g 0}]]]
 }
+# shortest list of events from stable pair a to stable pair b
+proc char::path {evs a b} {
+    set out [dict create]
+    set k 0
+    foreach e $evs { dict lappend out [list [dict get $e s] [dict get $e v]] $k; incr k }
+    set prev [dict create $a {}]
+    set queue [list $a]
+    while {[llength $queue] && ![dict exists $prev $b]} {
+        set next {}
+        foreach n $queue {
+            foreach ei [dict get $out $n] {
+                set e [lindex $evs $ei]
+                set n2 [list [dict get $e s2] [dict get $e v2]]
+                if {![dict exists $prev $n2]} { dict set prev $n2 [list $n $ei]; lappend next $n2 }
+            }
+        }
+        set queue $next
+    }
+    if {![dict exists $prev $b]} { error "no path to state [join $b /]" }
+    set path {}
+    set n $b
+    while {[dict get $prev $n] ne {}} { lassign [dict get $prev $n] n pe; set path [linsert $path 0 $pe] }
+    return $path
+}
 proc char::popcount {x} { set n 0; while {$x} { incr n [expr {$x & 1}]; set x [expr {$x >> 1}] }; return $n }
 
 proc char::walk_greedy {m evs start targets} {
@@ -488,6 +512,11 @@ proc char::prepare {dir} {
     set spinit [file join $env(PDK_ROOT) sky130A libs.tech ngspice spinit]
     if {![file readable $spinit]} { error "$spinit: cannot read (PDK_ROOT?)" }
     file copy -force $spinit [file join $dir .spiceinit]
+    # ngspice runs the device models on num_threads OpenMP threads (2 unless
+    # set); the workers busy-wait, so with as many jobs as cores two threads
+    # per job were 15x slower than one (measured).  One thread per job; the
+    # parallelism is in the jobs.
+    set fh [open [file join $dir .spiceinit] a]; puts $fh "set num_threads=1"; close $fh
 }
 proc char::models {cd} {
     global env
@@ -495,9 +524,6 @@ proc char::models {cd} {
     return ".lib $lib [dict get $cd section]\n.temp [dict get $cd temp]\n.option tnom=25\n"
 }
 proc char::ngspice {dir deck} {
-    # one thread: ngspice's OpenMP device loop busy-waits when the jobs
-    # outnumber the cores (measured: 15x slower with 2 jobs on 2 cores)
-    set ::env(OMP_NUM_THREADS) 1
     set here [pwd]
     cd $dir
     set rc [catch {exec ngspice -b $deck 2>@1} out]
@@ -812,4 +838,24 @@ proc char::bracket {idx x} {
 proc char::interp1 {idx v x} {
     lassign [bracket $idx $x] a f
     return [expr {(1-$f)*[lindex $v $a] + $f*[lindex $v [expr {$a+1}]]}]
+}
+
+# Metastability of an arbiter cell, as a Liberty comment: its row of
+# reports/<family>.md (written by tests/checks/mutex.tcl --report) for the
+# corner's short name (tt, ss); "" for other cells.
+proc char::meta_comment {cell corner ind} {
+    if {![regexp {__mutex_\d+$} $cell]} { return "" }
+    set rep [file join $char::root reports mutex.md]
+    set k [lindex [split $corner _] 0]
+    set row ""
+    if {[file readable $rep]} {
+        foreach line [split [char::readfile $rep] \n] {
+            if {[regexp "^\\| $k \\((\[^)\]+)\\) \\| PASS \\|" $line -> cond]} {
+                set f [split $line |]
+                set row "metastability at $k ($cond): tau [string trim [lindex $f 7]], t1 [string trim [lindex $f 8]] (t_res = t1 - tau ln(|dt - dt_m| / 1 ps))"
+            }
+        }
+    }
+    if {$row eq ""} { set row "metastability: not measured at $corner (reports/mutex.md has tt and ss)" }
+    return "${ind}/* $row; reports/mutex.md, tclsh tests/checks/mutex.tcl --report */\n"
 }

@@ -1,65 +1,68 @@
-# Damage test of the Liberty checks: a copy of the committed Liberty files in
-# build/damage_liberty/ where one cell's delays (every cell_rise and
-# cell_fall value of the first logic cell, in the corner file that the
-# re-simulation check picks for it) are halved.  Both the re-simulation check
-# (tests/checks/liberty.tcl resim) and the committed-equals-regenerated check
-# (liberty.tcl committed) must report FAIL on the copy.
-#   tclsh tests/damage_liberty.tcl
-# Prints PASS damage_liberty delay_halved (...) or FAIL damage_liberty ...
-source [file join [file dirname [info script]] checks common.tcl]
-source [file join $root scripts char_lib.tcl]
+# Damage (mutation) test of the Liberty checks: a copy of the committed
+# Liberty files (build/damage/liberty/) with every cell_rise and cell_fall
+# value of one cell halved must be caught by
+#   (a) tests/checks/liberty.tcl committed (the copy is not what the cells
+#       regenerate), and
+#   (b) tests/checks/liberty.tcl resim (the re-simulated arc no longer lies
+#       within 10 % of the table).
+# Precondition: the undamaged copy passes resim, so that (b) fails because
+# of the damage.
+#   tclsh tests/damage_liberty.tcl [cell]        (default spmuller__c2_1)
+source [file dirname [info script]]/checks/common.tcl
 need_env PDK_ROOT
-set D [file join $root build damage_liberty]
+cd $root
+set cell [expr {[llength $argv] ? [lindex $argv 0] : "spmuller__c2_1"}]
+known_cell $cell
+set corners {tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95}
+set D [file join $root build damage liberty]
 file delete -force $D
-file mkdir $D
+file mkdir $D/good $D/bad
 
-# first logic cell (one with an output)
-set cell ""
-foreach c [char::cells] {
-    set p [char::verilog_ports [file join $root cells $c $c.v] $c]
-    if {[llength [dict get $p outputs]]} { set cell $c; break }
+# halve every number inside values(...) of cell_rise / cell_fall groups of
+# cell $cell; returns the new text and the count of halved tables
+proc halve {text cell} {
+    set out {}
+    set incell 0
+    set intab 0
+    set n 0
+    set invals 0
+    foreach line [split $text \n] {
+        if {[regexp {^\s*cell\s*\(\s*"?([^")]+)"?\s*\)} $line -> c]} { set incell [expr {$c eq $cell}] }
+        if {$incell && [regexp {^\s*(cell_rise|cell_fall)\s*\(} $line]} { set intab 1 }
+        if {$intab && [regexp {^\s*values\s*\(} $line]} { set invals 1 }
+        if {$invals} {
+            regexp {^(\s*(?:values\s*\()?)(.*)$} $line -> head rest
+            set new [regsub -all {\d+\.\d+(?:[eE][-+]?\d+)?} $rest {[format %.5f [expr {\0 / 2.0}]]}]
+            set line $head[subst -nobackslashes -novariables $new]
+            if {[regexp {\);\s*$} $line]} { set invals 0; set intab 0; incr n }
+        }
+        lappend out $line
+    }
+    return [list [join $out \n] $n]
 }
-if {$cell eq ""} { die "damage_liberty: no logic cell" }
-# the corner the re-simulation picks for this cell
-if {[catch {exec tclsh [file join $root tests checks liberty.tcl] pick $cell} pick]} { die "damage_liberty: liberty.tcl pick: $pick" }
-set corner [lindex $pick 0]
-foreach co [dict keys $char::corners] {
+
+set tables 0
+foreach co $corners {
     set f [file join $root lib spmuller__$co.lib]
-    if {![file exists $f]} { result 0 damage_liberty delay_halved "lib/spmuller__$co.lib missing"; exit 1 }
-    file copy -force $f $D
+    if {![file exists $f]} { die "damage_liberty: $f: missing (make liberty)" }
+    file copy $f $D/good/
+    lassign [halve [readfile $f] $cell] t n
+    incr tables $n
+    set fh [open $D/bad/spmuller__$co.lib w]; puts -nonewline $fh $t; close $fh
 }
-set f [file join $D spmuller__$corner.lib]
-set t [readfile $f]
-set i [string first "cell (\"$cell\")" $t]
-set j [string first "\n    cell (" $t [expr {$i + 1}]]
-if {$j < 0} { set j [string length $t] }
-set body [string range $t $i $j]
-set n 0
-set out ""
-set pos 0
-while {[regexp -indices -start $pos {cell_(rise|fall) \("del_1_7_7"\) \{[^\}]*?values\(([^)]*)\)} $body all - vals]} {
-    lassign $vals a b
-    set v [string range $body $a $b]
-    regsub -all {[0-9]+\.[0-9]+} $v {[format %.5f [expr {\0 / 2.0}]]} v
-    append out [string range $body $pos [expr {$a - 1}]] [subst -novariables -nobackslashes $v]
-    set pos [expr {$b + 1}]
-    incr n
-}
-append out [string range $body $pos end]
-if {!$n} { die "damage_liberty: no cell_rise / cell_fall table in $cell" }
-set fh [open $f w]; fconfigure $fh -translation lf
-puts -nonewline $fh "[string range $t 0 [expr {$i - 1}]]$out[string range $t [expr {$j + 1}] end]"
-close $fh
+if {!$tables} { die "damage_liberty: no cell_rise/cell_fall table of $cell found in lib/" }
 
-proc fails {args} {
-    catch {exec {*}$args 2>@1} out
-    return [lsearch -all -inline -regexp [split $out \n] {^FAIL }]
+proc run {args} {
+    set rc [catch {exec tclsh {*}$args 2>@1} out]
+    return [list $rc $out]
 }
-set by {}
-set r [fails tclsh [file join $root tests checks liberty.tcl] --libdir $D resim $cell]
-if {[llength $r]} { lappend by liberty_resim }
-set c [fails tclsh [file join $root tests checks liberty.tcl] --libdir $D committed]
-if {[llength [lsearch -all -glob $c "FAIL liberty_committed lib/spmuller__$corner.lib: differs*"]]} { lappend by liberty_committed }
-set ok [expr {[llength $by] == 2}]
-result $ok damage_liberty delay_halved [expr {$ok ? "$cell $corner: $n tables halved, caught by [join $by {, }]" : "$cell $corner: $n tables halved, caught only by: [join $by {, }] (resim: [lindex $r 0])"}]
-exit [expr {!$ok}]
+lassign [run tests/checks/liberty.tcl --libdir $D/good resim $cell] rc0 out0
+lassign [run tests/checks/liberty.tcl --libdir $D/bad committed] rca outa
+lassign [run tests/checks/liberty.tcl --libdir $D/bad resim $cell] rcb outb
+set why {}
+if {$rc0} { lappend why "precondition: the undamaged copy fails resim: [lindex [split $out0 \n] end]" }
+if {!$rca || ![regexp {FAIL liberty_committed} $outa]} { lappend why "(a) committed did not catch it" }
+if {!$rcb || ![regexp {FAIL liberty_resim} $outb]} { lappend why "(b) resim did not catch it" }
+result [expr {![llength $why]}] damage liberty_halved_delay \
+    [expr {[llength $why] ? [join $why {; }] : "$cell: $tables cell_rise/cell_fall tables halved: caught by committed and by resim"}]
+exit [expr {[llength $why] ? 1 : 0}]

@@ -37,6 +37,13 @@ lappend cmds [list tclsh tests/checks/sanity.tcl]
 lappend cmds [list tclsh tests/checks/committed.tcl]
 lappend cmds [list tclsh tests/checks/model_paper.tcl]
 lappend cmds [list tclsh tests/damage.tcl]
+# Liberty (lib/spmuller__<corner>.lib, regenerated into build/lib by make)
+foreach w {committed cells sta yosys} { lappend cmds [list tclsh tests/checks/liberty.tcl $w] }
+foreach c $cells {
+    if {[regexp {__(fill|tap|decap)_} $c]} continue
+    lappend cmds [list tclsh tests/checks/liberty.tcl resim $c]
+}
+lappend cmds [list tclsh tests/damage_liberty.tcl]
 if {"spmuller__ac2_1" in $cells} { lappend cmds [list tclsh tests/damage_ac2.tcl] }
 if {"spmuller__mutex_1" in $cells} { lappend cmds [list tclsh tests/checks/mutex.tcl] }
 if {"spmuller__lctrl_1" in $cells} { lappend cmds [list tclsh tests/checks/lctrl_ring.tcl] }
