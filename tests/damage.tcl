@@ -53,8 +53,8 @@ set dir [damaged b_contact {box values 3.355um 0.795um 3.525um 0.965um; erase nd
 set v [views $dir]
 expect b_contact {lvs} [fails tclsh $root/tests/checks/lvs.tcl $cell --layout $v/$cell.lvs.spice --out $v]
 
-# (c) inner node QB: the met1 strap from the n stack to the p stack cut
-set dir [damaged c_inner_node {box values 2.895um 1.60um 3.125um 1.95um; erase metal1}]
+# (c) inner node QB: the met1 strap (x 2.605..2.835) from the n stack to the p stack cut
+set dir [damaged c_inner_node {box values 2.605um 1.60um 2.835um 1.95um; erase metal1}]
 set v [views $dir]
 expect c_inner_node {lvs sim} [concat \
     [fails tclsh $root/tests/checks/lvs.tcl $cell --layout $v/$cell.lvs.spice --out $v] \

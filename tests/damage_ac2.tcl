@@ -7,6 +7,11 @@
 #       -> lvs (the layout vs the copy) and sim (the copy itself as netlist:
 #          its devices are the kit's subcircuits, which sim.tcl's model .lib
 #          defines, so the schematic simulates without parasitics)
+# Since the static-current fix, P and M also take the far terminals of the
+# feedback devices (N2: X to P, P2: Y to M), so each swap exchanges the two
+# whole nets: gate of the top stack device and the feedback terminal.
+# (Verified: the swapped schematic fails sim tt at step 4, A=1 P=1 M=0, Q
+# stays 0; the layout copy fails LVS pin matching.)
 # A precondition guards (b): the unswapped schematic must pass the same sim,
 # so that a failure of the copy is due to the swap.
 source [file dirname [info script]]/checks/common.tcl

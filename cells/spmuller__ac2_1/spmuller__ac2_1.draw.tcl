@@ -1,7 +1,10 @@
 # spmuller__ac2_1 layout generator (own drawing; see the .spice for the circuit)
 # Columns, left to right: Q | inverter gate QB | rail | keeper (Q, L=1.8) |
 # QB | P (n row) / M (p row) split gate | X,Y | A | rail || feedback strip
-# (N2 in the n row, P2 in the p row, gate QB). The keeper poly is a bottom
+# (N2 in the n row, P2 in the p row, gate QB). N2's far terminal goes to P,
+# P2's to M (not to the rails: no static current), each by a met1 run from
+# the feedback drain to an mcon on the li1 pad of P (below the QB strap)
+# or M (above it). The keeper poly is a bottom
 # (n) and a top (p) gate joined by a narrow neck on its left; the space it
 # leaves in the middle holds the P and M poly contacts.
 # 11 sites (5.28 x 3.33 = 17.58 um^2; 9 sites with the former L = 1.0 keeper,
@@ -49,26 +52,30 @@ sp::rect locali 0.195 0.33 0.365 2.965   ;# Q
 sp::rect locali 0.195 0.91 1.31 1.08     ;# Q to keeper gate
 sp::rect locali 0.625 0 0.795 0.66       ;# VGND
 sp::rect locali 0.625 2.23 0.795 3.33    ;# VPWR
-sp::rect locali 2.42 1.06 2.59 1.39      ;# P pad
-sp::rect locali 2.42 1.87 2.59 2.20      ;# M pad
+sp::rect locali 2.42 0.85 2.59 1.39      ;# P pad, down to its mcon
+sp::rect locali 2.42 1.87 2.59 2.45      ;# M pad, up to its mcon
 sp::rect locali 2.925 0.33 3.095 2.98    ;# QB
 sp::rect locali 3.275 0.80 4.925 0.97    ;# X
 sp::rect locali 4.755 0.37 4.925 0.97    ;# X at N2
 sp::rect locali 3.785 0 3.955 0.62       ;# VGND
-sp::rect locali 4.245 0.45 4.575 0.62    ;# VPWR (N2 drain)
+sp::rect locali 4.245 0.45 4.575 0.62    ;# P (N2 drain)
 sp::rect locali 3.955 1.415 4.79 1.585   ;# QB to N2/P2 gate
 sp::rect locali 3.275 1.965 4.575 2.135  ;# Y
 sp::rect locali 3.785 2.65 3.955 3.33    ;# VPWR
-sp::rect locali 4.755 1.885 4.925 2.215  ;# VGND (P2 drain)
+sp::rect locali 4.755 1.885 4.925 2.215  ;# M (P2 drain)
 # --- met1 ---
 sp::cut mcon 0.665 1.50                   ;# QB strap
 sp::cut mcon 3.01 1.50
 sp::cut mcon 4.04 1.50
 sp::rect metal1 0.55 1.355 4.155 1.645
-sp::cut mcon 4.41 0.535                   ;# N2 drain to VPWR
-sp::rect metal1 4.295 0.39 4.525 3.33
-sp::cut mcon 4.84 2.05                    ;# P2 drain to VGND
-sp::rect metal1 4.725 0 4.955 2.195
+sp::cut mcon 4.41 0.535                   ;# N2 drain to P
+sp::rect metal1 4.295 0.39 4.525 1.115
+sp::cut mcon 2.505 1.0                    ;# P pad
+sp::rect metal1 2.36 0.885 4.525 1.115
+sp::cut mcon 4.84 2.05                    ;# P2 drain to M
+sp::rect metal1 4.725 1.905 4.955 2.415
+sp::cut mcon 2.505 2.30                   ;# M pad
+sp::rect metal1 2.36 2.185 4.955 2.415
 # --- signal pins (li1) ---
 sp::pin A locali 3.57 1.335 3.74 1.665 input signal 5
 sp::pin P locali 2.42 1.06 2.59 1.39 input signal 6

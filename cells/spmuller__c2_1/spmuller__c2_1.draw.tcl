@@ -38,17 +38,26 @@ sp::rect locali 3.275 0.795 4.595 0.965   ;# X
 sp::rect locali 3.275 1.91 4.595 2.08   ;# Y
 sp::rect locali 3.705 0 4.035 0.59   ;# VGND
 sp::rect locali 3.705 2.72 4.035 3.33   ;# VPWR
-sp::rect locali 4.775 0 4.945 2.16   ;# VGND (P2 source)
-sp::rect locali 5.115 0.715 5.285 3.33   ;# VPWR (N2 drain)
+sp::rect locali 5.115 0.715 5.285 2.16   ;# A (N2 far terminal)
+sp::rect locali 4.775 1.83 5.285 2.16   ;# A (P2 far terminal)
+sp::rect locali 2.6 0.83 3.095 1.0   ;# QB (n) to the strap
+sp::rect locali 2.6 2.135 3.095 2.305   ;# QB (p) to the strap
 # --- met1: QB ---
-sp::cut mcon 3.01 0.915
-sp::cut mcon 3.01 2.30
-sp::rect metal1 2.895 0.77 3.125 2.445
+sp::cut mcon 2.72 0.915
+sp::cut mcon 2.72 2.22
+sp::rect metal1 2.605 0.77 2.835 2.37
 sp::rect metal1 0.55 1.15 4.635 1.30
 sp::cut mcon 0.665 1.50
 sp::rect metal1 0.55 1.15 0.78 1.645
 sp::cut mcon 4.52 1.50
 sp::rect metal1 4.405 1.15 4.635 1.645
+# --- met1: A, from its gate pad to the far terminals of N2 and P2 ---
+sp::rect locali 3.095 1.335 3.265 1.74
+sp::cut mcon 3.18 1.63
+sp::rect metal1 3.065 1.485 3.295 2.0
+sp::cut mcon 5.2 1.5
+sp::rect metal1 5.085 1.355 5.315 2.0
+sp::rect metal1 3.065 1.80 5.315 2.0
 # --- signal pins (li1) ---
 sp::pin A locali 3.095 1.335 3.265 1.665 input signal 5
 sp::pin B locali 3.615 1.335 3.785 1.665 input signal 6

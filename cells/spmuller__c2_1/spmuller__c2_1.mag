@@ -1,11 +1,9 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797389397
+timestamp 1797398743
 << checkpaint >>
-rect -1298 1964 2412 1975
-rect -1298 -928 2450 1964
-rect -1298 -1309 2412 -928
+rect -1298 -1309 2450 1975
 << nwell >>
 rect -38 332 1190 704
 << pwell >>
@@ -184,34 +182,43 @@ rect 39 497 73 543
 rect 39 417 73 463
 rect 125 578 159 649
 rect 125 487 159 544
-rect 125 437 159 453
 rect 585 578 619 594
 rect 741 578 807 649
 rect 741 544 757 578
 rect 791 544 807 578
 rect 585 477 619 544
-rect 585 427 619 443
-rect 955 416 989 432
+rect 125 437 159 453
+rect 520 427 527 461
+rect 561 443 585 461
+rect 561 427 619 443
+rect 955 416 1057 432
 rect 39 226 73 383
 rect 655 382 671 416
 rect 705 382 869 416
 rect 903 382 919 416
+rect 989 382 1057 416
+rect 955 366 1057 382
+rect 619 343 653 348
 rect 116 317 150 333
 rect 116 267 150 283
-rect 619 317 653 333
 rect 619 267 653 283
 rect 723 317 757 333
 rect 723 267 757 283
 rect 887 317 921 333
 rect 887 267 921 283
+rect 1023 317 1057 366
 rect 39 202 283 226
 rect 73 192 283 202
 rect 317 192 333 226
 rect 39 118 73 168
+rect 520 166 527 200
+rect 561 166 619 200
+rect 1023 193 1057 283
 rect 585 118 619 166
 rect 655 159 671 193
 rect 705 159 869 193
 rect 903 159 919 193
+rect 1023 143 1057 159
 rect 39 68 73 84
 rect 109 84 125 118
 rect 159 84 175 118
@@ -220,9 +227,6 @@ rect 585 68 619 84
 rect 741 84 757 118
 rect 791 84 807 118
 rect 741 17 807 84
-rect 955 17 989 382
-rect 1023 193 1057 649
-rect 1023 143 1057 159
 rect 0 -17 31 17
 rect 65 -17 127 17
 rect 161 -17 223 17
@@ -249,10 +253,13 @@ rect 799 649 833 683
 rect 895 649 929 683
 rect 991 649 1025 683
 rect 1087 649 1121 683
-rect 585 443 619 477
+rect 527 427 561 461
 rect 116 283 150 317
+rect 619 317 653 343
+rect 619 309 653 317
 rect 887 283 921 317
-rect 585 166 619 200
+rect 1023 283 1057 317
+rect 527 166 561 200
 rect 31 -17 65 17
 rect 127 -17 161 17
 rect 223 -17 257 17
@@ -281,23 +288,32 @@ rect 929 649 991 683
 rect 1025 649 1087 683
 rect 1121 649 1152 683
 rect 0 617 1152 649
-rect 579 477 625 489
-rect 579 443 585 477
-rect 619 443 625 477
+rect 521 461 567 474
+rect 521 427 527 461
+rect 561 427 567 461
 rect 110 317 156 329
 rect 110 283 116 317
 rect 150 283 156 317
 rect 110 260 156 283
-rect 579 260 625 443
+rect 521 260 567 427
+rect 613 360 1063 400
+rect 613 343 659 360
+rect 613 309 619 343
+rect 653 309 659 343
+rect 613 297 659 309
 rect 881 317 927 329
 rect 881 283 887 317
 rect 921 283 927 317
 rect 881 260 927 283
+rect 1017 317 1063 360
+rect 1017 283 1023 317
+rect 1057 283 1063 317
+rect 1017 271 1063 283
 rect 110 230 927 260
-rect 579 200 625 230
-rect 579 166 585 200
-rect 619 166 625 200
-rect 579 154 625 166
+rect 521 200 567 230
+rect 521 166 527 200
+rect 561 166 567 200
+rect 521 154 567 166
 rect 0 17 1152 49
 rect 0 -17 31 17
 rect 65 -17 127 17
@@ -322,7 +338,7 @@ rlabel pwell 0 0 1152 332 0 VNB
 port 3 nsew ground bidirectional
 rlabel nwell 0 580 1152 666 0 VPB
 port 4 nsew power bidirectional
-rlabel locali 619 267 653 333 0 A
+rlabel locali 619 267 653 283 0 A
 port 5 nsew signal input
 rlabel locali 723 267 757 333 0 B
 port 6 nsew signal input

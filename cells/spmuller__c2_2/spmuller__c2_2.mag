@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797391198
+timestamp 1797397711
 << checkpaint >>
 rect -1298 -1309 2258 1975
 << nwell >>
@@ -12,16 +12,16 @@ rect 0 0 960 332
 rect 80 50 110 218
 rect 175 70 205 218
 rect 261 70 291 218
-rect 360 70 560 154
-rect 628 50 658 218
-rect 726 50 756 134
+rect 360 70 680 154
+rect 748 50 778 218
+rect 846 50 876 134
 << pmos >>
 rect 80 368 110 616
 rect 175 368 205 592
 rect 261 368 291 592
-rect 360 440 560 524
-rect 628 368 658 616
-rect 726 440 756 524
+rect 360 440 680 524
+rect 748 368 778 616
+rect 846 440 876 524
 << ndiff >>
 rect 27 185 80 218
 rect 27 151 35 185
@@ -45,29 +45,29 @@ rect 205 83 216 117
 rect 250 83 261 117
 rect 205 70 261 83
 rect 291 154 345 218
-rect 575 195 628 218
-rect 575 161 583 195
-rect 617 161 628 195
-rect 575 154 628 161
+rect 695 195 748 218
+rect 695 161 703 195
+rect 737 161 748 195
+rect 695 154 748 161
 rect 291 117 360 154
 rect 291 83 303 117
 rect 337 83 360 117
 rect 291 70 360 83
-rect 560 127 628 154
-rect 560 93 583 127
-rect 617 93 628 127
-rect 560 70 628 93
+rect 680 127 748 154
+rect 680 93 703 127
+rect 737 93 748 127
+rect 680 70 748 93
 rect 110 50 160 70
-rect 575 50 628 70
-rect 658 134 711 218
-rect 658 117 726 134
-rect 658 83 669 117
-rect 703 83 726 117
-rect 658 50 726 83
-rect 756 109 877 134
-rect 756 75 835 109
-rect 869 75 877 109
-rect 756 50 877 75
+rect 695 50 748 70
+rect 778 134 831 218
+rect 778 117 846 134
+rect 778 83 789 117
+rect 823 83 846 117
+rect 778 50 846 83
+rect 876 109 929 134
+rect 876 75 887 109
+rect 921 75 929 109
+rect 876 50 929 75
 << pdiff >>
 rect 27 567 80 616
 rect 27 533 35 567
@@ -103,40 +103,40 @@ rect 205 368 261 383
 rect 291 567 345 592
 rect 291 533 303 567
 rect 337 533 345 567
-rect 575 567 628 616
+rect 695 567 748 616
 rect 291 524 345 533
-rect 575 533 583 567
-rect 617 533 628 567
-rect 575 524 628 533
+rect 695 533 703 567
+rect 737 533 748 567
+rect 695 524 748 533
 rect 291 499 360 524
 rect 291 465 303 499
 rect 337 465 360 499
 rect 291 440 360 465
-rect 560 499 628 524
-rect 560 465 583 499
-rect 617 465 628 499
-rect 560 440 628 465
+rect 680 499 748 524
+rect 680 465 703 499
+rect 737 465 748 499
+rect 680 440 748 465
 rect 291 368 345 440
-rect 575 431 628 440
-rect 575 397 583 431
-rect 617 397 628 431
-rect 575 368 628 397
-rect 658 567 711 616
-rect 658 533 669 567
-rect 703 533 711 567
-rect 658 524 711 533
-rect 658 499 726 524
-rect 658 465 669 499
-rect 703 465 726 499
-rect 658 440 726 465
-rect 756 499 809 524
-rect 756 465 767 499
-rect 801 465 809 499
-rect 756 440 809 465
-rect 658 431 711 440
-rect 658 397 669 431
-rect 703 397 711 431
-rect 658 368 711 397
+rect 695 431 748 440
+rect 695 397 703 431
+rect 737 397 748 431
+rect 695 368 748 397
+rect 778 567 831 616
+rect 778 533 789 567
+rect 823 533 831 567
+rect 778 524 831 533
+rect 778 499 846 524
+rect 778 465 789 499
+rect 823 465 846 499
+rect 778 440 846 465
+rect 876 499 929 524
+rect 876 465 887 499
+rect 921 465 929 499
+rect 876 440 929 465
+rect 778 431 831 440
+rect 778 397 789 431
+rect 823 397 831 431
+rect 778 368 831 397
 << ndiffc >>
 rect 35 151 69 185
 rect 35 83 69 117
@@ -144,11 +144,11 @@ rect 126 151 160 185
 rect 126 83 160 117
 rect 216 151 250 185
 rect 216 83 250 117
-rect 583 161 617 195
+rect 703 161 737 195
 rect 303 83 337 117
-rect 583 93 617 127
-rect 669 83 703 117
-rect 835 75 869 109
+rect 703 93 737 127
+rect 789 83 823 117
+rect 887 75 921 109
 << pdiffc >>
 rect 35 533 69 567
 rect 35 465 69 499
@@ -160,20 +160,20 @@ rect 216 519 250 553
 rect 216 451 250 485
 rect 216 383 250 417
 rect 303 533 337 567
-rect 583 533 617 567
+rect 703 533 737 567
 rect 303 465 337 499
-rect 583 465 617 499
-rect 583 397 617 431
-rect 669 533 703 567
-rect 669 465 703 499
-rect 767 465 801 499
-rect 669 397 703 431
+rect 703 465 737 499
+rect 703 397 737 431
+rect 789 533 823 567
+rect 789 465 823 499
+rect 887 465 921 499
+rect 789 397 823 431
 << poly >>
 rect 80 616 110 642
 rect 175 592 205 618
 rect 261 592 291 618
-rect 628 616 658 642
-rect 360 524 560 550
+rect 748 616 778 642
+rect 360 524 680 550
 rect 80 323 110 368
 rect 175 323 205 368
 rect 261 323 291 368
@@ -188,35 +188,35 @@ rect 175 257 291 273
 rect 80 218 110 257
 rect 175 218 205 257
 rect 261 218 291 257
-rect 360 307 560 440
-rect 726 524 756 550
-rect 628 323 658 368
-rect 726 323 756 440
+rect 360 307 680 440
+rect 846 524 876 550
+rect 748 323 778 368
+rect 846 323 876 440
 rect 360 273 409 307
-rect 443 273 560 307
-rect 360 154 560 273
-rect 616 307 670 323
-rect 616 273 626 307
-rect 660 273 670 307
-rect 616 257 670 273
-rect 714 307 768 323
-rect 714 273 724 307
-rect 758 273 768 307
-rect 714 257 768 273
-rect 628 218 658 257
+rect 443 273 680 307
+rect 360 154 680 273
+rect 736 307 790 323
+rect 736 273 746 307
+rect 780 273 790 307
+rect 736 257 790 273
+rect 834 307 888 323
+rect 834 273 844 307
+rect 878 273 888 307
+rect 834 257 888 273
+rect 748 218 778 257
 rect 80 24 110 50
 rect 175 44 205 70
 rect 261 44 291 70
-rect 360 44 560 70
-rect 726 134 756 257
-rect 628 24 658 50
-rect 726 24 756 50
+rect 360 44 680 70
+rect 846 134 876 257
+rect 748 24 778 50
+rect 846 24 876 50
 << polycont >>
 rect 78 273 112 307
 rect 216 273 250 307
 rect 409 273 443 307
-rect 626 273 660 307
-rect 724 273 758 307
+rect 746 273 780 307
+rect 844 273 878 307
 << locali >>
 rect 0 649 31 683
 rect 65 649 127 683
@@ -243,35 +243,35 @@ rect 216 417 250 451
 rect 303 567 337 649
 rect 303 499 337 533
 rect 303 449 337 465
-rect 583 567 617 583
-rect 583 499 617 533
+rect 703 567 737 583
+rect 703 499 737 533
 rect 216 375 250 383
-rect 583 431 617 465
-rect 583 375 617 397
-rect 669 567 703 583
-rect 669 499 703 533
-rect 669 431 703 465
-rect 767 499 801 515
-rect 767 449 801 465
-rect 669 381 703 397
+rect 703 431 737 465
+rect 703 375 737 397
+rect 789 567 823 583
+rect 789 499 823 533
+rect 789 431 823 465
+rect 887 499 921 515
+rect 887 449 921 465
+rect 789 381 823 397
 rect 216 341 337 375
 rect 78 307 112 323
 rect 303 307 337 341
-rect 503 341 617 375
-rect 503 307 537 341
-rect 724 307 758 323
+rect 623 341 737 375
+rect 623 307 657 341
+rect 844 307 878 323
 rect 200 273 216 307
 rect 250 273 266 307
 rect 303 273 409 307
 rect 443 273 459 307
-rect 610 273 626 307
-rect 660 273 676 307
+rect 730 273 746 307
+rect 780 273 796 307
 rect 78 257 112 273
 rect 303 239 337 273
 rect 216 205 337 239
-rect 503 239 537 273
-rect 724 239 758 273
-rect 503 205 758 239
+rect 623 239 657 273
+rect 844 239 878 273
+rect 623 205 878 239
 rect 35 185 69 201
 rect 35 117 69 151
 rect 35 67 69 83
@@ -280,16 +280,16 @@ rect 126 117 160 151
 rect 126 17 160 83
 rect 216 185 250 205
 rect 216 117 250 151
-rect 583 195 617 205
+rect 703 195 737 205
 rect 216 67 250 83
 rect 303 117 337 133
 rect 303 17 337 83
-rect 583 127 617 161
-rect 583 77 617 93
-rect 669 117 703 133
-rect 669 67 703 83
-rect 835 109 869 649
-rect 835 59 869 75
+rect 703 127 737 161
+rect 703 77 737 93
+rect 789 117 823 133
+rect 789 67 823 83
+rect 887 109 921 117
+rect 887 59 921 75
 rect 0 -17 31 17
 rect 65 -17 127 17
 rect 161 -17 223 17
@@ -313,12 +313,14 @@ rect 703 649 737 683
 rect 799 649 833 683
 rect 895 649 929 683
 rect 35 465 69 499
-rect 669 465 703 499
-rect 767 465 801 499
+rect 789 465 823 499
+rect 887 465 921 499
 rect 216 273 250 307
-rect 503 273 537 307
+rect 623 273 657 307
+rect 746 273 780 307
 rect 35 83 69 117
-rect 669 83 703 117
+rect 789 83 823 117
+rect 887 117 921 151
 rect 31 -17 65 17
 rect 127 -17 161 17
 rect 223 -17 257 17
@@ -346,40 +348,50 @@ rect 0 617 960 649
 rect 23 499 81 505
 rect 23 465 35 499
 rect 69 496 81 499
-rect 657 499 715 505
-rect 657 496 669 499
-rect 69 468 669 496
+rect 777 499 835 505
+rect 777 496 789 499
+rect 69 468 789 496
 rect 69 465 81 468
 rect 23 459 81 465
-rect 657 465 669 468
-rect 703 465 715 499
-rect 657 459 715 465
-rect 761 499 807 511
-rect 761 465 767 499
-rect 801 465 807 499
+rect 777 465 789 468
+rect 823 465 835 499
+rect 777 459 835 465
+rect 881 499 927 511
+rect 881 465 887 499
+rect 921 465 927 499
 rect 204 307 262 313
 rect 204 273 216 307
 rect 250 304 262 307
-rect 491 307 549 313
-rect 491 304 503 307
-rect 250 276 503 304
+rect 611 307 669 313
+rect 611 304 623 307
+rect 250 276 623 304
 rect 250 273 262 276
 rect 204 267 262 273
-rect 491 273 503 276
-rect 537 273 549 307
-rect 491 267 549 273
+rect 611 273 623 276
+rect 657 273 669 307
+rect 611 267 669 273
+rect 734 307 792 313
+rect 734 273 746 307
+rect 780 304 792 307
+rect 881 304 927 465
+rect 780 276 927 304
+rect 780 273 792 276
+rect 734 267 792 273
+rect 881 151 927 276
 rect 23 117 81 123
 rect 23 83 35 117
 rect 69 114 81 117
-rect 657 117 715 123
-rect 657 114 669 117
-rect 69 86 669 114
+rect 777 117 835 123
+rect 777 114 789 117
+rect 69 86 789 114
 rect 69 83 81 86
 rect 23 77 81 83
-rect 657 83 669 86
-rect 703 83 715 117
-rect 657 77 715 83
-rect 761 49 807 465
+rect 777 83 789 86
+rect 823 83 835 117
+rect 881 117 887 151
+rect 921 117 927 151
+rect 881 105 927 117
+rect 777 77 835 83
 rect 0 17 960 49
 rect 0 -17 31 17
 rect 65 -17 127 17
@@ -402,7 +414,7 @@ rlabel pwell 0 0 960 332 0 VNB
 port 3 nsew ground bidirectional
 rlabel nwell 0 580 960 666 0 VPB
 port 4 nsew power bidirectional
-rlabel locali 610 273 676 307 0 A
+rlabel locali 730 273 746 307 0 A
 port 5 nsew signal input
 rlabel locali 78 257 112 323 0 B
 port 6 nsew signal input

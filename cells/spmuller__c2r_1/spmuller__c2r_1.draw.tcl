@@ -2,8 +2,14 @@
 # Gate columns, left to right:
 #   C1 QB (NI/PI) | C2 Q, L=1.8 (NK/PK keeper) | A (N1/P1) | B (N0/P0) |
 #   RESET_B (NR/PR) | C6 QB (N2/P2, separate diffusion islands)
-# N chain: Q |NI| VGND |NK| QB |N1| X |N0| Z |NR| VGND     island: X |N2| VPWR
-# P chain: Q |PI| VPWR |PK| QB |P1| Y |P0| VPWR |PR| QB    island: VGND |P2| Y
+# N chain: Q |NI| VGND |NK| QB |N1| X |N0| Z |NR| VGND     island: X |N2| A
+# P chain: Q |PI| VPWR |PK| QB |P1| Y |P0| VPWR |PR| QB    island: Y |P2| A
+# The feedback devices end on A (no static current, see the .spice): both
+# A terminals sit in the right column of the islands, joined by a met1 strap
+# that runs left along the middle band to the A pad.  QB therefore leaves the
+# middle band to A: the QB met1 goes up at x 2.66..2.89 (left of the A pad)
+# and along the top band (y 2.69..2.92) to P1, PR and the C6 pad, which is
+# now at the top of the C6 column.
 # 12 sites (5.76 x 3.33 = 19.18 um^2): the N row sets the width (four
 # min-length gates, the L = 1.8 keeper and the N2 island; two 0.42 NMOS
 # cannot be stacked in the N row height).  The keeper was L = 1.0 in a
@@ -25,13 +31,13 @@ sp::rect poly 1.01 0.22 2.81 3.09        ;# C2  Q   (NK, PK: L = 1.8)
 sp::rect poly 3.15 0.22 3.3 3.09        ;# A   (N1, P1)
 sp::rect poly 3.58 0.22 3.73 3.09        ;# B   (N0, P0)
 sp::rect poly 4.01 0.22 4.16 3.09        ;# RESET_B (NR, PR)
-sp::rect poly 5 0.54 5.15 2.39        ;# C6  QB  (N2, P2)
+sp::rect poly 5 0.54 5.15 2.63        ;# C6  QB  (N2, P2)
 # poly contacts: middle band (A, B, RESET_B pads spread to 0.48 pitch)
 sp::polypad 0.665 1.50                    ;# C1
 sp::polypad 3.175 1.50                    ;# A
 sp::polypad 3.655 1.50                    ;# B
 sp::polypad 4.135 1.50                    ;# RESET_B
-sp::polypad 5.015 1.50                    ;# C6
+sp::polypad 5.075 2.725                   ;# C6, top (QB arrives on the top met1)
 sp::cut polycont 1.51 1.045               ;# C2, above the NK notch
 # --- diffusion contacts
 foreach {x y} {
@@ -46,7 +52,7 @@ foreach {x y} {
     0.28 2.00  0.28 2.40  0.28 2.80
     0.71 2.35  0.71 2.805
     3.01 2.30  3.01 2.805
-    3.44 2.385
+    3.44 2.30
     3.87 2.805
     4.3 2.805
     4.86 1.985  5.29 1.985
@@ -59,32 +65,31 @@ sp::rect locali 0.625 2.185 0.795 3.33    ;# VPWR (PI)
 sp::rect locali 2.925 0.34 3.095 1.0      ;# QB (N1)
 sp::rect locali 2.925 2.135 3.095 2.97    ;# QB (PK, P1)
 sp::rect locali 3.275 0.795 5.025 0.965   ;# X: chain to N2
-sp::rect locali 3.275 2.30 5.375 2.47     ;# Y: chain to P2
-sp::rect locali 5.205 1.82 5.375 2.47     ;# Y at P2
+sp::rect locali 3.275 2.215 4.945 2.385   ;# Y: chain to P2
+sp::rect locali 4.775 1.82 4.945 2.385    ;# Y at P2
 sp::rect locali 3.785 2.64 3.955 3.33     ;# VPWR (P0, PR)
 sp::rect locali 4.135 0 4.465 0.59        ;# VGND (NR)
 sp::rect locali 4.215 2.64 4.385 2.97     ;# QB (PR)
-sp::rect locali 5.205 0.715 5.375 1.045   ;# VPWR (N2)
-sp::rect locali 4.695 1.90 5.025 2.07     ;# VGND (P2)
-sp::rect locali 4.395 1.335 5.1 1.505    ;# QB to the C6 pad
+sp::rect locali 5.205 0.715 5.375 1.045   ;# A (N2)
+sp::rect locali 5.205 1.82 5.375 2.15     ;# A (P2)
 # --- met1
-# QB spine and drops
-sp::rect metal1 0.55 1.15 4.595 1.30
+# QB: spine from the C1 pad, up left of the A pad, along the top band
+sp::rect metal1 0.55 1.15 2.89 1.30
 sp::cut mcon 0.665 1.50
 sp::rect metal1 0.55 1.15 0.78 1.645
+sp::rect metal1 2.66 0.77 2.89 2.92
 sp::cut mcon 3.01 0.915
-sp::cut mcon 3.01 2.30
-sp::rect metal1 2.895 0.77 3.125 2.445
+sp::rect metal1 2.66 0.77 3.125 1.06
+sp::cut mcon 3.01 2.805
 sp::cut mcon 4.3 2.805
-sp::rect metal1 4.185 1.15 4.415 2.92
-sp::rect metal1 4.155 2.69 4.445 2.92
-sp::cut mcon 4.48 1.42
-sp::rect metal1 4.365 1.15 4.595 1.565
-# VGND strap for P2, VPWR strap for N2
-sp::cut mcon 4.86 1.985
-sp::rect metal1 4.745 0 4.975 2.13
+sp::cut mcon 5.075 2.805
+sp::rect metal1 2.66 2.69 5.22 2.92
+# A: pad to both feedback terminals
+sp::cut mcon 3.175 1.50
+sp::rect metal1 3.06 1.355 5.405 1.645
 sp::cut mcon 5.29 0.88
-sp::rect metal1 5.175 0.735 5.405 3.33
+sp::cut mcon 5.29 1.985
+sp::rect metal1 5.175 0.735 5.405 2.13
 # --- signal pins (li1)
 sp::pin A locali 3.09 1.335 3.26 1.665 input signal 5
 sp::pin B locali 3.57 1.335 3.74 1.665 input signal 6

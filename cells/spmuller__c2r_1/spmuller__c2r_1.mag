@@ -1,11 +1,9 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797390392
+timestamp 1797398068
 << checkpaint >>
-rect -1298 1964 2412 1975
-rect -1298 -928 2450 1964
-rect -1298 -1309 2412 -928
+rect -1298 -1309 2450 1975
 << nwell >>
 rect -38 332 1190 704
 << pwell >>
@@ -86,10 +84,10 @@ rect 577 477 630 508
 rect 577 443 585 477
 rect 619 443 630 477
 rect 577 368 630 443
-rect 660 494 716 592
-rect 660 460 671 494
-rect 705 460 716 494
-rect 660 368 716 460
+rect 660 477 716 592
+rect 660 443 671 477
+rect 705 443 716 477
+rect 660 368 716 443
 rect 746 578 802 592
 rect 746 544 757 578
 rect 791 544 802 578
@@ -123,7 +121,7 @@ rect 125 544 159 578
 rect 585 544 619 578
 rect 125 453 159 487
 rect 585 443 619 477
-rect 671 460 705 494
+rect 671 443 705 477
 rect 757 544 791 578
 rect 843 544 877 578
 rect 955 380 989 414
@@ -141,11 +139,14 @@ rect 150 283 160 317
 rect 84 267 160 283
 rect 84 218 114 267
 rect 202 226 562 508
-rect 1000 452 1030 478
+rect 988 562 1042 578
+rect 988 528 998 562
+rect 1032 528 1042 562
+rect 988 512 1042 528
+rect 1000 452 1030 512
 rect 630 333 660 368
 rect 716 333 746 368
 rect 802 333 832 368
-rect 1000 333 1030 368
 rect 608 317 662 333
 rect 608 283 618 317
 rect 652 283 662 317
@@ -158,16 +159,12 @@ rect 800 317 854 333
 rect 800 283 810 317
 rect 844 283 854 317
 rect 800 267 854 283
-rect 976 317 1030 333
-rect 976 283 986 317
-rect 1020 283 1030 317
-rect 976 267 1030 283
 rect 202 192 285 226
 rect 319 192 562 226
 rect 630 218 660 267
 rect 716 218 746 267
 rect 802 218 832 267
-rect 1000 218 1030 267
+rect 1000 218 1030 368
 rect 202 154 562 192
 rect 1000 108 1030 134
 rect 84 44 114 70
@@ -177,10 +174,10 @@ rect 716 44 746 70
 rect 802 44 832 70
 << polycont >>
 rect 116 283 150 317
+rect 998 528 1032 562
 rect 618 283 652 317
 rect 714 283 748 317
 rect 810 283 844 317
-rect 986 283 1020 317
 rect 285 192 319 226
 << locali >>
 rect 0 649 31 683
@@ -208,13 +205,14 @@ rect 757 578 791 649
 rect 757 528 791 544
 rect 843 578 877 594
 rect 843 528 877 544
-rect 655 460 671 494
-rect 705 460 1075 494
+rect 998 512 1032 528
+rect 655 443 671 477
+rect 705 443 989 477
 rect 585 427 619 443
-rect 1041 414 1075 460
 rect 39 226 73 383
-rect 939 380 955 414
-rect 989 380 1005 414
+rect 955 414 989 443
+rect 955 364 989 380
+rect 1041 414 1075 430
 rect 1041 364 1075 380
 rect 116 317 150 333
 rect 116 267 150 283
@@ -223,10 +221,7 @@ rect 618 267 652 283
 rect 714 317 748 333
 rect 714 267 748 283
 rect 810 317 844 333
-rect 986 317 1020 333
 rect 810 267 844 283
-rect 913 283 986 301
-rect 913 267 1020 283
 rect 39 202 285 226
 rect 73 192 285 202
 rect 319 192 335 226
@@ -271,11 +266,13 @@ rect 799 649 833 683
 rect 895 649 929 683
 rect 991 649 1025 683
 rect 1087 649 1121 683
+rect 585 544 619 578
 rect 843 544 877 578
-rect 585 443 619 477
-rect 955 380 989 414
+rect 998 562 1032 578
+rect 998 544 1032 562
+rect 1041 380 1075 414
 rect 116 283 150 317
-rect 879 267 913 301
+rect 618 283 652 317
 rect 585 166 619 200
 rect 1041 159 1075 193
 rect 31 -17 65 17
@@ -306,33 +303,32 @@ rect 929 649 991 683
 rect 1025 649 1087 683
 rect 1121 649 1152 683
 rect 0 617 1152 649
-rect 831 578 889 584
-rect 831 544 843 578
-rect 877 544 889 578
-rect 831 538 889 544
-rect 579 477 625 489
-rect 579 443 585 477
-rect 619 443 625 477
+rect 532 578 1044 584
+rect 532 544 585 578
+rect 619 544 843 578
+rect 877 544 998 578
+rect 1032 544 1044 578
+rect 532 538 1044 544
 rect 110 317 156 329
 rect 110 283 116 317
 rect 150 283 156 317
 rect 110 260 156 283
-rect 579 260 625 443
-rect 837 313 883 538
-rect 949 414 995 426
-rect 949 380 955 414
-rect 989 380 995 414
-rect 837 301 919 313
-rect 837 267 879 301
-rect 913 267 919 301
-rect 837 260 919 267
-rect 110 230 919 260
-rect 579 200 625 230
-rect 579 166 585 200
+rect 532 260 578 538
+rect 1035 414 1081 426
+rect 1035 380 1041 414
+rect 1075 380 1081 414
+rect 1035 329 1081 380
+rect 612 317 1081 329
+rect 612 283 618 317
+rect 652 283 1081 317
+rect 612 271 1081 283
+rect 110 230 578 260
+rect 532 212 578 230
+rect 532 200 625 212
+rect 532 166 585 200
 rect 619 166 625 200
-rect 579 154 625 166
-rect 949 49 995 380
-rect 1035 193 1081 617
+rect 532 154 625 166
+rect 1035 193 1081 271
 rect 1035 159 1041 193
 rect 1075 159 1081 193
 rect 1035 147 1081 159
@@ -360,7 +356,7 @@ rlabel pwell 0 0 1152 332 0 VNB
 port 3 nsew ground bidirectional
 rlabel nwell 0 580 1152 666 0 VPB
 port 4 nsew power bidirectional
-rlabel locali 618 267 652 333 0 A
+rlabel locali 618 267 652 283 0 A
 port 5 nsew signal input
 rlabel locali 714 267 748 333 0 B
 port 6 nsew signal input

@@ -7,7 +7,7 @@
 *   pull-down stack  QB -N1(A)- X -N0(B)- Z -NR(RESET_B)- VGND
 *   pull-up stack    QB -P1(A)- Y -P0(B)- VPWR
 *   reset pull-up    PR: QB to VPWR, gate RESET_B
-*   feedback pair    N2: X to VPWR, gate QB     P2: Y to VGND, gate QB
+*   feedback pair    N2: X to A, gate QB        P2: Y to A, gate QB
 *   keeper           NK, PK (W 0.42, L 1.8), gate Q, on QB
 *   output inverter  NI / PI: QB -> Q
 *
@@ -21,6 +21,20 @@
 * With RESET_B = 1 the cell is the c2_1 C-element: Q rises on A = B = 1,
 * falls on A = B = 0, holds otherwise.
 *
+* Feedback to A, not to the rails (no static current).  The feedback
+* devices end on the gate input of the stack device next to QB (A: N1 and
+* P1), and X / Y are the nodes directly below / above that device.  With N2
+* on VPWR and P2 on VGND (the earlier circuit) a hold state with disagreeing
+* inputs had a rail-to-rail path: A = 0, B = 1, Q = 0 (QB = 1): VPWR -N2- X
+* -N0- Z -NR- VGND, 110 uA at tt; A = 1, B = 0, Q = 1 (QB = 0): VPWR -P0- Y
+* -P2- VGND, 54 uA.  Now N2 only conducts when QB is high and then ties X to
+* A: if A = 0, N1 is off and X at 0 V draws nothing; if A = 1, X sits near
+* A - Vt as before.  Same for P2 (on when QB is low, Y tied to A).  Every
+* hold state, also every input state under RESET_B = 0 (NR off, PR on, QB =
+* 1, N2 ties X to A, P1/P0/P2 cannot reach VGND), draws leakage only: 0.3 to
+* 0.6 nA at tt, below 3.6 nA at ss (schematic, every stable state).  While A
+* is 1 (0 on the p side) the feedback still fights the transition exactly as
+* before, so with A = B tied the circuit is still the Schmitt trigger.
 * The feedback pair sets the hysteresis; it cannot hold QB while the inputs
 * disagree (X or Y is left floating), so the keeper makes the cell static.
 * NK must lose against the two-PMOS pull-up stack when A = B = 0 clears the
@@ -47,10 +61,10 @@
 XNR Z RESET_B VGND VNB sky130_fd_pr__nfet_01v8 w=0.74 l=0.15
 XN0 X B Z VNB sky130_fd_pr__nfet_01v8 w=0.74 l=0.15
 XN1 QB A X VNB sky130_fd_pr__nfet_01v8 w=0.74 l=0.15
-XN2 VPWR QB X VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XN2 A QB X VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XP0 Y B VPWR VPB sky130_fd_pr__pfet_01v8 w=1.12 l=0.15
 XP1 QB A Y VPB sky130_fd_pr__pfet_01v8 w=1.12 l=0.15
-XP2 VGND QB Y VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XP2 A QB Y VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 XPR QB RESET_B VPWR VPB sky130_fd_pr__pfet_01v8 w=1.12 l=0.15
 XNK QB Q VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=1.8
 XPK QB Q VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=1.8

@@ -19,11 +19,29 @@
 * Circuit (c2_1's C-element with B = not Aout, three output inverters):
 *   NA/PA     AB = not Aout
 *   stacks    QB -N1(Rin)- X -N0(AB)- VGND     QB -P1(Rin)- Y -P0(AB)- VPWR
-*   feedback  N2: X to VPWR, gate QB           P2: Y to VGND, gate QB
-*   keeper    NK, PK (W 0.42, L 1.0) from QB to the rails, gate Rout
+*   feedback  N2: X to Rin, gate QB            P2: Y to Rin, gate QB
+*   keeper    NK (W 0.42, L 1.8), PK (W 0.42, L 1.0) from QB to the rails,
+*             gate Rout
 *   outputs   Rout, Ain, Lt: three inverters from QB (NO*/PO*), so each
 *             pin has its own driver and a load on one does not slow the
 *             others' inputs (the keeper gate is Rout).
+* Feedback far terminals on Rin, not on the rails: Rin gates the stack
+* devices next to QB (N1, P1) and X / Y are the nodes just below them.
+* With N2 on VPWR and P2 on VGND the pair conducted rail to rail in the
+* hold states where Rin and AB disagree (VPWR-N2-X-N0-VGND with Rin = 0,
+* AB = 1, QB = 1; VPWR-P0-Y-P2-VGND with Rin = 1, AB = 0, QB = 0): about
+* 139 / 54 uA at tt.  Tied to Rin, the feedback device that is on has Rin
+* on one end and X (or Y) pulled to Rin's level through N1 (P1) or N0 (P0)
+* on the other, or it is off, so no stable state draws static current.
+* While Rin is 1 (0 for P2) it still lifts X (pulls Y) against the stack,
+* so with Rin = AB tied the core is still the Schmitt trigger.
+* NK L = 1.8 (was 1.0): the reset (Rin = 0, Aout = 1 from Rout = 1) is a
+* fight of the 2-high PMOS stack against NK; with L 1.0 it failed at ss and
+* sf, -40 C, 1.6 V (QB held low, Rout stayed at 1.6 V), as in c2_1.
+* PK stays at L 1.0: it restores QB = 1 when Rin+ comes soon after Rout-
+* (N1 turns on and shares QB's charge with X, which N2 left at Rin = 0).
+* With PK at L 1.8 too, the ring test (tests/checks/lctrl_ring.tcl) failed
+* at ss: QB sat near 0.9 V for about 0.7 ns and Lt did not swing fully.
 * Feedback ratio drawn (interim, as c2_1):
 *   n side beta2/beta0 = (0.42/0.15)/(0.74/0.15) = 0.568
 *   p side beta2/beta0 = (0.42/0.15)/(1.12/0.15) = 0.375
@@ -32,11 +50,11 @@ XNA AB Aout VGND VNB sky130_fd_pr__nfet_01v8 w=0.74 l=0.15
 XPA AB Aout VPWR VPB sky130_fd_pr__pfet_01v8 w=1.12 l=0.15
 XN0 X AB VGND VNB sky130_fd_pr__nfet_01v8 w=0.74 l=0.15
 XN1 QB Rin X VNB sky130_fd_pr__nfet_01v8 w=0.74 l=0.15
-XN2 VPWR QB X VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XN2 Rin QB X VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XP0 Y AB VPWR VPB sky130_fd_pr__pfet_01v8 w=1.12 l=0.15
 XP1 QB Rin Y VPB sky130_fd_pr__pfet_01v8 w=1.12 l=0.15
-XP2 VGND QB Y VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
-XNK QB Rout VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=1
+XP2 Rin QB Y VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XNK QB Rout VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=1.8
 XPK QB Rout VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=1
 XNO1 Rout QB VGND VNB sky130_fd_pr__nfet_01v8 w=0.74 l=0.15
 XPO1 Rout QB VPWR VPB sky130_fd_pr__pfet_01v8 w=1.12 l=0.15

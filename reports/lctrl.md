@@ -22,14 +22,14 @@ Circuit: the c2_1 C-element (series stacks, Schmitt feedback pair N2/P2, weak ke
 
 | cell | width (um) | sites | area (um^2) |
 |---|---|---|---|
-| spmuller__lctrl_1 | 6.72 | 14 | 22.38 |
+| spmuller__lctrl_1 | 7.20 | 15 | 23.98 |
 | sky130_fd_sc_hs__maj3_1 | 3.84 | 8 | 12.79 |
 | sky130_fd_sc_hs__inv_1 | 1.44 | 3 | 4.80 |
 | sky130_fd_sc_hs__buf_1 | 1.92 | 4 | 6.39 |
 | stand-in A: maj3_1 + inv_1 | | | 17.58 |
 | stand-in B: maj3_1 + inv_1 + buf_1 | | | 23.98 |
 
-Kit: `$FLOW_HOME/platforms/sky130hs/lef/sky130_fd_sc_hs_merged.lef` (the row this library abuts). Stand-in B is the kit netlist with the same pins and drive: maj3_1 with its output fed back as the C-element (Q = Rout = Ain), inv_1 for not Aout, and buf_1 to drive Lt (a latch-enable line should not hang on the maj3's own feedback node). spmuller__lctrl_1: 22.38 um^2 = 93 % of stand-in B (below). Stand-in A (one output net for all three signals, no separate Lt driver) is 17.58 um^2: the cell is NOT below it (three output drivers, the Aout inverter and the 1.0 um keeper cost 14 sites; sharing one driver between two pins would need a library rule for two pins on one net).
+Kit: `$FLOW_HOME/platforms/sky130hs/lef/sky130_fd_sc_hs_merged.lef` (the row this library abuts). Stand-in B is the kit netlist with the same pins and drive: maj3_1 with its output fed back as the C-element (Q = Rout = Ain), inv_1 for not Aout, and buf_1 to drive Lt (a latch-enable line should not hang on the maj3's own feedback node). spmuller__lctrl_1: 23.98 um^2 = 100 % of stand-in B (NOT below). Stand-in A (one output net for all three signals, no separate Lt driver) is 17.58 um^2: the cell is NOT below it (three output drivers, the Aout inverter and the 1.0 um keeper cost 14 sites; sharing one driver between two pins would need a library rule for two pins on one net).
 
 The keeper is c2_1's hold path as specified for this cell (W 0.42, L 1.0). c2_1 has since moved to L 1.8 because the reset fight (two-high PMOS stack against the keeper NMOS) fails at ss / sf, -40 C, 1.6 V; this cell shares that weakness (see reports/cold.md). With L 1.8 the keeper column grows by 0.8 um: 16 sites, above stand-in B.
 
@@ -39,5 +39,5 @@ Three controllers C0 -> C1 -> C2 closed through a behavioural environment stage 
 
 | corner | result | complete handshakes C0/C1/C2 | cycle time (Rout0 rise to rise) | largest period deviation | largest Lt - Rout skew | largest Ain - Rout skew |
 |---|---|---|---|---|---|---|
-| tt (25 C, 1.8 V) | PASS | 38/38/38 | 2.001 ns | 8.4 ps | +140 ps | -61 ps |
-| ss (100 C, 1.6 V) | PASS | 51/50/50 | 2.308 ns | 5.6 ps | +226 ps | -83 ps |
+| tt (25 C, 1.8 V) | PASS | 44/44/44 | 1.735 ns | 6.8 ps | +127 ps | -82 ps |
+| ss (100 C, 1.6 V) | PASS | 52/52/52 | 2.224 ns | 30.1 ps | +218 ps | -107 ps |
