@@ -353,13 +353,14 @@ if {$report} {
         append md "hang on the maj3's own feedback node). "
         append md [format "%s: %.2f um^2 = %.0f %% of stand-in B (%s). " $cell $ao [expr {100*$ao/$a2}] [expr {$ao < $a2 ? "below" : "NOT below"}]]
         append md [format "Stand-in A (one output net for all three signals, no separate Lt driver) is %.2f um^2: the cell is %s it " $a1 [expr {$ao < $a1 ? "below" : "NOT below"}]]
-        append md "(three output drivers, the Aout inverter and the 1.0 um keeper cost 14 sites; sharing one driver between two "
+        append md "(three output drivers, the Aout inverter and the keeper column (NK L 1.8) cost 15 sites; sharing one driver between two "
         append md "pins would need a library rule for two pins on one net).\n\n"
     }
-    append md "The keeper is c2_1's hold path as specified for this cell (W 0.42, L 1.0). c2_1 has since moved to L 1.8 "
-    append md "because the reset fight (two-high PMOS stack against the keeper NMOS) fails at ss / sf, -40 C, 1.6 V; "
-    append md "this cell shares that weakness (see reports/cold.md). With L 1.8 the keeper column grows by 0.8 um: "
-    append md "16 sites, above stand-in B.\n\n"
+    append md "Keeper: NK W 0.42 L 1.8 (the reset fight, a two-high PMOS stack against NK, fails at ss / sf, -40 C, 1.6 V "
+    append md "with L 1.0), PK W 0.42 L 1.0: with PK at L 1.8 the ring fails at tt, because when Rin rises soon after "
+    append md "Rout falls, N1 shares QB's charge with X (held at Rin = 0 by the feedback device) and only PK restores QB. "
+    append md "The Schmitt feedback pair N2 / P2 has its far terminal on Rin (not on the rails): no static current in any "
+    append md "hold state.\n\n"
     append md "## Ring test (R+C extracted netlist)\n\n"
     append md "Three controllers C0 -> C1 -> C2 closed through a behavioural environment stage E = C(Rout2, not Ain0) "
     append md "that holds the one token; 2 fF per link, 20 fF on each Lt; bench reset forces all controllers to 0 "

@@ -29,9 +29,9 @@ Circuit: the c2_1 C-element (series stacks, Schmitt feedback pair N2/P2, weak ke
 | stand-in A: maj3_1 + inv_1 | | | 17.58 |
 | stand-in B: maj3_1 + inv_1 + buf_1 | | | 23.98 |
 
-Kit: `$FLOW_HOME/platforms/sky130hs/lef/sky130_fd_sc_hs_merged.lef` (the row this library abuts). Stand-in B is the kit netlist with the same pins and drive: maj3_1 with its output fed back as the C-element (Q = Rout = Ain), inv_1 for not Aout, and buf_1 to drive Lt (a latch-enable line should not hang on the maj3's own feedback node). spmuller__lctrl_1: 23.98 um^2 = 100 % of stand-in B (NOT below). Stand-in A (one output net for all three signals, no separate Lt driver) is 17.58 um^2: the cell is NOT below it (three output drivers, the Aout inverter and the 1.0 um keeper cost 14 sites; sharing one driver between two pins would need a library rule for two pins on one net).
+Kit: `$FLOW_HOME/platforms/sky130hs/lef/sky130_fd_sc_hs_merged.lef` (the row this library abuts). Stand-in B is the kit netlist with the same pins and drive: maj3_1 with its output fed back as the C-element (Q = Rout = Ain), inv_1 for not Aout, and buf_1 to drive Lt (a latch-enable line should not hang on the maj3's own feedback node). spmuller__lctrl_1: 23.98 um^2 = 100 % of stand-in B (NOT below). Stand-in A (one output net for all three signals, no separate Lt driver) is 17.58 um^2: the cell is NOT below it (three output drivers, the Aout inverter and the keeper column (NK L 1.8) cost 15 sites; sharing one driver between two pins would need a library rule for two pins on one net).
 
-The keeper is c2_1's hold path as specified for this cell (W 0.42, L 1.0). c2_1 has since moved to L 1.8 because the reset fight (two-high PMOS stack against the keeper NMOS) fails at ss / sf, -40 C, 1.6 V; this cell shares that weakness (see reports/cold.md). With L 1.8 the keeper column grows by 0.8 um: 16 sites, above stand-in B.
+Keeper: NK W 0.42 L 1.8 (the reset fight, a two-high PMOS stack against NK, fails at ss / sf, -40 C, 1.6 V with L 1.0), PK W 0.42 L 1.0: with PK at L 1.8 the ring fails at tt, because when Rin rises soon after Rout falls, N1 shares QB's charge with X (held at Rin = 0 by the feedback device) and only PK restores QB. The Schmitt feedback pair N2 / P2 has its far terminal on Rin (not on the rails): no static current in any hold state.
 
 ## Ring test (R+C extracted netlist)
 
