@@ -9,7 +9,8 @@ source [file dirname [info script]]/checks/common.tcl
 need_env PDK_ROOT
 set cell spmuller__c2_1
 set D $root/build/damage
-file delete -force $D
+# only this test's own folders (other damage tests write beside them)
+foreach d {a_li_spacing b_contact c_inner_node d_lef_pin} { file delete -force $D/$d }
 file mkdir $D
 
 # apply Magic commands to a copy of the cell, return the copy's folder

@@ -31,6 +31,10 @@ foreach c $cells {
     # keeper fight is hardest are measured by scripts/cold.tcl into
     # reports/cold.md (known failures there are open work, see that report).
     foreach corner {tt ss} { lappend cmds [list tclsh tests/checks/sim.tcl $c $corner] }
+    # hold-state supply current (no DC path in any stable state)
+    if {![regexp {__(fill|tap|decap)_} $c]} {
+        foreach corner {tt ss} { lappend cmds [list tclsh tests/checks/static.tcl $c $corner] }
+    }
 }
 lappend cmds [list tclsh tests/checks/drc.tcl --abut {*}$cells]
 lappend cmds [list tclsh tests/checks/sanity.tcl]
@@ -44,6 +48,7 @@ foreach c $cells {
     lappend cmds [list tclsh tests/checks/liberty.tcl resim $c]
 }
 lappend cmds [list tclsh tests/damage_liberty.tcl]
+lappend cmds [list tclsh tests/damage_static.tcl]
 if {"spmuller__ac2_1" in $cells} { lappend cmds [list tclsh tests/damage_ac2.tcl] }
 if {"spmuller__mutex_1" in $cells} { lappend cmds [list tclsh tests/checks/mutex.tcl] }
 if {"spmuller__lctrl_1" in $cells} { lappend cmds [list tclsh tests/checks/lctrl_ring.tcl] }
