@@ -16,11 +16,17 @@
 # One ngspice process per corner (tt 25 C, ss 100 C, ff -40 C, sf 25 C,
 # fs 25 C: the Liberty corner temperatures), all at VDD = --vdd.  Inside it:
 #   * a gate sweep 0..VDD (5 mV) of every device in saturation (VD = VDD)
-#     at four source-bulk biases VSB = 0, 0.15, 0.30, 0.45 V, and at
+#     at four source-bulk biases VSB = 0, 0.15, 0.30, 0.45 V, at VD = VDD/2
+#     with VSB = 0 (still saturated over the fit window; the threshold
+#     shift against VD = VDD gives the DIBL coefficient st.tcl uses for the
+#     feedback device of the input variant, whose drain is at Vi), and at
 #     VDS = 13 mV (~phi_t/2, linear region) with VSB = 0;
-#   * DC up and down sweeps (1 mV) of the input of three transistor-level
-#     Schmitt triggers (paper Fig. 1: N0 N1 0.74, P0 P1 1.12, N2 P2 of width
-#     W2 = 0.42 / 0.84 / 1.68; no keeper), sharing one input source.
+#   * a slow triangular transient (100 us each way) of the input of six
+#     transistor-level Schmitt triggers sharing one input source: paper
+#     Fig. 1 (N0 N1 0.74, P0 P1 1.12, N2 P2 of width W2 = 0.42 / 0.84 /
+#     1.68; no keeper), once with the feedback pair's far terminals on the
+#     rails (the paper's circuit, `rail`) and once on the input (`input`,
+#     the spmuller C-elements' circuit with the inputs tied; st.tcl far).
 #
 # Extraction method: square-law fit in strong inversion, matched to the
 # model.  st.tcl's device law (paper eq. 16) in saturation with the bulk
@@ -98,16 +104,16 @@ proc fit::dev_netlist {devs vdd} {
         set m [model_name $type]
         set cases {}
         foreach v $vsbs { lappend cases sat $v }
-        lappend cases lin 0
+        lappend cases lin 0 sath 0
         set k 0
         foreach {kind vsb} $cases {
             set id ${name}_$k
             if {$type eq "n"} {
-                set vd [expr {$kind eq "sat" ? $vdd : $vsb + $vlin}]
+                set vd [expr {$kind eq "sat" ? $vdd : ($kind eq "sath" ? 0.5*$vdd : $vsb + $vlin)}]
                 append t "Vfd$id fd$id 0 $vd\nVfs$id fs$id 0 $vsb\n"
                 append t "Xf$id fd$id fg fs$id 0 $m w=$w l=$l\n"
             } else {
-                set vd [expr {$kind eq "sat" ? 0 : $vdd - $vsb - $vlin}]
+                set vd [expr {$kind eq "sat" ? 0 : ($kind eq "sath" ? 0.5*$vdd : $vdd - $vsb - $vlin)}]
                 append t "Vfd$id fd$id 0 $vd\nVfs$id fs$id 0 [expr {$vdd - $vsb}]\n"
                 append t "Xf$id fd$id fgp fs$id fdd $m w=$w l=$l\n"
             }
@@ -233,6 +239,7 @@ proc fit::dev_extract {file devs vecs temp} {
             if {$nm ne $name} continue
             set id [dict get $d $vec]
             if {$kind eq "lin"} { set lin $id; continue }
+            if {$kind eq "sath"} { set sath $id; continue }
             set r [sqlaw $vg $id]
             if {$r eq ""} {
                 if {$vsb == 0} { error "no square-law fit for $name at VSB = 0" }
@@ -246,8 +253,12 @@ proc fit::dev_extract {file devs vecs temp} {
         lassign [line $xs $vts] a nslope
         lassign [gmid $vg $lin $temp] vtgm nsub
         set beta [expr {$nslope*$m0*$m0}]
+        # DIBL: threshold at |VDS| = VDD/2 against VDD (VSB = 0), per volt
+        set vdd [lindex $vg end]
+        set rh [sqlaw $vg $sath]
+        set dibl [expr {$rh eq "" ? 0.0 : ([lindex $rh 0] - $vt0)/(0.5*$vdd)}]
         dict set out $name [dict create vt $vt0 beta $beta bwl [expr {$beta/($w/$l)}] \
-            n $nslope m $m0 vtgm $vtgm nsub $nsub vts $vts w $w l $l type $type]
+            n $nslope m $m0 vtgm $vtgm nsub $nsub vts $vts w $w l $l type $type dibl $dibl]
     }
     return $out
 }
@@ -262,7 +273,8 @@ proc fit::st_params {ext nname pname n2name p2name vdd} {
                 ratio [expr {[{*}$g $n2name beta]/$bn}] \
                 ratiop [expr {[{*}$g $p2name beta]/$bp}] \
                 kp [expr {$bp/$bn}] \
-                vtn2 [{*}$g $n2name vt] vtp2 [expr {-[{*}$g $p2name vt]}]]
+                vtn2 [{*}$g $n2name vt] vtp2 [expr {-[{*}$g $p2name vt]}] \
+                dibl [{*}$g $n2name dibl] diblp [{*}$g $p2name dibl]]
 }
 
 # Model predictions for a parameter dict: dict method -> {ViH ViL ViW}
@@ -367,18 +379,26 @@ proc fit::_collect {fh} {
 }
 
 # ------------------------------------------------------------ this script
+# topologies: rail (N2 drain on VDD, P2 drain on GND: paper Fig. 1) and
+# input (both on the input vi); instances o$k (rail) and oi$k (input)
+namespace eval fit { variable topos {rail "" input i} }
 proc fit::st_netlist {w2s vdd ramp} {
+    variable topos
     set n [model_name n]; set p [model_name p]
-    set t "* transistor-level Schmitt triggers (paper Fig. 1), no keeper\nVin vi 0 PWL(0 0 $ramp $vdd [expr {2*$ramp}] 0)\n"
-    set k 0
-    foreach w2 $w2s {
-        append t "XN0_$k x$k vi 0 0 $n w=0.74 l=0.15\n"
-        append t "XN1_$k o$k vi x$k 0 $n w=0.74 l=0.15\n"
-        append t "XN2_$k fdd o$k x$k 0 $n w=$w2 l=0.15\n"
-        append t "XP0_$k y$k vi fdd fdd $p w=1.12 l=0.15\n"
-        append t "XP1_$k o$k vi y$k fdd $p w=1.12 l=0.15\n"
-        append t "XP2_$k 0 o$k y$k fdd $p w=$w2 l=0.15\n"
-        incr k
+    set t "* transistor-level Schmitt triggers (paper Fig. 1 and its input variant), no keeper\nVin vi 0 PWL(0 0 $ramp $vdd [expr {2*$ramp}] 0)\n"
+    foreach {topo s} $topos {
+        set fn [expr {$topo eq "rail" ? "fdd" : "vi"}]
+        set fp [expr {$topo eq "rail" ? "0" : "vi"}]
+        set k 0
+        foreach w2 $w2s {
+            append t "XN0_$s$k x$s$k vi 0 0 $n w=0.74 l=0.15\n"
+            append t "XN1_$s$k o$s$k vi x$s$k 0 $n w=0.74 l=0.15\n"
+            append t "XN2_$s$k $fn o$s$k x$s$k 0 $n w=$w2 l=0.15\n"
+            append t "XP0_$s$k y$s$k vi fdd fdd $p w=1.12 l=0.15\n"
+            append t "XP1_$s$k o$s$k vi y$s$k fdd $p w=1.12 l=0.15\n"
+            append t "XP2_$s$k $fp o$s$k y$s$k fdd $p w=$w2 l=0.15\n"
+            incr k
+        }
     }
     return $t
 }
@@ -408,7 +428,9 @@ proc fit::main {argv} {
         set ::fit::vecs $vecs
         set deck "* fit $c\n[libline $c [dict get $corners $c]]$dnet[st_netlist $w2s $vdd $ramp]"
         set outs {}
-        for {set k 0} {$k < [llength $w2s]} {incr k} { lappend outs v(o$k) }
+        foreach {topo s} $::fit::topos {
+            for {set k 0} {$k < [llength $w2s]} {incr k} { lappend outs v(o$s$k) }
+        }
         append deck ".control\nset wr_singlescale\nset wr_vecnames\noption numdgt=12\n"
         append deck [dev_control $vdd $vecs dev.dat]
         append deck "tran [expr {$ramp/5000.0}] [expr {2*$ramp}] 0 [expr {$ramp/$::fit::nstep}]\n"
@@ -427,15 +449,18 @@ proc fit::main {argv} {
         set ext [dev_extract [file join $dir dev.dat] $devs $::fit::vecs $temp]
         dict set rows $c $ext
         set tr [read_wrdata [file join $dir tran.dat]]
-        set k 0
-        foreach w2 $w2s {
-            set tag [format %03d [expr {int(round($w2*100))}]]
-            set sp [switch_points [dict get $tr scale] [dict get $tr v(vi)] \
-                        [dict get $tr v(o$k)] $vdd $ramp]
-            set p [fit_params_w2 $ext $tag $vdd]
-            dict set cmp $c $w2 [dict create spice $sp \
-                                     model [predict $p] params $p]
-            incr k
+        foreach {topo s} $::fit::topos {
+            set k 0
+            foreach w2 $w2s {
+                set tag [format %03d [expr {int(round($w2*100))}]]
+                set sp [switch_points [dict get $tr scale] [dict get $tr v(vi)] \
+                            [dict get $tr v(o$s$k)] $vdd $ramp]
+                set p [fit_params_w2 $ext $tag $vdd]
+                dict set p far $topo
+                dict set cmp $c [list $w2 $topo] [dict create spice $sp \
+                                         model [predict $p] params $p]
+                incr k
+            }
         }
     }
     set tall [expr {([clock milliseconds] - $t0)/1000.0}]
@@ -461,39 +486,43 @@ proc fit::print_tables {sel rows cmp vdd} {
     variable devs
     puts "### Fitted parameters (square law in strong inversion; VDS = VDD = $vdd V for saturation)"
     puts ""
-    puts "| corner | device | VT (V) | n | beta (uA/V^2) | beta/(W/L) (uA/V^2) | VT gm/ID (V) | n_sub |"
-    puts "|---|---|---|---|---|---|---|---|"
+    puts "| corner | device | VT (V) | n | beta (uA/V^2) | beta/(W/L) (uA/V^2) | DIBL (mV/V) | VT gm/ID (V) | n_sub |"
+    puts "|---|---|---|---|---|---|---|---|---|"
     foreach c $sel {
         foreach {name type w l} $devs {
             set d [dict get $rows $c $name]
-            puts [format "| %s | %sfet %.2f/%.2f | %.4f | %.3f | %.1f | %.2f | %.4f | %.3f |" \
+            puts [format "| %s | %sfet %.2f/%.2f | %.4f | %.3f | %.1f | %.2f | %.1f | %.4f | %.3f |" \
                       $c $type $w $l [dict get $d vt] [dict get $d n] [expr {1e6*[dict get $d beta]}] \
-                      [expr {1e6*[dict get $d bwl]}] [dict get $d vtgm] [dict get $d nsub]]
+                      [expr {1e6*[dict get $d bwl]}] [expr {1e3*[dict get $d dibl]}] [dict get $d vtgm] [dict get $d nsub]]
         }
     }
     puts ""
     puts "### Model parameters per feedback width W2 (N0 = N1 = 0.74, P0 = P1 = 1.12, L = 0.15)"
     puts ""
-    puts "| corner | W2 | ratio N (bN2/bN0) | ratio P (bP2/bP0) | kp (bP0/bN0) | VTN | VTP | VTN2 | VTP2 | nN | nP |"
-    puts "|---|---|---|---|---|---|---|---|---|---|---|"
+    puts "| corner | W2 | ratio N (bN2/bN0) | ratio P (bP2/bP0) | kp (bP0/bN0) | VTN | VTP | VTN2 | VTP2 | DIBL N2 / P2 (mV/V) | nN | nP |"
+    puts "|---|---|---|---|---|---|---|---|---|---|---|---|"
     foreach c $sel {
-        dict for {w2 r} [dict get $cmp $c] {
+        dict for {key r} [dict get $cmp $c] {
+            lassign $key w2 topo
+            if {$topo ne "rail"} continue
             set p [dict get $r params]
-            puts [format "| %s | %.2f | %.3f | %.3f | %.3f | %.4f | %.4f | %.4f | %.4f | %.3f | %.3f |" \
+            puts [format "| %s | %.2f | %.3f | %.3f | %.3f | %.4f | %.4f | %.4f | %.4f | %.1f / %.1f | %.3f | %.3f |" \
                       $c $w2 [dict get $p ratio] [dict get $p ratiop] [dict get $p kp] \
                       [dict get $p vtn] [dict get $p vtp] [dict get $p vtn2] [dict get $p vtp2] \
+                      [expr {1e3*[dict get $p dibl]}] [expr {1e3*[dict get $p diblp]}] \
                       [dict get $p nn] [dict get $p np]]
         }
     }
     puts ""
     puts "### Hysteresis, model vs ngspice (VDD = $vdd V, mV; error = model - ngspice)"
     puts ""
-    puts "| corner | W2 | ngspice ViH / ViL / ViW | numerical ViH / ViL / ViW | err | (20)-(23) per network | err | (24)/(25) | err | classical (2) | err | equal networks | err |"
-    puts "|---|---|---|---|---|---|---|---|---|---|---|---|---|"
+    puts "| corner | feedback to | W2 | ngspice ViH / ViL / ViW | numerical ViH / ViL / ViW | err | (20)-(23) per network | err | (24)/(25) | err | classical (2) | err | equal networks | err |"
+    puts "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"
     foreach c $sel {
-        dict for {w2 r} [dict get $cmp $c] {
+        dict for {key r} [dict get $cmp $c] {
+            lassign $key w2 topo
             set s [dict get $r spice]
-            set line [format "| %s | %.2f | %s |" $c $w2 [join [lmap x $s {mv $x}] " / "]]
+            set line [format "| %s | %s | %.2f | %s |" $c $topo $w2 [join [lmap x $s {mv $x}] " / "]]
             foreach m {numerical generalnp eq2425 classical equalnet} {
                 set v [dict get $r model $m]
                 append line " [join [lmap x $v {mv $x}] { / }] |"
@@ -513,12 +542,13 @@ proc fit::write_csv {csv sel rows cmp} {
         foreach {name type w l} $devs {
             set d [dict get $rows $c $name]
             puts $fh [join [list device $c $name [dict get $d vt] [dict get $d n] [dict get $d beta] \
-                                [dict get $d bwl] [dict get $d vtgm] [dict get $d nsub] ""] ,]
+                                [dict get $d bwl] [dict get $d vtgm] [dict get $d nsub] [dict get $d dibl]] ,]
         }
-        dict for {w2 r} [dict get $cmp $c] {
-            puts $fh [join [concat [list hyst_spice $c $w2] [dict get $r spice] {"" "" "" ""}] ,]
+        dict for {key r} [dict get $cmp $c] {
+            lassign $key w2 topo
+            puts $fh [join [concat [list hyst_spice_$topo $c $w2] [dict get $r spice] {"" "" "" ""}] ,]
             foreach m {numerical generalnp eq2425 classical equalnet} {
-                puts $fh [join [concat [list hyst_$m $c $w2] [dict get $r model $m] {"" "" "" ""}] ,]
+                puts $fh [join [concat [list hyst_${m}_$topo $c $w2] [dict get $r model $m] {"" "" "" ""}] ,]
             }
         }
     }

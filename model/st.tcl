@@ -19,7 +19,18 @@
 #   N0: GND-X,  gate Vi          P0: VDD-Y, gate Vi
 #   N1: X-Vo,   gate Vi          P1: Y-Vo,  gate Vi
 #   N2: VDD-X,  gate Vo          P2: Y-GND, gate Vo
-# All NMOS bulks at GND, all PMOS bulks at VDD.  Strengths are normalised to
+# All NMOS bulks at GND, all PMOS bulks at VDD.
+# Feedback topology (parameter `far`, `farp` for the P side; not in the
+# paper): `rail` (default, the paper's circuit above) or `input`, where the
+# feedback device's far terminal is the input instead of the rail:
+#   N2: Vi-X, gate Vo            P2: Y-Vi, gate Vo
+# This is the spmuller C-elements' circuit with the inputs tied: there the
+# far terminal is the gate input of the stack device next to QB, so with
+# split inputs no hold state has a rail-to-rail path through the feedback
+# device (no static current), while with the inputs tied the circuit is
+# still a Schmitt trigger (N2 still lifts X while Vo is high, but only to
+# Vi instead of VDD, so its current is smaller at the same beta2: the
+# window is narrower than the rail variant's, mostly through ViH).  Strengths are normalised to
 # beta0 = 1; `ratio` is beta2/beta0 and `beta1` is beta1/beta0.  The P network
 # uses the same betas as the N network (the paper's assumption).
 #
@@ -65,10 +76,16 @@ proc st::params {args} {
     set p [dict create ratio 1.0 vtn 0.2 vtp -0.2 vdd 1.0 nn 1.0 np 1.0 \
                beta1 1.0 step 0.001 coarse 16 full 0 \
                kp 1.0 ratiop "" beta1p "" vtn2 "" vtp2 "" \
-               keepn 0.0 keepp 0.0 vtkn "" vtkp "" invn 1.0 invp ""]
+               keepn 0.0 keepp 0.0 vtkn "" vtkp "" invn 1.0 invp "" \
+               far rail farp "" dibl 0.0 diblp ""]
     foreach {k v} $args {
         if {![dict exists $p $k]} { error "unknown parameter '$k'" }
         dict set p $k $v
+    }
+    foreach k {far farp} {
+        if {[dict get $p $k] ni {rail input ""} || [dict get $p far] eq ""} {
+            error "parameter $k must be 'rail' or 'input', got '[dict get $p $k]'"
+        }
     }
     return $p
 }
@@ -79,6 +96,11 @@ proc st::params {args} {
 #   ratiop  betaP2/betaP0, default = ratio;  beta1p betaP1/betaP0, default = beta1
 #   vtn2    threshold of the feedback NMOS N2, default = vtn
 #   vtp2    threshold of the feedback PMOS P2, default = vtp
+#   dibl    drain-induced threshold shift of N2 (V/V, default 0): N2's
+#           threshold is vtn2 + dibl*(VDD - V(far terminal)), i.e. vtn2 is
+#           the threshold with the drain at VDD (where model/fit.tcl fits
+#           it).  Acts only in the input variant (in the rail variant N2's
+#           drain is always at VDD).  diblp: the same for P2 (default dibl).
 # The N network keeps beta0 = 1; the P half's current is scaled by kp.
 # Keeper (the C-element cells' weak feedback on the output node, not in the
 # paper; off by default):
@@ -87,6 +109,13 @@ proc st::params {args} {
 #   invn, invp    output inverter NI, PI strengths in betaN0 (default 1, kp);
 #                 the inverter gives Q(vo), which gates NK (vo->GND) and
 #                 PK (VDD->vo).  Only st::numerical models the keeper.
+# Feedback topology: far (N side) / farp (P side, default = far), `rail` or
+# `input` (see the circuit above).  numerical, classical and generalnp
+# model both; eq3, eq15 and general are the paper's rail-variant formulas
+# and return n/a for `input`.
+proc st::input_fb {p} {
+    expr {[dict get $p far] eq "input" || [st::get $p farp far] eq "input"}
+}
 proc st::get {p k {dflt ""}} {
     set v [dict get $p $k]
     if {$v eq ""} { return [dict get $p $dflt] }
@@ -96,22 +125,24 @@ proc st::get {p k {dflt ""}} {
 # ------------------------------------------------------------ device / halves
 # One half circuit (the N network, or the P network in mirror coordinates).
 # vi, vo: gate input and output, vt > 0, n slope factor, b1 b2 strengths
-# (b0 = 1), vdd rail of the feedback device's far terminal.
+# (b0 = 1), vdd rail; vfar the feedback device's far terminal (default vdd,
+# the rail variant; vi for the input variant).
 # Solves KCL at the internal node x; returns the x found and the current
 # flowing from the output node into the half (through the series device).
 # x0 is the warm-start guess.
-proc st::half {vi vo vt n b1 b2 vdd x0 {vt2 ""}} {
+proc st::half {vi vo vt n b1 b2 vdd x0 {vt2 ""} {vfar ""}} {
     if {$vt2 eq ""} { set vt2 $vt }
+    if {$vfar eq ""} { set vfar $vdd }
     set pin [expr {($vi - $vt) / $n}]    ;# pinch-off of the two input devices
     set pfb [expr {($vo - $vt2) / $n}]   ;# pinch-off of the feedback device
-    # F(x) = I(fb: vdd->x) + I(series: vo->x) - I(bottom: x->0), decreasing.
+    # F(x) = I(fb: vfar->x) + I(series: vo->x) - I(bottom: x->0), decreasing.
     set lo 0.0; set hi $vdd
     set x $x0
     if {$x < $lo || $x > $hi} { set x [expr {0.5*$vdd}] }
     for {set it 0} {$it < 200} {incr it} {
         set a [expr {$pfb - $x}];   if {$a < 0} { set a 0.0 }
         set c [expr {$pin - $x}];   if {$c < 0} { set c 0.0 }
-        set e [expr {$pfb - $vdd}]; if {$e < 0} { set e 0.0 }
+        set e [expr {$pfb - $vfar}]; if {$e < 0} { set e 0.0 }
         set g [expr {$pin - $vo}];  if {$g < 0} { set g 0.0 }
         set f0 [expr {$pin > 0 ? $pin*$pin : 0.0}]
         set F [expr {$b2*($a*$a - $e*$e) + $b1*($c*$c - $g*$g) - ($f0 - $c*$c)}]
@@ -136,11 +167,16 @@ proc st::half {vi vo vt n b1 b2 vdd x0 {vt2 ""}} {
 # beta0).  Updates the warm-start caches st::X and st::Yu.
 proc st::G {vi vo} {
     variable P; variable X; variable Yu
-    lassign [st::half $vi $vo $P(vtn) $P(nn) $P(b1) $P(b2) $P(vdd) $X $P(vtn2)] X iN
+    set fn [expr {$P(far) eq "input" ? $vi : $P(vdd)}]
+    set fp [expr {$P(farp) eq "input" ? $P(vdd) - $vi : $P(vdd)}]
+    # feedback thresholds with the drain (far terminal) below VDD (DIBL)
+    set vt2n [expr {$P(vtn2) + $P(dibl)*($P(vdd) - $fn)}]
+    set vt2p [expr {-$P(vtp2) + $P(diblp)*($P(vdd) - $fp)}]
+    lassign [st::half $vi $vo $P(vtn) $P(nn) $P(b1) $P(b2) $P(vdd) $X $vt2n $fn] X iN
     # P network in mirror coordinates u = VDD - v
     lassign [st::half [expr {$P(vdd) - $vi}] [expr {$P(vdd) - $vo}] \
                  [expr {-$P(vtp)}] $P(np) $P(b1p) $P(b2p) $P(vdd) $Yu \
-                 [expr {-$P(vtp2)}]] Yu iP
+                 $vt2p $fp] Yu iP
     # The N half's return is scaled by nn, P half by np (eq. 16/17 form);
     # the P half is in units of betaP0 = kp * betaN0.
     set g [expr {$P(kp)*$iP - $iN}]
@@ -238,6 +274,8 @@ proc st::load {p} {
     set P(keep) [expr {$P(keepn) > 0 || $P(keepp) > 0}]
     set P(vtkn) [st::get $p vtkn vtn];   set P(vtkp) [st::get $p vtkp vtp]
     set P(invn) [dict get $p invn];      set P(invp) [st::get $p invp kp]
+    set P(far) [dict get $p far];        set P(farp) [st::get $p farp far]
+    set P(dibl) [dict get $p dibl];      set P(diblp) [st::get $p diblp dibl]
 }
 
 # Full quasi-static sweep.  Returns dict with ViH ViL ViW and, if `curve`
@@ -309,14 +347,48 @@ proc st::numerical {p} { return [st::sweep $p] }
 # unequal networks ViH uses `ratio` and ViL `ratiop`; a feedback threshold
 # vtn2 (vtp2) different from vtn (vtp) enters through N2's (P2's) overdrive.
 # With the defaults these are exactly (2a)-(2b).
+# Input variant (far = input): the same classical condition (N1 at the edge
+# of conduction, X = Vi - VTN, N0 saturated, N0 current = N2 current, n = 1)
+# but N2's far terminal is Vi instead of VDD, so N2 is in triode while
+# Vi < VDD - VTN2:
+#   (Vi - VTN)^2 = b2 [ (VDD - VTN2 - Vi + VTN)^2 - q(VDD - VTN2 - Vi)^2 ]
+# (q(x) = max(x,0)^2); the left side rises and the right side falls with
+# Vi, so the root is found by bisection on (VTN, VDD).  Where N2 saturates
+# at the trip (Vi >= VDD - VTN2, strong feedback) it equals (2a).  ViL is
+# the mirror image.
 proc st::classical {p} {
     set vdd [dict get $p vdd]; set vtn [dict get $p vtn]; set vtp [dict get $p vtp]
     set vtn2 [st::get $p vtn2 vtn]; set vtp2 [st::get $p vtp2 vtp]
-    set s  [expr {sqrt([dict get $p ratio])}]
-    set sp [expr {sqrt([st::get $p ratiop ratio])}]
-    set vih [expr {($vtn + ($vdd - $vtn2 + $vtn)*$s) / (1.0 + $s)}]
-    set vil [expr {($vtp + $vdd + ($vtp2 - $vtp)*$sp) / (1.0 + $sp)}]
+    set r [dict get $p ratio]; set rp [st::get $p ratiop ratio]
+    set s  [expr {sqrt($r)}]
+    set sp [expr {sqrt($rp)}]
+    if {[dict get $p far] eq "input"} {
+        set vih [st::classical_input $vdd $vtn $vtn2 $r [dict get $p dibl]]
+    } else {
+        set vih [expr {($vtn + ($vdd - $vtn2 + $vtn)*$s) / (1.0 + $s)}]
+    }
+    if {[st::get $p farp far] eq "input"} {
+        set u [st::classical_input $vdd [expr {-$vtp}] [expr {-$vtp2}] $rp [st::get $p diblp dibl]]
+        set vil [expr {$u eq "" ? "" : $vdd - $u}]
+    } else {
+        set vil [expr {($vtp + $vdd + ($vtp2 - $vtp)*$sp) / (1.0 + $sp)}]
+    }
+    if {$vih eq "" || $vil eq ""} { return [list $vih $vil ""] }
     return [list $vih $vil [expr {$vih - $vil}]]
+}
+# ViH of the input variant's classical condition (see above); vt, vt2 > 0;
+# dibl: N2's threshold is vt2 + dibl (VDD - Vi).
+proc st::classical_input {vdd vt vt2 r {dibl 0.0}} {
+    set f [list apply {{vdd vt vt2 r dibl vi} {
+        set vt2 [expr {$vt2 + $dibl*($vdd - $vi)}]
+        set a [expr {$vdd - $vt2 - $vi}]
+        set b [expr {$a + $vt}]
+        set qa [expr {$a > 0 ? $a*$a : 0.0}]
+        set qb [expr {$b > 0 ? $b*$b : 0.0}]
+        return [expr {($vi - $vt)*($vi - $vt) - $r*($qb - $qa)}]
+    }} $vdd $vt $vt2 $r $dibl]
+    if {$r <= 0} { return $vt }
+    return [st::bisect $f $vt $vdd 400]
 }
 
 # Inverter switching threshold (equal N and P strengths, n = 1).
@@ -328,6 +400,7 @@ proc st::vmid {p} {
 # Width from reference [4] of the paper (paper eq. 3, beta0 = beta1).  The
 # formula gives only a width; thresholds are reported centred on vmid.
 proc st::eq3 {p} {
+    if {[st::input_fb $p]} { return [list "" "" ""] }
     dict with p {}
     if {$ratio <= 0} { set w 0.0 } else {
         set w [expr {($vdd + 0.5*($vtp - $vtn)) / (1.0 + sqrt(1.0/$ratio))}]
@@ -339,6 +412,7 @@ proc st::eq3 {p} {
 # Weak-feedback width (paper eq. 15; derived there for VTN = -VTP, n = 1);
 # thresholds centred on vmid, as in the paper's weak-feedback expansions.
 proc st::eq15 {p} {
+    if {[st::input_fb $p]} { return [list "" "" ""] }
     dict with p {}
     set veff [expr {$vdd - $vtn + $vtp}]
     set w [expr {0.25*$ratio*pow(sqrt(1.0/(1.0 + $beta1)) + 2.0*$vtn/$veff, 2)*$veff}]
@@ -386,6 +460,7 @@ proc st::gres {nr nself r b1 vt veff h} {
 # physical root is the one nearest the inverter point (largest H, L), so we
 # scan from H = VEFF downwards (where the residual is positive).
 proc st::general {p} {
+    if {[st::input_fb $p]} { return [list "" "" ""] }
     dict with p {}
     set veff [expr {$vdd - $vtn + $vtp}]
     set r $ratio
@@ -418,10 +493,15 @@ proc st::general {p} {
 # precision below the wide-loop ratio (VEFF/VTP)^2 (see reports/schmitt.md).
 #   self network  : vt n b0(=1) b1 b2 vt2 (feedback device threshold)
 #   other network : vto no k (= its beta0 / self beta0) b1o (its b1/b0)
-proc st::gen_side {vdd vt n b1 b2 vt2 vto no k b1o} {
+#   inp           : 1 for the input variant (feedback far terminal at Vi:
+#                   N2's current loses the term q((VOH - VT2)/n - Vi)^2,
+#                   zero for the rail variant)
+#   dibl          : N2's threshold is vt2 + dibl (VDD - Vi) (input variant)
+proc st::gen_side {vdd vt n b1 b2 vt2 vto no k b1o {inp 0} {dibl 0.0}} {
     set al [expr {$b2/(1.0 + $b2)}]
     set beq [expr {$k*$b1o/(1.0 + $b1o)}]      ;# series P0-P1, in self beta0
-    set f [list apply {{vdd vt n b1 b2 vt2 vto no beq al vi} {
+    set f [list apply {{vdd vt n b1 b2 vt2 vto no beq al inp dibl vi} {
+        if {$inp} { set vt2 [expr {$vt2 + $dibl*($vdd - $vi)}] }
         set a [expr {($vi - $vt)/$n}]
         if {$a <= 0} { return -1.0 }
         set H [expr {$vdd - $vto - $vi}]       ;# other network's overdrive
@@ -429,23 +509,26 @@ proc st::gen_side {vdd vt n b1 b2 vt2 vto no k b1o} {
             # opposing network off: VOH = VDD, I(N1) = 0, VX = a: the
             # threshold is where N0 and N2 carry equal current (classical)
             set c [expr {max(($vdd - $vt2)/$n - $a, 0.0)}]
-            return [expr {$a*$a - $b2*$c*$c}]
+            set e [expr {$inp ? max(($vdd - $vt2)/$n - $vi, 0.0) : 0.0}]
+            return [expr {$a*$a - $b2*($c*$c - $e*$e)}]
         }
         set voh [expr {$vdd - (1.0 - $al)*$H/$no}]
         set c [expr {($voh - $vt2)/$n}]
-        # KCL at X: b0[a^2-(a-x)^2] - b1 (a-x)^2 - b2 q(c-x)^2 = 0, x in [0,a]
+        set e [expr {$inp ? max($c - $vi, 0.0) : 0.0}]
+        # KCL at X: b0[a^2-(a-x)^2] - b1 (a-x)^2 - b2 [q(c-x)^2 - q(c-far)^2] = 0,
+        # x in [0,a] (far = VDD: last term 0; far = Vi: e^2)
         set lo 0.0; set hi $a
         for {set i 0} {$i < 100} {incr i} {
             set x [expr {0.5*($lo + $hi)}]
             set cx [expr {$c - $x}]; if {$cx < 0} { set cx 0.0 }
-            set F [expr {$a*$a - ($a-$x)*($a-$x) - $b1*($a-$x)*($a-$x) - $b2*$cx*$cx}]
+            set F [expr {$a*$a - ($a-$x)*($a-$x) - $b1*($a-$x)*($a-$x) - $b2*($cx*$cx - $e*$e)}]
             if {$F < 0} { set lo $x } else { set hi $x }
         }
         set iN1 [expr {$n*$b1*($a-$x)*($a-$x)}]
         set u [expr {$H/$no}]; set d [expr {$u - ($vdd - $voh)}]
         set iP1 [expr {$no*$beq*($u*$u - $d*$d)}]
         return [expr {$iN1 - $iP1}]
-    }} $vdd $vt $n $b1 $b2 $vt2 $vto $no $beq $al]
+    }} $vdd $vt $n $b1 $b2 $vt2 $vto $no $beq $al $inp $dibl]
     return [st::bisect $f [expr {$vt + 1e-9}] $vdd 2000]
 }
 
@@ -456,8 +539,10 @@ proc st::generalnp {p} {
     set nn [dict get $p nn]; set np [dict get $p np]; set kp [dict get $p kp]
     set b1 [dict get $p beta1]; set b2 [dict get $p ratio]
     set b1p [st::get $p beta1p beta1]; set b2p [st::get $p ratiop ratio]
-    set vih [st::gen_side $vdd $vtn $nn $b1 $b2 $vtn2 $vtp $np $kp $b1p]
-    set u   [st::gen_side $vdd $vtp $np $b1p $b2p $vtp2 $vtn $nn [expr {1.0/$kp}] $b1]
+    set in  [expr {[dict get $p far] eq "input"}]
+    set inp [expr {[st::get $p farp far] eq "input"}]
+    set vih [st::gen_side $vdd $vtn $nn $b1 $b2 $vtn2 $vtp $np $kp $b1p $in [dict get $p dibl]]
+    set u   [st::gen_side $vdd $vtp $np $b1p $b2p $vtp2 $vtn $nn [expr {1.0/$kp}] $b1 $inp [st::get $p diblp dibl]]
     if {$vih eq "" || $u eq ""} { return [list "" "" ""] }
     set vil [expr {$vdd - $u}]
     return [list $vih $vil [expr {$vih - $vil}]]
@@ -486,13 +571,17 @@ proc st::write_table {p outdir} {
     file mkdir $outdir
     set csv [file join $outdir schmitt_table.csv]
     set fh [open $csv w]
+    # input variant: also eqs. 20-23 (generalnp), its only closed form
+    # besides the classical condition
+    set methods $st::methods
+    if {[st::input_fb $p]} { lappend methods generalnp }
     set hdr [list ratio]
-    foreach m $st::methods { lappend hdr ${m}_ViH ${m}_ViL ${m}_ViW }
+    foreach m $methods { lappend hdr ${m}_ViH ${m}_ViL ${m}_ViW }
     puts $fh [join $hdr ,]
     foreach r [st::table_ratios] {
         dict set p ratio $r
         set row [list [format %.6g $r]]
-        dict for {m v} [st::all $p] { foreach x $v { lappend row [st::fmt $x] } }
+        foreach m $methods { foreach x [st::$m $p] { lappend row [st::fmt $x] } }
         puts $fh [join $row ,]
     }
     close $fh
@@ -536,7 +625,9 @@ proc st::usage {} {
     return "usage: tclsh model/st.tcl \[--ratio R\] \[--vtn V\] \[--vtp V\] \[--vdd V\]\
 \[--n N | --nn N --np N\] \[--beta1 B\] \[--step S\] \[--full\] \[--table OUTDIR\]\
 \[--kp K\] \[--ratiop R\] \[--beta1p B\] \[--vtn2 V\] \[--vtp2 V\]\
-(unequal networks: also prints 'generalnp', eqs. 20-23 solved per network)"
+\[--far rail|input\] \[--farp rail|input\] \[--dibl S\] \[--diblp S\]\
+(unequal networks or --far/--farp: also prints 'generalnp', eqs. 20-23 solved per network;\
+--far input: feedback far terminal at the input instead of the rail, eq3/eq15/general n/a)"
 }
 
 proc st::main {argv} {
@@ -544,16 +635,24 @@ proc st::main {argv} {
     set table ""
     set numkeys {--ratio ratio --vtn vtn --vtp vtp --vdd vdd --nn nn --np np \
                      --beta1 beta1 --step step --kp kp --ratiop ratiop \
-                     --beta1p beta1p --vtn2 vtn2 --vtp2 vtp2}
+                     --beta1p beta1p --vtn2 vtn2 --vtp2 vtp2 --dibl dibl --diblp diblp}
     set unequal 0
     for {set i 0} {$i < [llength $argv]} {incr i} {
         set a [lindex $argv $i]
         switch -- $a {
             -h - --help { puts [st::usage]; return 0 }
             --full { dict set p full 1; continue }
+            --far - --farp {
+                if {$i + 1 >= [llength $argv]} { return -code error "option $a needs a value" }
+                set v [lindex $argv [incr i]]
+                if {$v ni {rail input}} { return -code error "option $a expects 'rail' or 'input', got '$v'" }
+                dict set p [string range $a 2 end] $v
+                set unequal 1
+                continue
+            }
         }
         if {$a ni {--ratio --vtn --vtp --vdd --n --nn --np --beta1 --step --table
-                   --kp --ratiop --beta1p --vtn2 --vtp2}} {
+                   --kp --ratiop --beta1p --vtn2 --vtp2 --dibl --diblp}} {
             return -code error "unknown option '$a'"
         }
         if {$i + 1 >= [llength $argv]} { return -code error "option $a needs a value" }
@@ -563,7 +662,7 @@ proc st::main {argv} {
             return -code error "option $a expects a number, got '$v'"
         }
         if {$a eq "--n"} { dict set p nn $v; dict set p np $v; continue }
-        if {$a in {--kp --ratiop --beta1p --vtn2 --vtp2}} { set unequal 1 }
+        if {$a in {--kp --ratiop --beta1p --vtn2 --vtp2 --dibl --diblp}} { set unequal 1 }
         dict set p [dict get $numkeys $a] $v
     }
     dict with p {

@@ -16,10 +16,20 @@
 # Prints markdown tables; work files in build/<cell>/window_<corner>/.
 #
 # What is a C-element here: the hand-written schematic cells/<cell>/<cell>.spice
-# has a Schmitt feedback pair: an NMOS with a channel terminal on VPWR and a
-# PMOS with a channel terminal on VGND, both gated by the same node (QB).
-# Their other terminals are the stack nodes X (NMOS) and Y (PMOS).  Cells
-# without such a pair are not C-elements (window::analyse returns "").
+# has a Schmitt feedback pair, an NMOS and a PMOS gated by the same node (QB),
+# each from a stack node (X for the NMOS, Y for the PMOS) to its far terminal,
+# which is either
+#   * the rail (VPWR for the NMOS, VGND for the PMOS): the paper's Fig. 1
+#     (topology `rail`), or
+#   * the gate input of the stack device of the same type that connects X
+#     (Y) to QB (topology `input`: no static current in any hold state; with
+#     the inputs tied the far terminal is at Vi, st.tcl far = input).
+# A far terminal on another node (drcd2_1's N side: a node pulled up from
+# the top devices' inputs through pass devices) is recognised as `node` and
+# modelled as `input` (an approximation: with the inputs tied that node sits
+# about a threshold below Vi).
+# N and P side are recognised separately.  Cells without such a pair are not
+# C-elements (window::analyse returns "").
 #
 # Drawn feedback ratio (what reports/schmitt.md states and
 # tests/checks/window.tcl checks): per device, by drawn W/L,
@@ -135,22 +145,53 @@ proc window::touches {dev node} {
 # Returns dict: qb x y fbn fbp railn outn railp outp keep ratio_n ratio_p
 # weff (effective W/L of the rail-side / output-side networks with all
 # inputs on) ...
-proc window::analyse {devs} {
-    set fbn {}; set fbp {}
+# Feedback device candidates of one type: list of {dev x far topology}.
+#   rail : a channel terminal on the rail (VPWR for the NMOS, VGND for the
+#          PMOS), the other terminal is x;
+#   input: the far terminal is the gate node of another stack device of the
+#          same type (the "top" device) whose channel runs from x to the
+#          feedback device's own gate node (QB).
+proc window::fbcands {devs type rail} {
+    set out {}
     foreach d $devs {
-        if {[dict get $d type] eq "n" && [touches $d VPWR]} { lappend fbn $d }
-        if {[dict get $d type] eq "p" && [touches $d VGND]} { lappend fbp $d }
+        if {[dict get $d type] ne $type} continue
+        set g [dict get $d g]
+        foreach far [list [dict get $d d] [dict get $d s]] {
+            set x [other $d $far]
+            if {$x eq $far || $x in {VPWR VGND}} continue
+            if {$far eq $rail} { lappend out [list $d $x $far rail]; continue }
+            if {$far in {VPWR VGND} || $far eq $g} continue
+            # x must be joined to g (QB) by a stack device t of the same type;
+            # far = the gate of such a t: input; far = another node (e.g.
+            # drcd2_1's N side, a node driven from the top devices' inputs
+            # through pass devices): node, modelled as input (approximation)
+            set topo ""; set top ""
+            foreach t $devs {
+                if {[dict get $t type] ne $type || [dict get $t name] eq [dict get $d name]} continue
+                if {[touches $t $g] && [other $t $g] eq $x && [dict get $t g] ne $g} {
+                    if {[dict get $t g] eq $far} { set topo input; set top [dict get $t name]; break }
+                    set topo node; set top [dict get $t name]
+                }
+            }
+            if {$topo ne ""} { lappend out [list $d $x $far $topo $top] }
+        }
     }
+    return $out
+}
+
+proc window::analyse {devs} {
     set pair ""
-    foreach a $fbn {
-        foreach b $fbp {
-            if {[dict get $a g] eq [dict get $b g]} { set pair [list $a $b] }
+    foreach a [fbcands $devs n VPWR] {
+        foreach b [fbcands $devs p VGND] {
+            if {[dict get [lindex $a 0] g] eq [dict get [lindex $b 0] g]} { set pair [list $a $b] }
         }
     }
     if {$pair eq ""} { return "" }
-    lassign $pair fn fp
+    lassign $pair ca cb
+    lassign $ca fn xn farn topon
+    lassign $cb fp yp farp topop
     set qb [dict get $fn g]
-    set res [dict create qb $qb fbn $fn fbp $fp]
+    set res [dict create qb $qb fbn $fn fbp $fp far_n $farn far_p $farp topo_n $topon topo_p $topop]
     # output inverter: the other devices gated by QB; its output node(s);
     # keeper: devices gated by an inverter output with a channel terminal on QB
     set invout {}
@@ -164,14 +205,14 @@ proc window::analyse {devs} {
     foreach d $devs {
         if {[touches $d $qb] && [dict get $d g] in $invout} { lappend keep [dict get $d name] }
     }
-    foreach side {n p} fb [list $fn $fp] rail {VGND VPWR} {
-        set x [other $fb [expr {$side eq "n" ? "VPWR" : "VGND"}]]
+    foreach side {n p} fb [list $fn $fp] rail {VGND VPWR} x [list $xn $yp] {
         dict set res [expr {$side eq "n" ? "x" : "y"}] $x
         # stack devices of this type: not the feedback device, not the
         # output inverter, not the keeper
         set stack {}
         foreach d $devs {
             if {[dict get $d type] ne $side || [dict get $d name] eq [dict get $fb name]} continue
+            if {[dict get $d name] in [list [dict get $fn name] [dict get $fp name]]} continue
             if {[dict get $d g] eq $qb} continue       ;# output inverter
             if {[dict get $d name] in $keep} continue   ;# keeper
             lappend stack $d
@@ -448,6 +489,12 @@ proc window::model_params {info ext vdd} {
     dict set p beta1 [expr {$b1(n)/$b0(n)}]; dict set p ratio [expr {$b2(n)/$b0(n)}]
     dict set p beta1p [expr {$b1(p)/$b0(p)}]; dict set p ratiop [expr {$b2(p)/$b0(p)}]
     dict set p kp [expr {$b0(p)/$b0(n)}]
+    # feedback topology (rail / input) and, for the input variant, the
+    # feedback devices' DIBL (their drain is at Vi, not at VDD)
+    dict set p far [string map {node input} [dict get $info topo_n]]
+    dict set p farp [string map {node input} [dict get $info topo_p]]
+    dict set p dibl [dict get [dict get $ext [devkey [dict get $info fbn]]] dibl]
+    dict set p diblp [dict get [dict get $ext [devkey [dict get $info fbp]]] dibl]
     # keeper and inverter (one device each per type expected; several in
     # parallel add up); thresholds of the keeper devices
     foreach side {n p} {
@@ -641,10 +688,11 @@ proc window::main {argv} {
     puts "## $cell"
     puts ""
     set fn [dict get $info fbn]; set fp [dict get $info fbp]
-    puts [format "Schematic: QB = %s, X = %s, Y = %s; feedback %s (N %s/%s), %s (P %s/%s); keeper %s" \
+    puts [format "Schematic: QB = %s, X = %s, Y = %s; feedback %s (N %s/%s, X to %s: %s), %s (P %s/%s, Y to %s: %s); keeper %s" \
               [dict get $info qb] [dict get $info x] [dict get $info y] \
-              [dict get $fn name] [dict get $fn w] [dict get $fn l] \
-              [dict get $fp name] [dict get $fp w] [dict get $fp l] [join [dict get $info keep] {, }]]
+              [dict get $fn name] [dict get $fn w] [dict get $fn l] [dict get $info far_n] [dict get $info topo_n] \
+              [dict get $fp name] [dict get $fp w] [dict get $fp l] [dict get $info far_p] [dict get $info topo_p] \
+              [join [dict get $info keep] {, }]]
     puts [format "Drawn ratio (per device W/L): N side %s, P side %s" \
               [fmtr [dict get $info ratio_n]] [fmtr [dict get $info ratio_p]]]
     puts [format "Effective W/L with all inputs on: N rail %.3f out %.3f fb %.3f; P rail %.3f out %.3f fb %.3f" \

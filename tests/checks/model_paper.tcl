@@ -5,6 +5,14 @@
 #     tclsh tests/checks/model_paper.tcl
 # Prints "PASS model <name>" or "FAIL model <name>: <detail>" per test and
 # exits 1 if anything failed.
+# The checks named input_* cover the input variant of the feedback (the
+# feedback transistor's far terminal at Vi instead of the rail, st.tcl
+# parameter far = input; the spmuller C-elements' circuit), which the paper
+# does not treat: there the statements checked are physical consequences
+# (N2 carries less current at the same beta2, so the loop is narrower; once
+# N2 saturates at the trip its far terminal no longer matters, so the wide
+# loop is the paper's) and agreement of the two independent solutions of
+# the same device law (numerical sweep, eqs. 20-23 per network).
 
 set here [file dirname [file normalize [info script]]]
 set root [file dirname [file dirname $here]]
@@ -79,6 +87,8 @@ proc pred_weak {num p} {
 }
 
 set num [numtable $P]
+set Pin $P; dict set Pin far input
+set numin [numtable $Pin]
 
 check classical_zero_at_0.36 {
     set p $P; dict set p ratio $rZero
@@ -165,7 +175,63 @@ check symmetric_loop {
     set bad
 }
 
+# ---- input variant (far = input)
+# eqs. 20-23 (st::generalnp) solved with the far terminal at Vi against the
+# numerical sweep: measured within 2.1 mV over the table ratios (1 mV grid);
+# 5 mV allowed.  The rail-variant numerical results differ from it by up to
+# 13 mV (negative control below).
+proc pred_input_gnp {num p tol} {
+    foreach {r v} $num {
+        dict set p ratio $r
+        set gw [lindex [st::generalnp $p] 2]
+        if {$gw eq "" || abs([lindex $v 2] - $gw) > $tol} {
+            return [format "ratio %.4g: numerical width %.4f, (20)-(23) input variant %s" $r [lindex $v 2] $gw]
+        }
+    }
+    return ""
+}
+
+check input_generalnp_tracks_numerical { pred_input_gnp $numin $Pin 0.005 }
+
+check input_wide_matches_rail_and_classical {
+    # above (VEFF/VTP)^2 N2 is saturated at the trip: its far terminal does
+    # not matter, the loop is the rail variant's and (2a)/(2b)
+    set bad [pred_wide $numin $Pin $rWide [expr {$step + 0.001}]]
+    if {$bad ne ""} { return $bad }
+    foreach {r v} $numin {r2 v2} $num {
+        if {$r > $rWide && $v ne $v2} { return "ratio $r: input {$v} vs rail {$v2}" }
+    }
+    return ""
+}
+
+check input_narrower_than_rail {
+    # N2 sources current from Vi < VDD: never wider than the rail variant,
+    # strictly narrower somewhere between the weak- and wide-loop limits
+    set bad ""; set less 0
+    foreach {r v} $numin {r2 v2} $num {
+        set w [lindex $v 2]; set w2 [lindex $v2 2]
+        if {!($w > 0) || $w > $w2} { set bad [format "ratio %.4g: input %.4f, rail %.4f" $r $w $w2]; break }
+        if {$w < $w2 - 1.5*$step} { incr less }
+    }
+    expr {$bad ne "" ? $bad : ($less ? "" : "input variant never narrower than the rail variant")}
+}
+
+check input_symmetric_loop {
+    set bad ""
+    foreach {r v} $numin {
+        lassign $v h l
+        if {abs($h + $l - [dict get $P vdd]) > 1e-9} { set bad "ratio $r: ViH + ViL = [expr {$h + $l}]"; break }
+    }
+    set bad
+}
+
 # ---- negative controls: wrong models must be caught
+check negctl_rail_model_fails_input_check {
+    # the rail-variant results must not pass as the input variant
+    expr {[pred_input_gnp $num $Pin 0.005] ne "" ? "" :
+          "input-variant check accepted the rail-variant results"}
+}
+
 check negctl_no_feedback_zero_width {
     # beta2 = 0 is a plain inverter: the loop must collapse to <= 1 step,
     # and the weak-feedback check must reject those results
@@ -198,6 +264,19 @@ check cli_prints_all_methods {
         if {![regexp -line "^$m +ViH=\[-0-9.\]+ ViL=\[-0-9.\]+ ViW=\[-0-9.\]+$" $out]} {
             set bad "no line for $m in: $out"; break
         }
+    }
+    set bad
+}
+
+check cli_input_variant {
+    set out [exec [info nameofexecutable] [file join $root model st.tcl] --ratio 1 --far input]
+    set p $Pin; dict set p ratio 1.0
+    lassign [st::numerical $p] h l w
+    set bad ""
+    if {![regexp -line [format {^numerical +ViH=%.6f ViL=%.6f ViW=%.6f$} $h $l $w] $out]} {
+        set bad "numerical line missing or wrong in: $out"
+    } elseif {![regexp -line {^generalnp +ViH=[0-9.]+ } $out] || ![regexp -line {^eq15 +ViH=n/a} $out]} {
+        set bad "generalnp / eq15 n/a lines missing in: $out"
     }
     set bad
 }

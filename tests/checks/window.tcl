@@ -4,9 +4,12 @@
 #   tclsh tests/checks/window.tcl <cell> [--netlist FILE] [--report FILE]
 #
 # Run from the repository root.  For a C-element (its hand-written schematic
-# cells/<cell>/<cell>.spice has the Schmitt feedback pair: an NMOS with a
-# channel terminal on VPWR and a PMOS with one on VGND, gated by the same
-# node QB; see model/window.tcl) it checks:
+# cells/<cell>/<cell>.spice has the Schmitt feedback pair: an NMOS from the
+# stack node X and a PMOS from the stack node Y, gated by the same node QB,
+# whose far terminals are either the rails (VPWR / VGND, the paper's
+# circuit) or the gate inputs of the stack devices that connect X / Y to
+# QB (the cells' circuit without static current); each side is recognised
+# on its own, see window::analyse in model/window.tcl) it checks:
 #   1. the drawn feedback ratio read from the schematic (per device W/L,
 #      feedback over the rail-side stack device at X / Y, N and P side)
 #      equals the row "| <cell> | N | P |" of section 4 of
@@ -34,6 +37,9 @@
 #       FAIL window spmuller__c2_1: tt: ViW 1.8 mV <= 200 mV (ViH 851.7, ViL 849.9 mV)
 #   * --report with a copy of the report whose c2_1 row says 0.600:
 #       FAIL window spmuller__c2_1: N side ratio 0.568 (schematic) != 0.600 (report)
+#   * both repeated on c2_1 after the static-current fix (feedback far
+#     terminals on A; X3 / X8 are still the feedback pair in the extraction):
+#     the same two FAIL lines.
 #   * cells without the feedback pair (tap_1, fill_*, decap_4, drcd1_1,
 #     mutex_1): no output, exit 0.
 

@@ -5,11 +5,37 @@ Reference: A. L. da Silva Jr., L. A. P. Melek, C. Galup-Montoro, M. C. Schneider
 *Int. J. Circ. Theor. Appl.*, 2021, doi:10.1002/cta.2992.
 Equation numbers below are that paper's numbers.
 
+How each part is produced (run from the repository root; the tables are
+pasted from these commands' output):
+
+| section | command |
+|---|---|
+| 2 | `tclsh model/st.tcl --table OUTDIR` and `tclsh model/st.tcl --far input --table OUTDIR`; checked by `tclsh tests/checks/model_paper.tcl` |
+| 3 | `tclsh model/fit.tcl` |
+| 4.3 | `tclsh model/window.tcl spmuller__c2_1` |
+| 4.4, 4.5 | `tclsh model/window.tcl <cell> --mc 0 --corners "tt ss"`; `tclsh tests/checks/window.tcl <cell>` |
+
+**Two feedback topologies.** The paper's circuit has the feedback pair's far
+terminals on the rails (`rail`: N2 from X to VDD, P2 from Y to GND). In a
+C-element with split inputs that pair conducts rail to rail in the hold states
+where the inputs disagree (54–138 µA at tt, `tests/checks/static.tcl`). The
+cells now take the far terminal from the gate input of the stack device next to
+QB (`input`): in every hold state the feedback transistor then has equal
+voltages at both ends or is off, so no static current, and with the inputs
+tied its far terminal is at Vi, so the circuit is still a Schmitt trigger.
+`model/st.tcl` models both (`far rail|input`, `farp` for the P side); the
+paper example and its checks are the `rail` variant, the cells are `input`.
+
 ## 1. Model and solver (`model/st.tcl`)
 
 * **Circuit:** the six-transistor Schmitt trigger. N0 (GND–X) and N1 (X–Vo) are
   driven by Vi. N2 (VDD–X) is driven by Vo. The P side mirrors this:
   P0 (VDD–Y) and P1 (Y–Vo) are driven by Vi, and P2 (Y–GND) by Vo.
+  With `--far input` (not in the paper) N2 runs from X to Vi and P2 from Y
+  to Vi instead: N2 then lifts X only up to Vi, not to VDD, so it carries
+  less current at the same β2 and the loop is narrower; once N2 is
+  saturated at the trip its far terminal no longer matters (in the square
+  law) and the loop equals the rail variant's.
   The strengths are beta0 = 1, beta1/beta0 = `--beta1` and
   beta2/beta0 = `--ratio`. The N and P networks use the same betas.
 * **Device law:** the source/drain-symmetric strong-inversion model with
@@ -46,6 +72,16 @@ Equation numbers below are that paper's numbers.
   For eq. (3) and eq. (15), the printed ViH/ViL are placed symmetrically
   about the inverter threshold (VDD + VTN + VTP)/2. That matches the
   symmetric paper example, but it is a convention, not a result.
+* **Input variant in the closed forms.** Eqs. (3), (15) and (24)–(25) are
+  derived for the rail variant and print n/a for `--far input`. The
+  classical condition is re-derived (N0 saturated = N2 with X = Vi − VTN,
+  but N2's drain at Vi: (Vi − VTN)² = β2[(VDD − VTN2 − Vi + VTN)² −
+  q(VDD − VTN2 − Vi)²], solved by bisection), and eqs. (20)–(23)
+  (`st::generalnp`) take N2's drain at Vi.
+* **DIBL of the feedback device** (`--dibl`, `--diblp`, V/V, default 0):
+  N2's threshold is VTN2 + dibl·(VDD − V(far terminal)), i.e. VTN2 is the
+  threshold with the drain at VDD, where the fit measures it. It only acts
+  in the input variant. See 3.3 for why it is there.
 
 ## 2. Paper example (VTN = |VTP| = 0.2 V, VDD = 1 V, beta0 = beta1, n = 1)
 
@@ -63,6 +99,26 @@ are taken from `schmitt_table.csv` (25 log-spaced ratios from 0.05 to 20).
 | 4.47 | 0.7505 | 0.2495 | 0.5010 | 0.4863 | 0.5432 | 1.2660 | 0.5018 |
 | 9.46 | 0.8035 | 0.1965 | 0.6070 | 0.6074 | 0.6037 | 2.6773 | 0.6064 |
 | 20 | 0.8535 | 0.1465 | 0.7070 | 0.7076 | 0.6538 | 5.6618 | 0.6947 |
+
+**Input variant** (`--far input`, same example; not in the paper), volts:
+
+| beta2/beta0 | rail num ViW | input num ViH | input num ViW | input (20)–(23) ViW | input classical ViH | input classical ViW |
+|---|---|---|---|---|---|---|
+| 0.05 | 0.0150 | 0.5075 | 0.0150 | 0.0144 | 0.3087 | −0.3825 |
+| 0.106 | 0.0310 | 0.5155 | 0.0310 | 0.0308 | 0.3522 | −0.2956 |
+| 0.224 | 0.0670 | 0.5335 | 0.0670 | 0.0655 | 0.4095 | −0.1811 |
+| 0.368 | 0.1130 | 0.5535 | 0.1070 | 0.1060 | 0.4558 | −0.0883 |
+| 1 | 0.2530 | 0.6205 | 0.2410 | 0.2400 | 0.5657 | 0.1314 |
+| 2.11 | 0.3810 | 0.6855 | 0.3710 | 0.3702 | 0.6551 | 0.3103 |
+| 4.47 | 0.5010 | 0.7495 | 0.4990 | 0.4979 | 0.7381 | 0.4762 |
+| 9.46 | 0.6070 | 0.8035 | 0.6070 | 0.6074 | 0.8037 | 0.6074 |
+| 20 | 0.7070 | 0.8535 | 0.7070 | 0.7076 | 0.8538 | 0.7076 |
+
+In this example (VT = 0.2 VDD) the input variant is at most 12 mV narrower
+(ratio 0.78–1.3); with weak feedback (ratio ≤ 0.22: N2 carries little current
+either way) the two agree within 2 mV, and with strong feedback (ratio ≥ 7.4: N2
+saturated at the trip) they are equal. At sky130's VT/VDD ≈ 0.33 the difference is larger
+(section 3.3).
 
 These results agree with the paper's claims, and `tests/checks/model_paper.tcl`
 checks them:
@@ -82,6 +138,13 @@ checks them:
 * The checks also include two negative controls. With beta2 = 0 the width
   collapses to one step, and the weak-feedback check rejects that model.
   A model with VTN perturbed to 0.25 V is rejected by the wide-loop check.
+* Input variant (`input_*` checks): eqs. (20)–(23) with the far terminal at
+  Vi track the numerical width within 5 mV (measured ≤ 2.1 mV over the 25
+  table ratios); above (VEFF/VTP)² the loop equals the rail variant's and
+  (2a)/(2b); the width is never larger than the rail variant's and smaller
+  somewhere; the loop is symmetric. Negative control: the rail variant's
+  results fail the input check (they differ from (20)–(23)-input by up to
+  13 mV).
 
 ## Reproducing
 
@@ -105,7 +168,7 @@ Measured run times (Tcl 8.6.16, one core):
 | `--table` (25 ratios × 5 methods) | 6.4 s |
 | `--table` with `--full` | 6.9 s |
 | single `--ratio` point | 0.1–0.5 s |
-| `tests/checks/model_paper.tcl` | 14 s |
+| `tests/checks/model_paper.tcl` (with the input-variant checks) | 49 s at load ≈ 40 (31 s CPU) |
 
 ## 3. sky130 fit
 
@@ -126,10 +189,14 @@ corners use VDD = 1.8 V. Each process does two things:
   `nfet_01v8` and `pfet_01v8` at L = 0.15 with W = 0.74 (N stack), 1.12 (P stack),
   0.42 (drawn feedback pair), and also 0.84 and 1.68 (the comparison below).
   * In saturation (VDS = VDD), at source–bulk biases of 0, 0.15, 0.30 and 0.45 V.
+  * In saturation at VDS = VDD/2, VSB = 0: the threshold shift against VDS = VDD,
+    per volt, is the DIBL coefficient (column DIBL below).
   * At VDS = 13 mV (≈ φt/2), with VSB = 0, for the gm/ID cross-check.
 * **Transistor-level Schmitt triggers.** Three Fig. 1 circuits: N0 = N1 = 0.74,
   P0 = P1 = 1.12, and N2 = P2 of width W2 = 0.42 / 0.84 / 1.68. There is no keeper.
-  All three share one input. The input is a slow triangle, 0 → VDD → 0, 100 µs each
+  Each is simulated twice, with the feedback pair's far terminals on the rails
+  (`rail`) and on the input (`input`, the cells' circuit with the inputs tied).
+  All six share one input. The input is a slow triangle, 0 → VDD → 0, 100 µs each
   way. ViH and ViL are the inputs where the output crosses VDD/2; the value is
   interpolated between time points.
   * Why not a DC sweep: ngspice's DC sweep loses convergence at the fold. It then
@@ -177,28 +244,28 @@ N2 have their sources on X, far above ground. The n from the body effect (1.17 N
 
 β is the model's β (I_sat = (β/n)(VG − VT)²). β/(W/L) is per square.
 
-| corner | device | VT (V) | n | β (µA/V²) | β/(W/L) (µA/V²) | VT gm/ID (V) | n_sub |
-|---|---|---|---|---|---|---|---|
-| tt | nfet 0.74/0.15 | 0.6024 | 1.173 | 443.5 | 89.90 | 0.7475 | 1.446 |
-| tt | pfet 1.12/0.15 | 0.4856 | 1.314 | 176.2 | 23.59 | 0.6138 | 1.559 |
-| tt | nfet 0.42/0.15 | 0.6078 | 1.201 | 251.8 | 89.94 | 0.7471 | 1.379 |
-| tt | pfet 0.42/0.15 | 0.6055 | 1.182 | 72.8 | 26.01 | 0.6005 | 1.627 |
-| ss | nfet 0.74/0.15 | 0.5856 | 1.190 | 314.4 | 63.74 | 0.7393 | 1.395 |
-| ss | pfet 1.12/0.15 | 0.4085 | 1.315 | 135.4 | 18.13 | 0.5559 | 1.654 |
-| ss | nfet 0.42/0.15 | 0.6128 | 1.225 | 170.4 | 60.87 | 0.7491 | 1.221 |
-| ss | pfet 0.42/0.15 | 0.5263 | 1.198 | 52.7 | 18.82 | 0.5436 | 1.647 |
-| ff | nfet 0.74/0.15 | 0.6044 | 1.170 | 648.8 | 131.52 | 0.7534 | 1.533 |
-| ff | pfet 1.12/0.15 | 0.5080 | 1.337 | 202.6 | 27.14 | 0.8199 | 1.735 |
-| ff | nfet 0.42/0.15 | 0.6004 | 1.190 | 380.8 | 136.00 | 0.7411 | 1.458 |
-| ff | pfet 0.42/0.15 | 0.6454 | 1.170 | 94.1 | 33.60 | 0.7463 | 1.797 |
-| sf | nfet 0.74/0.15 | 0.5283 | 1.172 | 450.7 | 91.36 | 0.6730 | 1.446 |
-| sf | pfet 1.12/0.15 | 0.5867 | 1.312 | 186.4 | 24.96 | 0.6696 | 1.532 |
-| sf | nfet 0.42/0.15 | 0.4954 | 1.200 | 260.8 | 93.13 | 0.6354 | 1.379 |
-| sf | pfet 0.42/0.15 | 0.7610 | 1.187 | 74.0 | 26.42 | 0.7293 | 1.594 |
-| fs | nfet 0.74/0.15 | 0.6768 | 1.174 | 435.5 | 88.28 | 0.8219 | 1.446 |
-| fs | pfet 1.12/0.15 | 0.3825 | 1.318 | 162.6 | 21.77 | 0.6181 | 1.806 |
-| fs | nfet 0.42/0.15 | 0.7201 | 1.214 | 243.0 | 86.79 | 0.8589 | 1.380 |
-| fs | pfet 0.42/0.15 | 0.4477 | 1.185 | 67.4 | 24.07 | 0.5799 | 2.168 |
+| corner | device | VT (V) | n | β (µA/V²) | β/(W/L) (µA/V²) | DIBL (mV/V) | VT gm/ID (V) | n_sub |
+|---|---|---|---|---|---|---|---|---|
+| tt | nfet 0.74/0.15 | 0.6024 | 1.173 | 443.5 | 89.90 | 32.5 | 0.7475 | 1.446 |
+| tt | pfet 1.12/0.15 | 0.4856 | 1.314 | 176.2 | 23.59 | 117.2 | 0.6138 | 1.559 |
+| tt | nfet 0.42/0.15 | 0.6078 | 1.201 | 251.8 | 89.94 | 32.3 | 0.7471 | 1.379 |
+| tt | pfet 0.42/0.15 | 0.6055 | 1.182 | 72.8 | 26.01 | 33.1 | 0.6005 | 1.627 |
+| ss | nfet 0.74/0.15 | 0.5856 | 1.190 | 314.4 | 63.74 | 31.4 | 0.7393 | 1.395 |
+| ss | pfet 1.12/0.15 | 0.4085 | 1.315 | 135.4 | 18.13 | 85.9 | 0.5559 | 1.654 |
+| ss | nfet 0.42/0.15 | 0.6128 | 1.225 | 170.4 | 60.87 | 31.9 | 0.7491 | 1.221 |
+| ss | pfet 0.42/0.15 | 0.5263 | 1.198 | 52.7 | 18.82 | 21.0 | 0.5436 | 1.647 |
+| ff | nfet 0.74/0.15 | 0.6044 | 1.170 | 648.8 | 131.52 | 34.4 | 0.7534 | 1.533 |
+| ff | pfet 1.12/0.15 | 0.5080 | 1.337 | 202.6 | 27.14 | 164.5 | 0.8199 | 1.735 |
+| ff | nfet 0.42/0.15 | 0.6004 | 1.190 | 380.8 | 136.00 | 33.8 | 0.7411 | 1.458 |
+| ff | pfet 0.42/0.15 | 0.6454 | 1.170 | 94.1 | 33.60 | 50.1 | 0.7463 | 1.797 |
+| sf | nfet 0.74/0.15 | 0.5283 | 1.172 | 450.7 | 91.36 | 32.6 | 0.6730 | 1.446 |
+| sf | pfet 1.12/0.15 | 0.5867 | 1.312 | 186.4 | 24.96 | 116.4 | 0.6696 | 1.532 |
+| sf | nfet 0.42/0.15 | 0.4954 | 1.200 | 260.8 | 93.13 | 33.0 | 0.6354 | 1.379 |
+| sf | pfet 0.42/0.15 | 0.7610 | 1.187 | 74.0 | 26.42 | 33.4 | 0.7293 | 1.594 |
+| fs | nfet 0.74/0.15 | 0.6768 | 1.174 | 435.5 | 88.28 | 32.5 | 0.8219 | 1.446 |
+| fs | pfet 1.12/0.15 | 0.3825 | 1.318 | 162.6 | 21.77 | 118.4 | 0.6181 | 1.806 |
+| fs | nfet 0.42/0.15 | 0.7201 | 1.214 | 243.0 | 86.79 | 32.7 | 0.8589 | 1.380 |
+| fs | pfet 0.42/0.15 | 0.4477 | 1.185 | 67.4 | 24.07 | 33.1 | 0.5799 | 2.168 |
 
 Features of the fit:
 
@@ -208,6 +275,10 @@ Features of the fit:
   widths (1.12 against 0.74) give the P network only kp = βP0/βN0 = 0.31–0.43.
 * The P feedback ratio by fitted β (0.41 at tt) is larger than by drawn W/L (0.375).
   The N ratio equals the drawn one (0.568).
+* DIBL (threshold shift per volt of VDS between VDS = VDD/2 and VDD) is 31–34 mV/V
+  for the NMOS and the 0.42 µm PMOS at every corner (ff PMOS 0.42: 50, ss: 21);
+  the 1.12 µm PMOS shows 86–165 mV/V. Only the feedback devices' value enters the
+  model (input variant).
 
 The paper's closed forms assume equal N and P networks. sky130 gives neither equal
 strengths nor equal thresholds, so `model/st.tcl` was extended (the paper example and
@@ -228,6 +299,8 @@ strengths nor equal thresholds, so `model/st.tcl` was extended (the paper exampl
   the output inverter, to the numerical solver (section 4).
 * **CLI.** New options `--kp --ratiop --beta1p --vtn2 --vtp2`. With any of them the
   program also prints `generalnp`.
+* **Input variant.** `far`/`farp` = `input` (`--far`, `--farp`) and the feedback
+  devices' DIBL `dibl`/`diblp` (`--dibl`, `--diblp`), see section 1.
 
 ### 3.3 Model against ngspice (Fig. 1 circuit, no keeper, VDD = 1.8 V)
 
@@ -240,57 +313,95 @@ every fitted parameter. The ViW columns of the closed forms are:
 * **equal networks:** numerical under the paper's assumption (kp = 1, P ratio = N
   ratio, one VT per type).
 
-| corner | W2 | ratio N / P (fitted β) | ngspice ViH / ViL / ViW | numerical ViH / ViL / ViW | numerical error | (20)–(23) ViW (err) | (24)/(25) ViW (err) | classical ViW (err) | equal networks ViW (err) |
-|---|---|---|---|---|---|---|---|---|---|
-| tt | 0.42 | 0.568 / 0.413 | 1101.9 / 718.0 / 384.0 | 1125.5 / 769.5 / 356.0 | +23.6 / +51.5 / -28.0 | 344.4 (-39.6) | 365.3 (-18.7) | 361.7 (-22.3) | 414.0 (+30.0) |
-| tt | 0.84 | 1.153 / 0.746 | 1188.2 / 655.7 / 532.5 | 1226.5 / 680.5 / 546.0 | +38.3 / +24.8 / +13.5 | 542.3 (+9.8) | 539.1 (+6.7) | 518.8 (-13.7) | 605.0 (+72.5) |
-| tt | 1.68 | 2.440 / 1.565 | 1269.2 / 607.9 / 661.3 | 1338.5 / 593.5 / 745.0 | +69.3 / -14.4 / +83.7 | 745.7 (+84.4) | 744.0 (+82.7) | 763.9 (+102.6) | 819.0 (+157.7) |
-| ss | 0.42 | 0.542 / 0.389 | 1094.6 / 765.1 / 329.5 | 1108.5 / 800.5 / 308.0 | +13.9 / +35.4 / -21.5 | 296.0 (-33.5) | 325.0 (-4.5) | 277.3 (-52.1) | 375.0 (+45.5) |
-| ss | 0.84 | 1.154 / 0.738 | 1200.5 / 688.9 / 511.5 | 1225.5 / 707.5 / 518.0 | +25.0 / +18.6 / +6.5 | 511.7 (+0.1) | 509.0 (-2.5) | 467.3 (-44.2) | 579.0 (+67.5) |
-| ss | 1.68 | 2.561 / 1.595 | 1289.6 / 632.8 / 656.8 | 1341.5 / 617.5 / 724.0 | +51.9 / -15.3 / +67.2 | 723.8 (+67.0) | 730.1 (+73.3) | 735.9 (+79.1) | 806.0 (+149.2) |
-| ff | 0.42 | 0.587 / 0.464 | 1098.9 / 676.8 / 422.1 | 1131.5 / 745.5 / 386.0 | +32.6 / +68.7 / -36.1 | 373.1 (-49.0) | 392.8 (-29.3) | 412.0 (-10.2) | 430.0 (+7.9) |
-| ff | 0.84 | 1.112 / 0.776 | 1176.0 / 628.2 / 547.8 | 1220.5 / 665.5 / 555.0 | +44.5 / +37.3 / +7.2 | 550.3 (+2.4) | 548.4 (+0.6) | 534.8 (-13.0) | 602.0 (+54.2) |
-| ff | 1.68 | 2.200 / 1.577 | 1253.6 / 585.2 / 668.3 | 1322.5 / 578.5 / 744.0 | +68.9 / -6.7 / +75.7 | 743.9 (+75.6) | 738.4 (+70.1) | 756.3 (+87.9) | 798.0 (+129.7) |
-| sf | 0.42 | 0.579 / 0.397 | 1058.9 / 669.2 / 389.7 | 1098.5 / 715.5 / 383.0 | +39.6 / +46.3 / -6.7 | 374.4 (-15.3) | 376.9 (-12.8) | 415.0 (+25.2) | 427.0 (+37.3) |
-| sf | 0.84 | 1.151 / 0.750 | 1135.4 / 597.2 / 538.3 | 1184.5 / 623.5 / 561.0 | +49.1 / +26.3 / +22.7 | 559.9 (+21.7) | 553.3 (+15.0) | 539.6 (+1.4) | 612.0 (+73.7) |
-| sf | 1.68 | 2.421 / 1.548 | 1213.0 / 547.6 / 665.5 | 1295.5 / 540.5 / 755.0 | +82.5 / -7.1 / +89.5 | 754.7 (+89.2) | 752.2 (+86.8) | 758.2 (+92.7) | 828.0 (+162.5) |
-| fs | 0.42 | 0.558 / 0.415 | 1143.6 / 769.1 / 374.6 | 1153.5 / 823.5 / 330.0 | +9.9 / +54.4 / -44.6 | 316.6 (-57.9) | 352.5 (-22.0) | 301.8 (-72.8) | 402.0 (+27.4) |
-| fs | 0.84 | 1.156 / 0.740 | 1240.9 / 714.4 / 526.5 | 1269.5 / 738.5 / 531.0 | +28.6 / +24.1 / +4.5 | 524.0 (-2.5) | 525.5 (-1.0) | 496.0 (-30.5) | 597.0 (+70.5) |
-| fs | 1.68 | 2.467 / 1.590 | 1324.7 / 668.2 / 656.5 | 1384.5 / 641.5 / 743.0 | +59.8 / -26.7 / +86.5 | 742.6 (+86.1) | 737.5 (+81.0) | 770.6 (+114.1) | 819.0 (+162.5) |
+| corner | feedback to | W2 | ratio N / P (fitted β) | ngspice ViH / ViL / ViW | numerical ViH / ViL / ViW | numerical error | (20)–(23) ViW (err) | (24)/(25) ViW (err) | classical ViW (err) | equal networks ViW (err) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | rail | 0.42 | 0.568 / 0.413 | 1102.2 / 718.0 / 384.3 | 1125.5 / 769.5 / 356.0 | +23.3 / +51.5 / -28.3 | 344.4 (-39.8) | 365.3 (-18.9) | 361.7 (-22.6) | 414.0 (+29.7) |
+| tt | rail | 0.84 | 1.153 / 0.746 | 1187.5 / 654.9 / 532.5 | 1226.5 / 680.5 / 546.0 | +39.0 / +25.6 / +13.5 | 542.3 (+9.8) | 539.1 (+6.6) | 518.8 (-13.7) | 605.0 (+72.5) |
+| tt | rail | 1.68 | 2.440 / 1.565 | 1268.8 / 609.4 / 659.4 | 1338.5 / 593.5 / 745.0 | +69.7 / -15.9 / +85.6 | 745.7 (+86.3) | 744.0 (+84.6) | 763.9 (+104.5) | 819.0 (+159.6) |
+| tt | input | 0.42 | 0.568 / 0.413 | 1081.3 / 737.3 / 344.0 | 1116.5 / 774.5 / 342.0 | +35.2 / +37.2 / -2.0 | 329.9 (-14.1) | n/a (n/a) | 229.5 (-114.5) | 397.0 (+53.0) |
+| tt | input | 0.84 | 1.153 / 0.746 | 1165.2 / 681.2 / 484.1 | 1217.5 / 703.5 / 514.0 | +52.3 / +22.3 / +29.9 | 509.1 (+25.0) | n/a (n/a) | 455.0 (-29.1) | 565.0 (+80.9) |
+| tt | input | 1.68 | 2.440 / 1.565 | 1247.0 / 635.5 / 611.5 | 1329.5 / 625.5 / 704.0 | +82.5 / -10.0 / +92.5 | 703.9 (+92.4) | n/a (n/a) | 693.1 (+81.6) | 771.0 (+159.5) |
+| ss | rail | 0.42 | 0.542 / 0.389 | 1095.5 / 765.2 / 330.4 | 1108.5 / 800.5 / 308.0 | +13.0 / +35.3 / -22.4 | 296.0 (-34.4) | 325.0 (-5.4) | 277.3 (-53.0) | 375.0 (+44.6) |
+| ss | rail | 0.84 | 1.154 / 0.738 | 1201.5 / 689.2 / 512.3 | 1225.5 / 707.5 / 518.0 | +24.0 / +18.3 / +5.7 | 511.7 (-0.6) | 509.0 (-3.3) | 467.3 (-45.0) | 579.0 (+66.7) |
+| ss | rail | 1.68 | 2.561 / 1.595 | 1289.4 / 633.4 / 656.0 | 1341.5 / 617.5 / 724.0 | +52.1 / -15.9 / +68.0 | 723.8 (+67.8) | 730.1 (+74.1) | 735.9 (+79.9) | 806.0 (+150.0) |
+| ss | input | 0.42 | 0.542 / 0.389 | 1074.4 / 785.9 / 288.5 | 1100.5 / 803.5 / 297.0 | +26.1 / +17.6 / +8.5 | 284.1 (-4.4) | n/a (n/a) | 125.5 (-163.1) | 362.0 (+73.5) |
+| ss | input | 0.84 | 1.154 / 0.738 | 1182.9 / 715.2 / 467.7 | 1216.5 / 724.5 / 492.0 | +33.6 / +9.3 / +24.3 | 485.6 (+17.9) | n/a (n/a) | 387.1 (-80.6) | 549.0 (+81.3) |
+| ss | input | 1.68 | 2.561 / 1.595 | 1272.5 / 658.2 / 614.3 | 1334.5 / 639.5 / 695.0 | +62.0 / -18.7 / +80.7 | 694.4 (+80.1) | n/a (n/a) | 653.8 (+39.5) | 770.0 (+155.7) |
+| ff | rail | 0.42 | 0.587 / 0.464 | 1099.4 / 677.4 / 422.0 | 1131.5 / 745.5 / 386.0 | +32.1 / +68.1 / -36.0 | 373.1 (-48.9) | 392.8 (-29.2) | 412.0 (-10.0) | 430.0 (+8.0) |
+| ff | rail | 0.84 | 1.112 / 0.776 | 1174.3 / 629.4 / 544.9 | 1220.5 / 665.5 / 555.0 | +46.2 / +36.1 / +10.1 | 550.3 (+5.4) | 548.4 (+3.5) | 534.8 (-10.1) | 602.0 (+57.1) |
+| ff | rail | 1.68 | 2.200 / 1.577 | 1253.7 / 585.3 / 668.3 | 1322.5 / 578.5 / 744.0 | +68.8 / -6.8 / +75.7 | 743.9 (+75.6) | 738.4 (+70.1) | 756.3 (+87.9) | 798.0 (+129.7) |
+| ff | input | 0.42 | 0.587 / 0.464 | 1072.9 / 696.6 / 376.3 | 1122.5 / 753.5 / 369.0 | +49.6 / +56.9 / -7.3 | 355.3 (-21.1) | n/a (n/a) | 264.0 (-112.4) | 409.0 (+32.7) |
+| ff | input | 0.84 | 1.112 / 0.776 | 1148.6 / 657.4 / 491.2 | 1210.5 / 696.5 / 514.0 | +61.9 / +39.1 / +22.8 | 508.6 (+17.4) | n/a (n/a) | 457.5 (-33.7) | 549.0 (+57.8) |
+| ff | input | 1.68 | 2.200 / 1.577 | 1226.2 / 618.5 / 607.6 | 1313.5 / 628.5 / 685.0 | +87.3 / +10.0 / +77.4 | 685.2 (+77.6) | n/a (n/a) | 673.8 (+66.1) | 730.0 (+122.4) |
+| sf | rail | 0.42 | 0.579 / 0.397 | 1060.1 / 669.2 / 390.9 | 1098.5 / 715.5 / 383.0 | +38.4 / +46.3 / -7.9 | 374.4 (-16.5) | 376.9 (-14.0) | 415.0 (+24.1) | 427.0 (+36.1) |
+| sf | rail | 0.84 | 1.151 / 0.750 | 1135.6 / 595.9 / 539.7 | 1184.5 / 623.5 / 561.0 | +48.9 / +27.6 / +21.3 | 559.9 (+20.3) | 553.3 (+13.6) | 539.6 (-0.1) | 612.0 (+72.3) |
+| sf | rail | 1.68 | 2.421 / 1.548 | 1213.2 / 547.0 / 666.3 | 1295.5 / 540.5 / 755.0 | +82.3 / -6.5 / +88.7 | 754.7 (+88.4) | 752.2 (+86.0) | 758.2 (+91.9) | 828.0 (+161.7) |
+| sf | input | 0.42 | 0.579 / 0.397 | 1035.2 / 684.0 / 351.2 | 1088.5 / 720.5 / 368.0 | +53.3 / +36.5 / +16.8 | 359.8 (+8.6) | n/a (n/a) | 245.3 (-105.9) | 411.0 (+59.8) |
+| sf | input | 0.84 | 1.151 / 0.750 | 1109.6 / 619.3 / 490.3 | 1174.5 / 644.5 / 530.0 | +64.9 / +25.2 / +39.7 | 528.7 (+38.4) | n/a (n/a) | 479.0 (-11.3) | 575.0 (+84.7) |
+| sf | input | 1.68 | 2.421 / 1.548 | 1187.7 / 571.8 / 616.0 | 1285.5 / 567.5 / 718.0 | +97.8 / -4.3 / +102.0 | 717.5 (+101.6) | n/a (n/a) | 702.7 (+86.7) | 781.0 (+165.0) |
+| fs | rail | 0.42 | 0.558 / 0.415 | 1143.5 / 769.0 / 374.5 | 1153.5 / 823.5 / 330.0 | +10.0 / +54.5 / -44.5 | 316.6 (-57.8) | 352.5 (-22.0) | 301.8 (-72.7) | 402.0 (+27.5) |
+| fs | rail | 0.84 | 1.156 / 0.740 | 1241.0 / 714.7 / 526.2 | 1269.5 / 738.5 / 531.0 | +28.5 / +23.8 / +4.8 | 524.0 (-2.2) | 525.5 (-0.7) | 496.0 (-30.2) | 597.0 (+70.8) |
+| fs | rail | 1.68 | 2.467 / 1.590 | 1324.6 / 668.1 / 656.5 | 1384.5 / 641.5 / 743.0 | +59.9 / -26.6 / +86.5 | 742.6 (+86.1) | 737.5 (+81.0) | 770.6 (+114.1) | 819.0 (+162.5) |
+| fs | input | 0.42 | 0.558 / 0.415 | 1125.6 / 795.7 / 329.9 | 1145.5 / 829.5 / 316.0 | +19.9 / +33.8 / -13.9 | 302.0 (-27.9) | n/a (n/a) | 172.2 (-157.7) | 385.0 (+55.1) |
+| fs | input | 0.84 | 1.156 / 0.740 | 1220.5 / 744.6 / 475.9 | 1260.5 / 764.5 / 496.0 | +40.0 / +19.9 / +20.1 | 489.0 (+13.1) | n/a (n/a) | 402.7 (-73.1) | 556.0 (+80.1) |
+| fs | input | 1.68 | 2.467 / 1.590 | 1306.7 / 698.9 / 607.8 | 1377.5 / 684.5 / 693.0 | +70.8 / -14.4 / +85.2 | 692.2 (+84.4) | n/a (n/a) | 662.9 (+55.1) | 768.0 (+160.2) |
 
-Errors of the fitted numerical model against ngspice, over all 15 rows:
+The ngspice loops of the rail rows moved by up to 4 mV against the previous
+run of this table (same devices; the deck now also holds the three input-variant
+circuits, which changes the transient's time steps).
 
-* **ViH:** +10 to +83 mV, always high.
-* **ViL:** −27 to +69 mV.
-* **ViW:** −45 to +90 mV. At the drawn W2 = 0.42 it is −7 to −45 mV, that is −2 % to
+**Rail variant** (15 rows), errors of the fitted numerical model against ngspice:
+
+* **ViH:** +10 to +82 mV, always high.
+* **ViL:** −27 to +68 mV.
+* **ViW:** −45 to +89 mV. At the drawn W2 = 0.42 it is −8 to −45 mV, that is −2 % to
   −12 % (tt: 356 against 384 mV, −28 mV).
 
-The error grows with the feedback strength. At W2 = 1.68, ViW is +67 to +90 mV
-(+10–14 %), because ViH comes out 52–83 mV high. There N2 runs at a large
-gate-source voltage (gate ≈ VDD, source X). The square law, fitted up to 0.6 V of
-overdrive, then over-estimates its current: the 0.15 µm devices are velocity
-saturated. Moving the fit window changes the tt widths by at most 25 mV (tried from
-0.05–0.4 V to 0.3–1.0 V), so the gap is the shape of the law, not the window.
+**Input variant** (15 rows, the cells' circuit):
 
-Comparison of the methods:
+* ngspice: the input variant's loop is narrower than the rail variant's at every
+  corner and width, by 40–46 mV at W2 = 0.42 (tt 344 against 384 mV), 45–54 mV
+  at 0.84 and 42–61 mV at 1.68; ViH drops by 17–28 mV and ViL rises by 15–33 mV.
+* **Model:** ViH +20 to +98 mV (always high), ViL −19 to +57 mV, ViW −14 to
+  +102 mV; at W2 = 0.42 ViW −14 to +17 mV (tt 342 against 344 mV).
+* **Why DIBL is in the model.** In the square law N2 is saturated at the trip
+  (its pinch-off (VOH − VTN2)/n ≈ 1.0 V lies below Vi ≈ 1.1 V), so with DIBL = 0
+  the input variant's model loop was *identical* to the rail variant's, while
+  ngspice shows it ≈ 40 mV narrower: the real N2 carries less current with its
+  drain at Vi than at VDD. With the fitted DIBL (32 mV/V: N2's threshold rises by
+  ≈ 22 mV at Vi = 1.1 V) the model's ViH drops by 9 mV and its width by 14 mV;
+  without it the W2 = 0.42 width errors were +0 to +31 mV and the ViH errors
+  +28 to +63 mV. The DIBL term recovers about a third of the measured
+  difference (35–40 %); the rest is the output conductance in saturation, which the
+  square law does not have.
+
+The error grows with the feedback strength. At W2 = 1.68, ViW is +68 to +89 mV
+(rail) and +77 to +102 mV (input), because ViH comes out 52–98 mV high. There N2
+runs at a large gate-source voltage (gate ≈ VDD, source X). The square law, fitted
+up to 0.6 V of overdrive, then over-estimates its current: the 0.15 µm devices are
+velocity saturated. Moving the fit window changes the tt widths by at most 25 mV
+(tried from 0.05–0.4 V to 0.3–1.0 V, rail variant), so the gap is the shape of the
+law, not the window.
+
+Comparison of the methods (rail variant unless stated):
 
 * **(20)–(23) per network** tracks the numerical model within 15 mV, as it should
   with the same device law. Its error against ngspice is in the same range (−58 to
-  +89 mV in width).
+  +102 mV in width, both variants).
 * **(24)/(25)** are about as good as the numerical model at W2 = 0.42 (width error
-  −4 to −29 mV) and within 15 mV at 0.84. Partly, the approximation happens to
-  compensate the device-law error.
-* **Classical** reaches −73 mV.
-* **Equal networks** (the paper's assumption kept) is the worst: +8 to +163 mV. This
-  is why the unequal-network extension is needed for sky130.
+  −5 to −29 mV) and within 15 mV at 0.84. Partly, the approximation happens to
+  compensate the device-law error. They do not exist for the input variant.
+* **Classical** reaches −73 mV (rail); for the input variant it is useless at the
+  drawn width (−106 to −163 mV at W2 = 0.42): it assumes N1 at the edge of
+  conduction, far from the real trip.
+* **Equal networks** (the paper's assumption kept) is the worst: +8 to +165 mV
+  (both variants). This is why the unequal-network extension is needed for sky130.
 
 Run time on an 8-core machine shared with other jobs:
 
-* At load average 12–15: the 5 ngspice processes in parallel take 40 s, plus 18 s of
-  Tcl for the model, so 58 s in all.
-* At load ≈ 45: 85 s (70 s of ngspice).
-* One corner alone takes 13 s.
-* A second run gave identical tables.
+* With both variants (6 circuits per corner), at load average ≈ 40: 437 s, of which
+  410 s ngspice (5 processes in parallel).
+* Earlier, rail variant only: 58 s at load 12–15, 85 s at load ≈ 45.
 
 ## 4. Per-cell feedback ratios and hysteresis windows
 
@@ -300,10 +411,19 @@ Run time on an 8-core machine shared with other jobs:
 compares it with this table, to the 3 decimals printed.
 
 **How a cell is recognised as a C-element.** Its schematic has the Schmitt feedback
-pair: an NMOS with a channel terminal on VPWR and a PMOS with one on VGND, both gated
-by the same node QB. Their other terminals are the stack nodes X and Y. Cells without
-such a pair (tap, fill, decap, drcd1_1, mutex_1) are skipped: the check prints
-nothing and exits 0.
+pair: an NMOS and a PMOS gated by the same node QB, from the stack nodes X (NMOS)
+and Y (PMOS) to a far terminal that is either
+
+* the rail, VPWR for the NMOS and VGND for the PMOS (`rail`, the paper's circuit), or
+* the gate input of the stack device of the same type that connects X (Y) to QB
+  (`input`, the cells' circuit since the static-current fix; X must be the node
+  directly between that device and the rest of the stack).
+
+Each side is recognised on its own (`window::fbcands` in `model/window.tcl`), and the
+model is run with the topology found (`far`, `farp`). Cells without such a pair
+(tap, fill, decap, drcd1_1, mutex_1) are skipped: the check prints nothing and exits 0.
+On the schematics before the fix (copies of the committed ones) the new reading gives
+the same QB, X, Y, ratios and effective strengths as the old one for every cell.
 
 **The drawn ratio** is taken per device, by drawn W/L:
 
@@ -320,15 +440,15 @@ Parallel devices then add and series devices combine, so the model uses effectiv
 strengths. These differ from the per-device ratio for c2r_1 (reset NMOS in series),
 c3_1 (two series devices on the output side) and drcd2_1 (parallel pairs).
 
-| cell | N side β2/β0 (drawn W/L) | P side β2/β0 (drawn W/L) | devices (W/L, µm) |
-|---|---|---|---|
-| spmuller__c2_1 | 0.568 | 0.375 | N2 0.42/0.15 over N0 0.74/0.15; P2 0.42/0.15 over P0 1.12/0.15 |
-| spmuller__c2_2 | 0.500 | 0.339 | N2 0.42 over N0 0.84; P2 0.42 over P0 1.24 |
-| spmuller__c2r_1 | 0.568 | 0.375 | as c2_1 (reset NMOS 0.74 in series below N0) |
-| spmuller__c3_1 | 0.568 | 0.336 | NF 0.42 over N0 0.74; PF 0.42 over P0 1.25 |
-| spmuller__ac2_1 | 0.568 | 0.375 | as c2_1 |
-| spmuller__drcd2_1 | 0.568 | 0.336 | N2 0.42 over NT1 (‖ NF1) 0.74; P2 0.42 over PT1 1.25 |
-| spmuller__lctrl_1 | 0.568 | 0.375 | as c2_1; its stack input AB = not Aout (inverter NA/PA), so the window is measured with Aout = VDD − Vi |
+| cell | N side β2/β0 (drawn W/L) | P side β2/β0 (drawn W/L) | devices (W/L, µm) | feedback far terminal N / P (schematics of this round) |
+|---|---|---|---|---|
+| spmuller__c2_1 | 0.568 | 0.375 | N2 0.42/0.15 over N0 0.74/0.15; P2 0.42/0.15 over P0 1.12/0.15 | A / A (input) |
+| spmuller__c2_2 | 0.500 | 0.339 | N2 0.42 over N0 0.84; P2 0.42 over P0 1.24 | A / A (input) |
+| spmuller__c2r_1 | 0.568 | 0.375 | as c2_1 (reset NMOS 0.74 in series below N0) | A / A (input) |
+| spmuller__c3_1 | 0.568 | 0.336 | NF 0.42 over N1 0.74 (X = n2: top device N2 gate C, two devices below); PF 0.42 over P1 1.25 | C / C (input) |
+| spmuller__ac2_1 | 0.568 | 0.375 | as c2_1 | P / M (input) |
+| spmuller__drcd2_1 | 0.568 | 0.336 | N2 0.42 over NT1 (‖ NF1) 0.74; P2 0.42 over PT1 1.25 | VPWR / VGND (rail: not yet converted when measured) |
+| spmuller__lctrl_1 | 0.568 | 0.375 | as c2_1; its stack input AB = not Aout (inverter NA/PA), so the window is measured with Aout = VDD − Vi | Rin / Rin (input) |
 
 The full characterisation (section 4.3) was done for c2_1 only. For the other cells
 only the check's tt/ss window was measured (section 4.4). Run
@@ -374,8 +494,11 @@ tclsh model/window.tcl spmuller__c2_1 --mc 0 --corners "tt ss"   # quick look
 tclsh tests/checks/window.tcl spmuller__c2_1 # the check
 ```
 
-These values are for the cell as committed in 8b5b3af (keeper W 0.42 / L 1.8;
-extraction build/spmuller__c2_1/spmuller__c2_1.rc.spice).
+These values are for the cell with the static-current fix (feedback N2 from X to
+A, P2 from Y to A; keeper W 0.42 / L 1.8), extraction
+build/spmuller__c2_1/spmuller__c2_1.rc.spice of 2026-12-16 05:25, measured
+05:35–05:37 (90 s at load ≈ 20). The model runs with the topology read from the
+schematic (`far input`) and the feedback devices' fitted DIBL.
 
 **Setup.** Inputs A = B tied. The input is a triangle 0 → VDD → 0, 100 µs each way.
 The switching points are those of Q at VDD/2. One ngspice process per corner
@@ -400,34 +523,34 @@ Corners:
 
 | corner | T (C) | VDD | extracted ViH / ViL / ViW | schematic ViH / ViL / ViW | schematic without keeper ViH / ViL / ViW |
 |---|---|---|---|---|---|
-| tt | 25 | 1.8 | 1135.9 / 512.3 / 623.6 | 1137.8 / 533.8 / 604.0 | 1102.5 / 718.8 / 383.7 |
-| ss | 100 | 1.6 | 1021.6 / 535.2 / 486.4 | 1022.7 / 545.8 / 476.8 | 994.4 / 682.8 / 311.6 |
-| ff | -40 | 1.95 | 1218.8 / 434.7 / 784.1 | 1219.8 / 469.7 / 750.1 | 1175.2 / 743.2 / 431.9 |
-| sf | 25 | 1.8 | 1103.9 / 435.4 / 668.5 | 1105.0 / 457.3 / 647.7 | 1059.3 / 670.0 / 389.3 |
-| fs | 25 | 1.8 | 1170.7 / 581.9 / 588.8 | 1170.4 / 603.1 / 567.3 | 1143.3 / 769.3 / 374.0 |
-| sf_100 | 100 | 1.6 | 995.4 / 486.2 / 509.2 | 997.1 / 499.7 / 497.4 | 966.7 / 645.4 / 321.3 |
-| fs_100 | 100 | 1.6 | 1065.6 / 613.4 / 452.2 | 1067.6 / 625.0 / 442.6 | 1047.0 / 744.7 / 302.4 |
-| ss_n40 | -40 | 1.6 | 1080.1 / 202.1 / 878.0 | 1081.6 / 222.8 / 858.8 | 995.8 / 576.0 / 419.8 |
-| sf_n40 | -40 | 1.6 | 1044.6 / 126.5 / 918.1 | 1046.6 / 150.9 / 895.7 | 960.8 / 533.7 / 427.1 |
-| fs_n40 | -40 | 1.6 | 1108.1 / 329.0 / 779.1 | 1108.2 / 350.1 / 758.1 | 1036.9 / 636.8 / 400.1 |
-| sf_n40_1v95 | -40 | 1.95 | 1191.4 / 332.4 / 859.0 | 1192.2 / 368.7 / 823.4 | 1128.1 / 680.7 / 447.4 |
+| tt | 25 | 1.8 | 1114.4 / 516.7 / 597.7 | 1114.9 / 538.4 / 576.5 | 1081.5 / 737.3 / 344.2 |
+| ss | 100 | 1.6 | 1005.9 / 538.5 / 467.4 | 1005.6 / 550.1 / 455.4 | 977.9 / 699.7 / 278.1 |
+| ff | -40 | 1.95 | 1185.0 / 440.2 / 744.8 | 1185.0 / 476.7 / 708.3 | 1144.8 / 767.0 / 377.8 |
+| sf | 25 | 1.8 | 1077.6 / 438.0 / 639.6 | 1078.2 / 459.9 / 618.3 | 1035.9 / 684.1 / 351.9 |
+| fs | 25 | 1.8 | 1150.3 / 590.5 / 559.8 | 1150.3 / 609.8 / 540.5 | 1125.9 / 795.0 / 331.0 |
+| sf_100 | 100 | 1.6 | 974.9 / 489.1 / 485.8 | 975.6 / 503.2 / 472.4 | 947.1 / 659.2 / 287.9 |
+| fs_100 | 100 | 1.6 | 1051.5 / 625.1 / 426.4 | 1052.7 / 637.9 / 414.8 | 1032.4 / 777.4 / 255.0 |
+| ss_n40 | -40 | 1.6 | 1066.6 / 201.9 / 864.6 | 1066.2 / 222.8 / 843.4 | 979.4 / 583.8 / 395.6 |
+| sf_n40 | -40 | 1.6 | 1027.2 / 125.3 / 901.9 | 1028.0 / 150.6 / 877.4 | 939.6 / 542.6 / 397.1 |
+| fs_n40 | -40 | 1.6 | 1093.9 / 328.9 / 764.9 | 1095.3 / 351.6 / 743.7 | 1023.4 / 649.3 / 374.1 |
+| sf_n40_1v95 | -40 | 1.95 | 1162.7 / 333.1 / 829.6 | 1162.6 / 369.5 / 793.1 | 1098.9 / 696.1 / 402.7 |
 
 **Model, mV.** The model is st.tcl numerical with the fitted parameters. With the
 keeper, it includes NK/PK gated through the output inverter. Error = model − ngspice.
 
 | corner | ratio N / P (fitted beta) | model with keeper ViH / ViL / ViW | error vs extracted | model without keeper | error vs schematic without keeper | (20)-(23) without keeper ViW (error) |
 |---|---|---|---|---|---|---|
-| tt | 0.568 / 0.413 | 1131.5 / 598.5 / 533.0 | -4.4 / +86.2 / -90.6 | 1125.5 / 769.5 / 356.0 | +23.0 / +50.7 / -27.7 | 344.4 (-39.3) |
-| ss | 0.538 / 0.382 | 1021.5 / 594.5 / 427.0 | -0.1 / +59.3 / -59.4 | 1016.5 / 716.5 / 300.0 | +22.1 / +33.7 / -11.6 | 291.6 (-20.0) |
-| ff | 0.589 / 0.474 | 1206.5 / 561.5 / 645.0 | -12.3 / +126.8 / -139.1 | 1199.5 / 802.5 / 397.0 | +24.3 / +59.3 / -34.9 | 377.2 (-54.8) |
-| sf | 0.579 / 0.397 | 1103.5 / 527.5 / 576.0 | -0.4 / +92.1 / -92.5 | 1098.5 / 715.5 / 383.0 | +39.2 / +45.5 / -6.3 | 374.4 (-14.9) |
-| fs | 0.558 / 0.415 | 1161.5 / 664.5 / 497.0 | -9.2 / +82.6 / -91.8 | 1153.5 / 823.5 / 330.0 | +10.2 / +54.2 / -44.0 | 316.6 (-57.4) |
-| sf_100 | 0.585 / 0.412 | 1002.5 / 554.5 / 448.0 | +7.1 / +68.3 / -61.2 | 997.5 / 678.5 / 319.0 | +30.8 / +33.1 / -2.3 | 308.0 (-13.4) |
-| fs_100 | 0.560 / 0.423 | 1062.5 / 685.5 / 377.0 | -3.1 / +72.1 / -75.2 | 1054.5 / 789.5 / 265.0 | +7.5 / +44.8 / -37.4 | 251.7 (-50.7) |
-| ss_n40 | 0.559 / 0.360 | 1066.5 / 284.5 / 782.0 | -13.6 / +82.4 / -96.0 | 1063.5 / 554.5 / 509.0 | +67.7 / -21.5 / +89.2 | 508.8 (+89.0) |
-| sf_n40 | 0.572 / 0.359 | 1034.5 / 230.5 / 804.0 | -10.1 / +104.0 / -114.1 | 1030.5 / 574.5 / 456.0 | +69.7 / +40.8 / +28.9 | 456.0 (+28.8) |
-| fs_n40 | 0.554 / 0.391 | 1083.5 / 436.5 / 647.0 | -24.6 / +107.5 / -132.1 | 1079.5 / 648.5 / 431.0 | +42.6 / +11.7 / +30.9 | 430.1 (+30.0) |
-| sf_n40_1v95 | 0.578 / 0.379 | 1184.5 / 455.5 / 729.0 | -6.9 / +123.1 / -130.0 | 1179.5 / 740.5 / 439.0 | +51.4 / +59.8 / -8.4 | 434.6 (-12.8) |
+| tt | 0.568 / 0.413 | 1123.5 / 601.5 / 522.0 | +9.1 / +84.8 / -75.7 | 1116.5 / 774.5 / 342.0 | +35.0 / +37.2 / -2.2 | 329.9 (-14.3) |
+| ss | 0.538 / 0.382 | 1014.5 / 595.5 / 419.0 | +8.6 / +57.0 / -48.4 | 1008.5 / 719.5 / 289.0 | +30.6 / +19.8 / +10.9 | 280.3 (+2.1) |
+| ff | 0.589 / 0.474 | 1196.5 / 565.5 / 631.0 | +11.5 / +125.3 / -113.8 | 1189.5 / 810.5 / 379.0 | +44.7 / +43.5 / +1.2 | 359.3 (-18.6) |
+| sf | 0.579 / 0.397 | 1093.5 / 528.5 / 565.0 | +15.9 / +90.5 / -74.6 | 1088.5 / 720.5 / 368.0 | +52.6 / +36.4 / +16.1 | 359.8 (+7.9) |
+| fs | 0.558 / 0.415 | 1153.5 / 668.5 / 485.0 | +3.2 / +78.0 / -74.8 | 1145.5 / 829.5 / 316.0 | +19.6 / +34.5 / -15.0 | 302.0 (-29.0) |
+| sf_100 | 0.585 / 0.412 | 994.5 / 553.5 / 441.0 | +19.6 / +64.4 / -44.8 | 989.5 / 682.5 / 307.0 | +42.4 / +23.3 / +19.1 | 295.5 (+7.6) |
+| fs_100 | 0.560 / 0.423 | 1055.5 / 689.5 / 366.0 | +4.0 / +64.4 / -60.4 | 1047.5 / 796.5 / 251.0 | +15.1 / +19.1 / -4.0 | 237.8 (-17.2) |
+| ss_n40 | 0.559 / 0.360 | 1058.5 / 284.5 / 774.0 | -8.1 / +82.6 / -90.6 | 1054.5 / 558.5 / 496.0 | +75.1 / -25.3 / +100.4 | 496.5 (+100.9) |
+| sf_n40 | 0.572 / 0.359 | 1025.5 / 230.5 / 795.0 | -1.7 / +105.2 / -106.9 | 1021.5 / 581.5 / 440.0 | +81.9 / +38.9 / +42.9 | 440.2 (+43.2) |
+| fs_n40 | 0.554 / 0.391 | 1075.5 / 437.5 / 638.0 | -18.4 / +108.6 / -126.9 | 1071.5 / 656.5 / 415.0 | +48.1 / +7.2 / +40.9 | 414.0 (+39.9) |
+| sf_n40_1v95 | 0.578 / 0.379 | 1174.5 / 456.5 / 718.0 | +11.8 / +123.4 / -111.6 | 1169.5 / 745.5 / 424.0 | +70.6 / +49.4 / +21.3 | 419.0 (+16.2) |
 
 **Monte Carlo** (mismatch only). Section `tt_mm` has `MC_MM_SWITCH = 1`, so every
 device instance draws its own AGAUSS VT offset, σ ∝ 1/√(W·L) (subckt parameters of
@@ -444,50 +567,48 @@ Results, mV:
 
 | quantity | nominal | mean | sigma | min | max | mean - 3 sigma | mean - 4.5 sigma |
 |---|---|---|---|---|---|---|---|
-| ViH | 1135.9 | 1135.4 | 30.0 | 1064.1 | 1225.6 | 1045.5 | 1000.5 |
-| ViL | 512.3 | 513.6 | 10.6 | 480.1 | 544.7 | 481.8 | 465.9 |
-| ViW | 623.6 | 621.8 | 30.9 | 549.0 | 709.1 | 529.1 | 482.7 |
+| ViH | 1114.4 | 1113.4 | 30.4 | 1040.6 | 1206.5 | 1022.3 | 976.8 |
+| ViL | 516.7 | 518.1 | 10.5 | 488.4 | 548.4 | 486.6 | 470.9 |
+| ViW | 597.7 | 595.3 | 31.3 | 517.2 | 682.4 | 501.3 | 454.3 |
 
-**Result for c2_1:**
+**Result for c2_1 (input variant):**
 
-* **Nominal window at every corner:** 452 mV (fs_100) to 918 mV (sf_n40). That is more
-  than 2× the 200 mV minimum.
-* **Monte Carlo at tt:** mean 621.8 mV, σ 30.9 mV, minimum 549.0 mV over 200 samples;
-  mean − 4.5σ = 483 mV. The minimum holds.
+* **Nominal window at every corner:** 426 mV (fs_100) to 902 mV (sf_n40), more than
+  2× the 200 mV minimum. Against the rail variant before the fix (same corners,
+  section 4.3 of the previous report: 452–918 mV) the window is 13–39 mV narrower,
+  mostly through ViH (−13 to −34 mV; ViL −1 to +12 mV, set by the keeper).
+* **Monte Carlo at tt:** mean 595.3 mV, σ 31.3 mV, minimum 517.2 mV over 200 samples;
+  mean − 4.5σ = 454 mV. The minimum holds.
 * **Rail margins:**
-  * The lowest ViL is 126.5 mV at sf_n40 (1.6 V), which is 7.9 % of VDD, against the
-    5 % (80 mV) required. That is only 47 mV of margin, at the corner the keeper
-    length was changed for. The Monte Carlo at tt has σ(ViL) = 10.6 mV.
-  * The highest ViH is 69 % of VDD (fs_n40).
+  * The lowest ViL is 125.3 mV at sf_n40 (1.6 V), 7.8 % of VDD, against the 5 %
+    (80 mV) required: 45 mV of margin. σ(ViL) in the tt Monte Carlo is 10.5 mV.
+  * The highest ViH is 68 % of VDD (fs_n40).
 * **Keeper and layout.** The keeper dominates the window. Without it the schematic
-  gives 302–447 mV; with it, 443–896 mV. The extracted layout adds another 10–36 mV,
-  all of it through a lower ViL (parasitic resistance).
+  gives 255–403 mV; with it, 415–877 mV. The extracted layout adds 12–37 mV, through
+  a lower ViL.
 
-**Model error at the drawn ratio (not hidden):**
+**Model error (input variant with DIBL, not hidden):**
 
 * **Fig. 1 part alone** (model without keeper against the schematic without keeper):
-  * ViW −2 to −44 mV at every corner except the three at −40 °C / 1.6 V (model
-    narrower, up to −12 %);
-  * +29 to +89 mV at those three (ss_n40, sf_n40, fs_n40). There ViH comes out 43–70 mV high: the
-    square law fitted at 25 °C-like overdrives misses the cold, low-VDD current
-    ratio of N2 against N0.
-* **Whole cell** (model with keeper against the extracted netlist):
-  * ViW −59 to −139 mV, that is 11–18 % too narrow, at every corner;
-  * ViH within −25 to +7 mV;
-  * ViL +59 to +127 mV too high.
+  ViW −15 to +21 mV at every corner except the three at −40 °C / 1.6 V, +41 to
+  +100 mV there (ss_n40 +100 mV: there ViH is 75 mV high; the square law fitted at the
+  corner misses the cold, low-VDD current ratio of N2 against N0, as before the
+  fix). ViH is always high (+15 to +82 mV).
+* **Whole cell** (model with keeper against the extracted netlist): ViW −45 to
+  −127 mV, i.e. 9–17 % too narrow at every corner; ViH within −18 to +20 mV; ViL
+  +57 to +125 mV too high.
 * **Cause of the ViL error.** ViL is a fight of the two-high P stack (P0, P1 at
   1.3–1.6 V of gate drive, velocity saturated) against the 0.42/1.8 keeper NK. The
   square law most likely over-estimates the short P devices at that drive (as it
   over-estimates N2 in section 3.3). The model's stack then wins too early and its
-  ViL is too high. The parasitic resistance (10–36 mV of ViL)
-  is not in the model at all.
-* **Use of the model.** It is good to about ±50 mV for the Fig. 1 part. For the whole
-  cell it gives a conservative (low) window, by 60–140 mV. Designing the ratio with
-  it errs on the safe side for the minimum-window requirement. It errs on the unsafe
-  side for the rail margin of ViL, because it predicts ViL too high, away from the
-  rail. The rail margin must therefore be taken from ngspice, as the check does.
+  ViL is too high. The parasitic resistance (12–37 mV of ViL) is not in the model.
+* **Use of the model.** As before the fix: good to about ±50 mV (ViW) for the
+  Fig. 1 part at 25–100 °C, a conservative (low) window for the whole cell, and
+  an optimistic ViL for the rail margin, which must therefore come from ngspice,
+  as the check does.
 
-**Run times** (8 cores shared with other jobs, load average 55–60 during these runs):
+**Run times** (8 cores shared with other jobs; before the fix at load average 55–60,
+after it at load ≈ 20–40):
 
 | command | time |
 |---|---|
@@ -496,44 +617,77 @@ Results, mV:
 | MC, 10 batches of 20, 5 in parallel | 575 s (one batch alone 27 s wall at that load) |
 | `--reuse 1` (tables from unchanged results) | 16 s + MC |
 | `tests/checks/window.tcl spmuller__c2_1` (tt + ss, extracted only) | 59 s at load 57; ≈ 10 s at load ≈ 12 |
-| `tclsh model/fit.tcl` (5 corners) | 58 s at load 12–15 |
+| `tclsh model/fit.tcl` (5 corners) | 58 s at load 12–15 (rail only); 437 s at load ≈ 40 with both variants |
+| `tclsh model/window.tcl spmuller__c2_1 -j 4` after the fix (11 corners + MC 200) | 90 s: corners 34 s, MC 56 s |
 
-### 4.4 Check results of the other C-element cells (extracted netlists of this round)
+### 4.4 Check results after the static-current fix (extracted netlists of 2026-12-16)
 
-All values are in mV, from `tests/checks/window.tcl <cell>`. All of these cells pass:
-the ratio equals 4.1, ViW > 200 mV, and the rail margins hold.
+`tclsh tests/checks/window.tcl <cell>`, run 06:02–06:11 on the netlists then in
+`build/` (others were redrawing the cells at the same time: ac2_1 05:10, c2_1 05:25,
+c2_2 05:08, c2r_1 05:14, c3_1 05:29, drcd2_1 05:57, lctrl_1 05:31). All pass: the
+ratio equals 4.1, ViW > 200 mV, and the rail margins hold. mV:
 
-| cell | tt ViH / ViL / ViW | ss ViH / ViL / ViW |
-|---|---|---|
-| spmuller__c2_1 | 1134 / 511 / 623 | 1021 / 534 / 487 |
-| spmuller__c2_2 | 1134 / 365 / 769 | 1021 / 407 / 614 |
-| spmuller__c2r_1 | 1187 / 519 / 668 | 1059 / 538 / 522 |
-| spmuller__c3_1 | 1177 / 402 / 775 | 1053 / 445 / 608 |
-| spmuller__ac2_1 | 1136 / 511 / 625 | 1021 / 532 / 489 |
-| spmuller__drcd2_1 | 1084 / 323 / 761 | 1015 / 380 / 634 |
-| spmuller__lctrl_1 | 997 / 324 / 673 | 874 / 422 / 451 |
+| cell | feedback far terminal N / P | tt ViH / ViL / ViW | ss ViH / ViL / ViW | before the fix (rail): tt ViW / ss ViW |
+|---|---|---|---|---|
+| spmuller__c2_1 | A / A | 1114 / 518 / 596 | 1005 / 538 / 467 | 623 / 487 |
+| spmuller__c2_2 | A / A | 1105 / 526 / 580 | 995 / 541 / 455 | 769 / 614 |
+| spmuller__c2r_1 | A / A | 1162 / 524 / 639 | 1041 / 539 / 501 | 668 / 522 |
+| spmuller__c3_1 | C / C | 1199 / 468 / 731 | 1070 / 493 / 577 | 775 / 608 |
+| spmuller__ac2_1 | P / M | 1113 / 515 / 598 | 1005 / 538 / 467 | 625 / 489 |
+| spmuller__drcd2_1 | node m / F1 | 1048 / 540 / 508 | 1007 / 523 / 484 | 761 / 634 |
+| spmuller__lctrl_1 | Rin / Rin | 987 / 584 / 403 | 861 / 627 / 234 | 673 / 451 |
 
-Notes on these rows:
+Notes:
 
-* The check's c2_1 values differ from section 4.3 by ≤ 2 mV. The check uses a
-  maximum step of ramp/250, the report run ramp/1000.
-* lctrl_1's ViH is lower than c2_1's. Its AB input is the restored output of NA/PA,
-  which switches fully near the inverter threshold while Rin is still rising, so the
-  N stack has one fully-on device at the trip.
-* c2_2 and lctrl_1 still have the L 1.0 keeper, which gives a lower ViL. The others
-  have L 1.8 (c2r_1, ac2_1, c3_1) or their own keeper (drcd2_1: NK L 2, PK L 0.15).
+* The static current is gone in every C-element: `tclsh tests/checks/static.tcl <cell>
+  tt|ss` passes for all seven (max 0.3–1.2 nA at tt, 1.9–7.2 nA at ss), where the
+  netlists before the fix drew 45–144 µA (tt) in the hold states with split inputs.
+* c2_2 (keeper L 1.0 → 1.6) and lctrl_1 (NK L 1.0 → 1.8) also got longer keepers in
+  this round, which raises ViL; most of their window change is that, not the
+  feedback topology.
+* **lctrl_1 at ss: 234 mV, 34 mV above the 200 mV minimum** (673 / 451 mV before). Its
+  stack's bottom input AB is the restored output of NA/PA, which switches fully near
+  the inverter threshold; without the keeper its loop is only 42 mV (tt) / 30 mV
+  (ss) wide (`model/window.tcl`), so the keeper alone holds the window. The Monte
+  Carlo was not run for it; at the σ(ViW) of c2_1 (31 mV) mean − 4.5σ would be
+  below 200 mV. Open.
+* drcd2_1's N-side feedback goes to a node m (pulled up from VPWR through NMOS pass
+  devices gated by T0 and F0), not to an input; `model/window.tcl` recognises it as
+  `node` and models it as `input` (m sits about a threshold below Vi), see 4.5.
+* The cold-corner warning of the previous round (c2_2 and lctrl_1 with the L 1.0
+  keeper) is not re-measured here.
 
-**Warning: c2_2 and lctrl_1 fail at the cold corners.** Both still have the L 1.0
-keeper. Measured with `tclsh model/window.tcl <cell> --corners "sf_n40 sf_n40_1v95 ss_n40" --mc 0`
-on the extracted netlists:
+### 4.5 Model against the extracted netlists, per cell (tt, ss)
 
-* **c2_2:**
-  * sf_n40: Q never falls, so the cell does not reset;
-  * ss_n40: ViL = 52.5 mV (3.3 % of VDD, below the 5 % margin);
-  * sf_n40_1v95: ViL = 142 mV.
-* **lctrl_1:** there is no complete loop at sf_n40, sf_n40_1v95 or ss_n40.
+`tclsh model/window.tcl <cell> --mc 0 --corners "tt ss" -j 2`, same netlists as 4.4.
+The model runs with the topology read from the schematic and the feedback devices'
+fitted DIBL. mV; error = model − ngspice.
 
-This is the failure that c2_1's keeper length was changed for (L 1.0 → 1.8). The
-check runs only tt and ss, so it does not see it. `tests/checks/sim.tcl` at ss_n40 /
-sf_n40 should.
+| cell | corner | ratio N / P (fitted β, effective) | model with keeper ViH / ViL / ViW | error vs extracted | model without keeper: error vs schematic without keeper |
+|---|---|---|---|---|---|
+| spmuller__ac2_1 | tt | 0.568 / 0.413 | 1123.5 / 601.5 / 522.0 | +9.7 / +84.7 / -74.9 | +35.3 / +37.2 / -1.8 |
+| spmuller__ac2_1 | ss | 0.538 / 0.382 | 1014.5 / 595.5 / 419.0 | +10.5 / +56.3 / -45.8 | +29.2 / +19.7 / +9.4 |
+| spmuller__c2_1 | tt | 0.568 / 0.413 | 1123.5 / 601.5 / 522.0 | +9.1 / +84.8 / -75.7 | +35.0 / +37.2 / -2.2 |
+| spmuller__c2_1 | ss | 0.538 / 0.382 | 1014.5 / 595.5 / 419.0 | +8.6 / +57.0 / -48.4 | +30.6 / +19.8 / +10.9 |
+| spmuller__c2_2 | tt | 0.492 / 0.369 | 1104.5 / 595.5 / 509.0 | +2.2 / +72.3 / -70.1 | +34.4 / +35.3 / -0.9 |
+| spmuller__c2_2 | ss | 0.466 / 0.340 | 998.5 / 587.5 / 411.0 | +4.0 / +48.0 / -44.0 | +26.4 / +20.9 / +5.5 |
+| spmuller__c2r_1 | tt | 1.136 / 0.413 | 1220.5 / 601.5 / 619.0 | +58.0 / +77.9 / -20.0 | +94.9 / +56.3 / +38.6 |
+| spmuller__c2r_1 | ss | 1.076 / 0.382 | 1093.5 / 595.5 / 498.0 | +53.2 / +53.3 / -0.1 | +83.3 / +32.7 / +50.6 |
+| spmuller__c3_1 | tt | 1.136 / 0.731 | 1217.5 / 562.5 / 655.0 | +19.4 / +90.7 / -71.4 | +65.6 / +47.1 / +18.5 |
+| spmuller__c3_1 | ss | 1.076 / 0.674 | 1090.5 / 562.5 / 528.0 | +20.5 / +67.2 / -46.6 | +57.6 / +13.1 / +44.5 |
+| spmuller__drcd2_1 | tt | 0.284 / 1.096 | 1088.5 / n/a / n/a | +40.0 / n/a / n/a | +226.8 / +36.8 / +189.9 |
+| spmuller__drcd2_1 | ss | 0.269 / 1.011 | 1012.5 / n/a / n/a | +7.0 / n/a / n/a | +186.1 / +16.5 / +169.6 |
+| spmuller__lctrl_1 | tt | 0.568 / 0.413 | 1129.5 / 601.5 / 528.0 | +143.1 / +14.8 / +128.3 | +151.0 / -148.7 / +299.7 |
+| spmuller__lctrl_1 | ss | 0.538 / 0.382 | 1020.5 / 595.5 / 425.0 | +160.2 / -30.1 / +190.3 | +198.1 / -61.3 / +259.4 |
 
+* **Two-high stacks (c2_1, c2_2, ac2_1):** whole cell ViW −44 to −76 mV (model
+  narrower), ViH within +2 to +11 mV, ViL +48 to +85 mV high (the P-stack/keeper
+  fight of 4.3). Fig. 1 part alone: ViW −2 to +11 mV.
+* **Three-high stacks (c2r_1, c3_1):** ViH +19 to +58 mV high; whole-cell ViW
+  −0.1 to −71 mV; Fig. 1 part +19 to +51 mV.
+* **drcd2_1:** not modelled. The P side's rail-side path is three series devices
+  (effective ratio 1.1), the model with keeper finds no ViL (it does not switch back),
+  and without keeper it is +170 to +190 mV too wide; its N side far terminal is only
+  approximated (`node`).
+* **lctrl_1:** not modelled: +128 / +190 mV in width, because the model drives AB
+  with the ramp while the cell's AB is a restored inverter output.
