@@ -27,7 +27,8 @@
 #
 # Output: "PASS window <cell> (...)" exit 0, or "FAIL window <cell>: ..."
 # exit 1.  Cells that are not C-elements (no schematic, or no feedback pair)
-# print nothing and exit 0.  Work files: build/<cell>/window_check_<corner>/
+# print nothing and exit 0; a cell of a C-element family (c2, c3, ac2, c2r,
+# drcd2, lctrl) without a recognised feedback pair FAILs.  Work files: build/<cell>/window_check_<corner>/
 # (window_check_<crc>_<corner>/ with --netlist).
 #
 # How the check was verified to be able to fail (by hand, c2_1 with keeper
@@ -64,7 +65,14 @@ if {![file isdirectory [file join $root cells $cell]]} {
     puts stderr "window: cells/$cell: unknown cell"; exit 2
 }
 if {[catch {window::cellinfo $cell} info]} { fail $info }
-if {$info eq ""} { exit 0 }
+if {$info eq ""} {
+    # a cell of a C-element family must have its feedback pair recognised:
+    # a silent skip there would be a check that cannot fail
+    if {[regexp {^spmuller__(c2|c3|ac2|c2r|drcd2|lctrl)_\d+$} $cell]} {
+        fail "cells/$cell/$cell.spice: no Schmitt feedback pair recognised in a C-element cell"
+    }
+    exit 0
+}
 
 set t0 [clock milliseconds]
 # ---- 1. ratio: schematic vs report
