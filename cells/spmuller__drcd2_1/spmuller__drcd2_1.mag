@@ -1,13 +1,13 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797400623
+timestamp 1797401934
 << checkpaint >>
 rect -1298 -1309 3314 1975
 << nwell >>
-rect -38 332 2054 704
+rect -38 332 1766 704
 << pwell >>
-rect 0 0 2016 332
+rect 0 0 1728 332
 << nmos >>
 rect 80 51 110 135
 rect 176 51 206 135
@@ -16,17 +16,20 @@ rect 465 51 495 199
 rect 561 51 591 199
 rect 657 51 687 199
 rect 753 51 783 199
-rect 858 51 1658 135
-rect 1700 51 1730 135
-rect 1890 51 1920 199
+rect 948 51 978 135
+rect 1044 51 1074 135
+rect 1140 51 1170 135
+rect 1236 51 1266 135
+rect 1332 51 1362 135
+rect 1602 51 1632 199
 << pmos >>
 rect 465 368 495 618
 rect 561 368 591 618
 rect 657 368 687 618
 rect 753 368 783 618
-rect 1173 534 1203 618
-rect 1700 534 1730 618
-rect 1890 368 1920 618
+rect 948 534 978 618
+rect 1332 534 1362 618
+rect 1602 368 1632 618
 << ndiff >>
 rect 27 110 80 135
 rect 27 76 35 110
@@ -60,27 +63,45 @@ rect 687 117 753 199
 rect 687 83 703 117
 rect 737 83 753 117
 rect 687 51 753 83
-rect 783 135 841 199
-rect 1837 177 1890 199
-rect 1837 143 1845 177
-rect 1879 143 1890 177
-rect 783 107 858 135
+rect 783 107 841 199
+rect 1549 177 1602 199
+rect 1549 143 1557 177
+rect 1591 143 1602 177
 rect 783 73 799 107
-rect 833 73 858 107
-rect 783 51 858 73
-rect 1658 51 1700 135
-rect 1730 110 1783 135
-rect 1730 76 1741 110
-rect 1775 76 1783 110
-rect 1730 51 1783 76
-rect 1837 107 1890 143
-rect 1837 73 1845 107
-rect 1879 73 1890 107
-rect 1837 51 1890 73
-rect 1920 107 1973 199
-rect 1920 73 1931 107
-rect 1965 73 1973 107
-rect 1920 51 1973 73
+rect 833 73 841 107
+rect 783 51 841 73
+rect 895 110 948 135
+rect 895 76 903 110
+rect 937 76 948 110
+rect 895 51 948 76
+rect 978 110 1044 135
+rect 978 76 999 110
+rect 1033 76 1044 110
+rect 978 51 1044 76
+rect 1074 110 1140 135
+rect 1074 76 1095 110
+rect 1129 76 1140 110
+rect 1074 51 1140 76
+rect 1170 110 1236 135
+rect 1170 76 1191 110
+rect 1225 76 1236 110
+rect 1170 51 1236 76
+rect 1266 110 1332 135
+rect 1266 76 1287 110
+rect 1321 76 1332 110
+rect 1266 51 1332 76
+rect 1362 110 1425 135
+rect 1362 76 1383 110
+rect 1417 76 1425 110
+rect 1362 51 1425 76
+rect 1549 107 1602 143
+rect 1549 73 1557 107
+rect 1591 73 1602 107
+rect 1549 51 1602 73
+rect 1632 107 1685 199
+rect 1632 73 1643 107
+rect 1677 73 1685 107
+rect 1632 51 1685 73
 << pdiff >>
 rect 412 592 465 618
 rect 412 558 420 592
@@ -95,43 +116,43 @@ rect 687 581 753 618
 rect 687 547 703 581
 rect 737 547 753 581
 rect 687 368 753 547
-rect 783 457 841 618
-rect 1120 581 1173 618
-rect 1120 547 1128 581
-rect 1162 547 1173 581
-rect 1120 534 1173 547
-rect 1203 577 1260 618
-rect 1203 543 1214 577
-rect 1248 543 1260 577
-rect 1203 534 1260 543
-rect 1647 581 1700 618
-rect 1647 547 1655 581
-rect 1689 547 1700 581
-rect 1647 534 1700 547
-rect 1730 593 1783 618
-rect 1730 559 1741 593
-rect 1775 559 1783 593
-rect 1730 534 1783 559
-rect 1837 587 1890 618
-rect 1837 553 1845 587
-rect 1879 553 1890 587
-rect 1837 507 1890 553
-rect 1837 473 1845 507
-rect 1879 473 1890 507
-rect 783 423 799 457
-rect 833 423 841 457
-rect 783 368 841 423
-rect 1837 427 1890 473
-rect 1837 393 1845 427
-rect 1879 393 1890 427
-rect 1837 368 1890 393
-rect 1920 592 1973 618
-rect 1920 558 1931 592
-rect 1965 558 1973 592
-rect 1920 512 1973 558
-rect 1920 478 1931 512
-rect 1965 478 1973 512
-rect 1920 368 1973 478
+rect 783 507 841 618
+rect 895 581 948 618
+rect 895 547 903 581
+rect 937 547 948 581
+rect 895 534 948 547
+rect 978 581 1045 618
+rect 978 547 1003 581
+rect 1037 547 1045 581
+rect 978 534 1045 547
+rect 1279 593 1332 618
+rect 1279 559 1287 593
+rect 1321 559 1332 593
+rect 1279 534 1332 559
+rect 1362 580 1415 618
+rect 1362 546 1373 580
+rect 1407 546 1415 580
+rect 1362 534 1415 546
+rect 1549 587 1602 618
+rect 1549 553 1557 587
+rect 1591 553 1602 587
+rect 783 473 799 507
+rect 833 473 841 507
+rect 783 368 841 473
+rect 1549 507 1602 553
+rect 1549 473 1557 507
+rect 1591 473 1602 507
+rect 1549 427 1602 473
+rect 1549 393 1557 427
+rect 1591 393 1602 427
+rect 1549 368 1602 393
+rect 1632 592 1685 618
+rect 1632 558 1643 592
+rect 1677 558 1685 592
+rect 1632 512 1685 558
+rect 1632 478 1643 512
+rect 1677 478 1685 512
+rect 1632 368 1685 478
 << ndiffc >>
 rect 35 76 69 110
 rect 126 76 160 110
@@ -141,52 +162,69 @@ rect 420 73 454 107
 rect 511 83 545 117
 rect 607 157 641 191
 rect 703 83 737 117
-rect 1845 143 1879 177
+rect 1557 143 1591 177
 rect 799 73 833 107
-rect 1741 76 1775 110
-rect 1845 73 1879 107
-rect 1931 73 1965 107
+rect 903 76 937 110
+rect 999 76 1033 110
+rect 1095 76 1129 110
+rect 1191 76 1225 110
+rect 1287 76 1321 110
+rect 1383 76 1417 110
+rect 1557 73 1591 107
+rect 1643 73 1677 107
 << pdiffc >>
 rect 420 558 454 592
 rect 420 478 454 512
 rect 703 547 737 581
-rect 1128 547 1162 581
-rect 1214 543 1248 577
-rect 1655 547 1689 581
-rect 1741 559 1775 593
-rect 1845 553 1879 587
-rect 1845 473 1879 507
-rect 799 423 833 457
-rect 1845 393 1879 427
-rect 1931 558 1965 592
-rect 1931 478 1965 512
+rect 903 547 937 581
+rect 1003 547 1037 581
+rect 1287 559 1321 593
+rect 1373 546 1407 580
+rect 1557 553 1591 587
+rect 799 473 833 507
+rect 1557 473 1591 507
+rect 1557 393 1591 427
+rect 1643 558 1677 592
+rect 1643 478 1677 512
 << poly >>
 rect 465 618 495 644
 rect 561 618 591 644
 rect 657 618 687 644
 rect 753 618 783 644
-rect 1173 618 1203 644
-rect 1700 618 1730 644
-rect 1890 618 1920 644
+rect 948 618 978 644
+rect 1332 618 1362 644
+rect 1602 618 1632 644
 rect 68 487 122 503
 rect 68 453 78 487
 rect 112 453 122 487
 rect 68 437 122 453
 rect 80 135 110 437
-rect 1173 473 1203 534
-rect 1700 473 1730 534
-rect 1161 457 1215 473
-rect 1161 423 1171 457
-rect 1205 423 1215 457
-rect 1161 407 1215 423
-rect 1688 457 1742 473
-rect 1688 423 1698 457
-rect 1732 423 1742 457
-rect 1688 407 1742 423
+rect 948 503 978 534
+rect 936 487 990 503
+rect 936 453 946 487
+rect 980 453 990 487
+rect 936 437 990 453
+rect 1332 417 1362 534
+rect 1032 401 1086 417
 rect 465 333 495 368
 rect 561 333 591 368
 rect 657 333 687 368
 rect 753 333 783 368
+rect 1032 367 1042 401
+rect 1076 367 1086 401
+rect 1032 351 1086 367
+rect 1128 401 1182 417
+rect 1128 367 1138 401
+rect 1172 367 1182 401
+rect 1128 351 1182 367
+rect 1224 401 1278 417
+rect 1224 367 1234 401
+rect 1268 367 1278 401
+rect 1224 351 1278 367
+rect 1320 401 1374 417
+rect 1320 367 1330 401
+rect 1364 367 1374 401
+rect 1320 351 1374 367
 rect 152 317 206 333
 rect 152 283 162 317
 rect 196 283 206 317
@@ -212,24 +250,27 @@ rect 753 317 807 333
 rect 753 283 763 317
 rect 797 283 807 317
 rect 753 267 807 283
-rect 1408 317 1462 333
-rect 1408 283 1418 317
-rect 1452 283 1462 317
-rect 1408 267 1462 283
+rect 936 317 990 333
+rect 936 283 946 317
+rect 980 283 990 317
+rect 936 267 990 283
 rect 275 135 305 267
 rect 465 199 495 267
 rect 561 199 591 267
 rect 657 199 687 267
-rect 753 199 783 267
-rect 1420 161 1450 267
-rect 858 135 1658 161
-rect 1700 135 1730 407
-rect 1890 333 1920 368
-rect 1890 317 1961 333
-rect 1890 283 1917 317
-rect 1951 283 1961 317
-rect 1890 267 1961 283
-rect 1890 199 1920 267
+rect 753 214 978 267
+rect 753 199 783 214
+rect 948 135 978 214
+rect 1044 135 1074 351
+rect 1140 135 1170 351
+rect 1236 135 1266 351
+rect 1332 135 1362 351
+rect 1602 333 1632 368
+rect 1602 317 1673 333
+rect 1602 283 1629 317
+rect 1663 283 1673 317
+rect 1602 267 1673 283
+rect 1602 199 1632 267
 rect 80 25 110 51
 rect 176 25 206 51
 rect 275 25 305 51
@@ -237,21 +278,27 @@ rect 465 25 495 51
 rect 561 25 591 51
 rect 657 25 687 51
 rect 753 25 783 51
-rect 858 25 1658 51
-rect 1700 25 1730 51
-rect 1890 25 1920 51
+rect 948 25 978 51
+rect 1044 25 1074 51
+rect 1140 25 1170 51
+rect 1236 25 1266 51
+rect 1332 25 1362 51
+rect 1602 25 1632 51
 << polycont >>
 rect 78 453 112 487
-rect 1171 423 1205 457
-rect 1698 423 1732 457
+rect 946 453 980 487
+rect 1042 367 1076 401
+rect 1138 367 1172 401
+rect 1234 367 1268 401
+rect 1330 367 1364 401
 rect 162 283 196 317
 rect 298 283 332 317
 rect 475 283 509 317
 rect 571 283 605 317
 rect 667 283 701 317
 rect 763 283 797 317
-rect 1418 283 1452 317
-rect 1917 283 1951 317
+rect 946 283 980 317
+rect 1629 283 1663 317
 << locali >>
 rect 0 649 31 683
 rect 65 649 127 683
@@ -271,10 +318,7 @@ rect 1313 649 1375 683
 rect 1409 649 1471 683
 rect 1505 649 1567 683
 rect 1601 649 1663 683
-rect 1697 649 1759 683
-rect 1793 649 1855 683
-rect 1889 649 1951 683
-rect 1985 649 2016 683
+rect 1697 649 1728 683
 rect 78 487 112 503
 rect 78 437 112 453
 rect 162 267 196 283
@@ -285,48 +329,57 @@ rect 126 110 160 153
 rect 126 60 160 76
 rect 230 110 264 649
 rect 420 592 454 649
+rect 1287 593 1321 649
 rect 420 512 454 558
 rect 687 547 703 581
-rect 737 547 1128 581
-rect 1162 547 1178 581
-rect 1214 577 1248 593
-rect 1214 527 1248 543
+rect 737 547 903 581
+rect 937 547 953 581
+rect 987 547 1003 581
+rect 1037 547 1053 581
+rect 1287 543 1321 559
+rect 1373 580 1407 597
+rect 1373 507 1407 539
 rect 420 462 454 478
-rect 1171 457 1205 473
-rect 783 423 799 457
-rect 833 423 873 457
-rect 907 423 1171 457
-rect 1171 407 1205 423
+rect 783 473 799 507
+rect 833 487 1407 507
+rect 833 473 946 487
+rect 980 473 1407 487
+rect 1557 587 1591 603
+rect 1557 507 1591 553
+rect 946 437 980 453
+rect 503 333 537 433
+rect 1557 427 1591 473
+rect 1643 592 1677 649
+rect 1643 512 1677 558
+rect 1643 462 1677 478
+rect 1042 401 1076 417
 rect 298 267 332 283
-rect 475 317 509 333
+rect 475 317 537 333
+rect 509 299 537 317
+rect 571 367 1042 401
+rect 571 333 605 367
+rect 1042 351 1076 367
+rect 1138 401 1172 417
+rect 1138 351 1172 367
+rect 1234 401 1268 417
+rect 1234 351 1268 367
+rect 1330 401 1364 417
+rect 1364 393 1557 401
+rect 1364 367 1591 393
+rect 1330 351 1364 367
 rect 475 267 509 283
 rect 571 267 605 283
 rect 667 267 701 283
+rect 763 317 797 333
+rect 797 283 946 317
 rect 763 267 797 283
-rect 1418 317 1452 649
-rect 1655 581 1689 597
-rect 1655 531 1689 547
-rect 1741 593 1775 649
-rect 1741 543 1775 559
-rect 1845 587 1879 603
-rect 1845 507 1879 553
-rect 1698 457 1732 473
-rect 1845 457 1879 473
-rect 1931 592 1965 649
-rect 1931 512 1965 558
-rect 1931 462 1965 478
-rect 1732 427 1879 457
-rect 1732 423 1845 427
-rect 1698 407 1732 423
-rect 1418 267 1452 283
+rect 946 267 980 283
 rect 607 191 641 207
 rect 230 60 264 76
 rect 316 187 350 190
 rect 316 110 350 153
 rect 607 141 641 157
-rect 1845 177 1879 393
-rect 1917 317 1951 333
-rect 1917 267 1951 283
+rect 903 160 1321 194
 rect 316 60 350 76
 rect 420 107 454 123
 rect 420 17 454 73
@@ -336,12 +389,25 @@ rect 703 117 737 133
 rect 703 67 737 83
 rect 799 107 833 123
 rect 799 17 833 73
-rect 1741 117 1775 126
-rect 1741 60 1775 76
-rect 1845 107 1879 143
-rect 1845 57 1879 73
-rect 1931 107 1965 123
-rect 1931 17 1965 73
+rect 903 110 937 160
+rect 903 60 937 76
+rect 999 110 1033 126
+rect 999 17 1033 76
+rect 1095 110 1129 160
+rect 1095 60 1129 76
+rect 1191 110 1225 126
+rect 1191 17 1225 76
+rect 1287 110 1321 160
+rect 1557 177 1591 367
+rect 1629 317 1663 333
+rect 1629 267 1663 283
+rect 1287 60 1321 76
+rect 1383 117 1417 126
+rect 1383 60 1417 76
+rect 1557 107 1591 143
+rect 1557 57 1591 73
+rect 1643 107 1677 123
+rect 1643 17 1677 73
 rect 0 -17 31 17
 rect 65 -17 127 17
 rect 161 -17 223 17
@@ -360,10 +426,7 @@ rect 1313 -17 1375 17
 rect 1409 -17 1471 17
 rect 1505 -17 1567 17
 rect 1601 -17 1663 17
-rect 1697 -17 1759 17
-rect 1793 -17 1855 17
-rect 1889 -17 1951 17
-rect 1985 -17 2016 17
+rect 1697 -17 1728 17
 << viali >>
 rect 31 649 65 683
 rect 127 649 161 683
@@ -383,33 +446,33 @@ rect 1375 649 1409 683
 rect 1471 649 1505 683
 rect 1567 649 1601 683
 rect 1663 649 1697 683
-rect 1759 649 1793 683
-rect 1855 649 1889 683
-rect 1951 649 1985 683
 rect 78 453 112 487
 rect 162 317 196 333
 rect 162 299 196 317
 rect 126 153 160 187
 rect 35 110 69 117
 rect 35 83 69 110
-rect 1214 543 1248 577
-rect 873 423 907 457
+rect 1003 547 1037 581
+rect 1373 546 1407 573
+rect 1373 539 1407 546
+rect 503 433 537 467
 rect 298 317 332 333
 rect 298 299 332 317
+rect 1138 367 1172 401
+rect 1234 367 1268 401
 rect 571 317 605 333
 rect 571 299 605 317
 rect 667 317 701 333
 rect 667 299 701 317
-rect 763 317 797 333
-rect 763 299 797 317
-rect 1655 547 1689 581
+rect 946 317 980 333
+rect 946 299 980 317
 rect 316 153 350 187
 rect 607 157 641 191
-rect 1917 283 1951 317
 rect 511 83 545 117
 rect 703 83 737 117
-rect 1741 110 1775 117
-rect 1741 83 1775 110
+rect 1629 283 1663 317
+rect 1383 110 1417 117
+rect 1383 83 1417 110
 rect 31 -17 65 17
 rect 127 -17 161 17
 rect 223 -17 257 17
@@ -428,11 +491,8 @@ rect 1375 -17 1409 17
 rect 1471 -17 1505 17
 rect 1567 -17 1601 17
 rect 1663 -17 1697 17
-rect 1759 -17 1793 17
-rect 1855 -17 1889 17
-rect 1951 -17 1985 17
 << metal1 >>
-rect 0 683 2016 715
+rect 0 683 1728 715
 rect 0 649 31 683
 rect 65 649 127 683
 rect 161 649 223 683
@@ -451,33 +511,37 @@ rect 1313 649 1375 683
 rect 1409 649 1471 683
 rect 1505 649 1567 683
 rect 1601 649 1663 683
-rect 1697 649 1759 683
-rect 1793 649 1855 683
-rect 1889 649 1951 683
-rect 1985 649 2016 683
-rect 0 617 2016 649
-rect 1202 577 1260 583
-rect 1202 543 1214 577
-rect 1248 543 1260 577
-rect 1202 520 1260 543
-rect 1643 581 1701 587
-rect 1643 547 1655 581
-rect 1689 547 1701 581
-rect 1643 541 1701 547
+rect 1697 649 1728 683
+rect 0 617 1728 649
+rect 991 581 1049 587
+rect 991 547 1003 581
+rect 1037 578 1049 581
+rect 1037 550 1336 578
+rect 1037 547 1049 550
+rect 991 541 1049 547
 rect 72 487 118 499
 rect 72 453 78 487
 rect 112 453 118 487
 rect 72 441 118 453
-rect 766 492 1260 520
+rect 491 467 549 473
 rect 81 264 109 441
-rect 165 367 698 395
+rect 491 433 503 467
+rect 537 464 549 467
+rect 537 436 1265 464
+rect 537 433 549 436
+rect 491 427 549 433
+rect 1237 407 1265 436
+rect 1126 401 1184 407
+rect 1126 395 1138 401
+rect 165 367 1138 395
+rect 1172 367 1184 401
 rect 165 339 193 367
 rect 670 339 698 367
-rect 766 339 794 492
-rect 861 457 919 463
-rect 861 423 873 457
-rect 907 423 919 457
-rect 861 417 919 423
+rect 1126 361 1184 367
+rect 1222 401 1280 407
+rect 1222 367 1234 401
+rect 1268 367 1280 401
+rect 1222 361 1280 367
 rect 150 333 208 339
 rect 150 299 162 333
 rect 196 299 208 333
@@ -491,17 +555,23 @@ rect 655 333 713 339
 rect 655 299 667 333
 rect 701 299 713 333
 rect 655 293 713 299
-rect 751 333 809 339
-rect 751 299 763 333
-rect 797 299 809 333
-rect 751 293 809 299
-rect 876 264 904 417
-rect 1658 264 1686 541
-rect 1911 317 1957 329
-rect 1911 283 1917 317
-rect 1951 283 1957 317
-rect 1911 264 1957 283
-rect 81 236 1957 264
+rect 934 333 992 339
+rect 934 299 946 333
+rect 980 330 992 333
+rect 1308 330 1336 550
+rect 1367 573 1413 585
+rect 1367 539 1373 573
+rect 1407 539 1413 573
+rect 1367 527 1413 539
+rect 980 302 1336 330
+rect 980 299 992 302
+rect 934 293 992 299
+rect 1376 264 1404 527
+rect 1623 317 1669 329
+rect 1623 283 1629 317
+rect 1663 283 1669 317
+rect 1623 264 1669 283
+rect 81 236 1669 264
 rect 610 203 638 236
 rect 114 187 362 193
 rect 114 153 126 187
@@ -512,7 +582,7 @@ rect 601 191 647 203
 rect 601 157 607 191
 rect 641 157 647 191
 rect 601 145 647 157
-rect 1744 123 1772 236
+rect 1386 123 1414 236
 rect 23 117 81 123
 rect 23 83 35 117
 rect 69 114 81 117
@@ -531,11 +601,11 @@ rect 499 77 557 83
 rect 691 83 703 86
 rect 737 83 749 117
 rect 691 77 749 83
-rect 1729 117 1787 123
-rect 1729 83 1741 117
-rect 1775 83 1787 117
-rect 1729 77 1787 83
-rect 0 17 2016 49
+rect 1371 117 1429 123
+rect 1371 83 1383 117
+rect 1417 83 1429 117
+rect 1371 77 1429 83
+rect 0 17 1728 49
 rect 0 -17 31 17
 rect 65 -17 127 17
 rect 161 -17 223 17
@@ -554,19 +624,16 @@ rect 1313 -17 1375 17
 rect 1409 -17 1471 17
 rect 1505 -17 1567 17
 rect 1601 -17 1663 17
-rect 1697 -17 1759 17
-rect 1793 -17 1855 17
-rect 1889 -17 1951 17
-rect 1985 -17 2016 17
-rect 0 -49 2016 -17
+rect 1697 -17 1728 17
+rect 0 -49 1728 -17
 << labels >>
-rlabel metal1 0 0 2016 49 0 VGND
+rlabel metal1 0 0 1728 49 0 VGND
 port 1 nsew ground bidirectional
-rlabel metal1 0 617 2016 666 0 VPWR
+rlabel metal1 0 617 1728 666 0 VPWR
 port 2 nsew power bidirectional
-rlabel pwell 0 0 2016 332 0 VNB
+rlabel pwell 0 0 1728 332 0 VNB
 port 3 nsew ground bidirectional
-rlabel nwell 0 580 2016 666 0 VPB
+rlabel nwell 0 580 1728 666 0 VPB
 port 4 nsew power bidirectional
 rlabel locali 475 267 509 333 0 T1
 port 5 nsew signal input
@@ -574,16 +641,16 @@ rlabel locali 571 267 605 283 0 T0
 port 6 nsew signal input
 rlabel locali 667 267 701 283 0 F0
 port 7 nsew signal input
-rlabel locali 763 267 797 283 0 F1
+rlabel locali 763 267 797 333 0 F1
 port 8 nsew signal input
-rlabel locali 1845 410 1879 587 0 D
+rlabel locali 1557 410 1591 587 0 D
 port 9 nsew signal output
 << properties >>
-string FIXED_BBOX 0 0 2016 666
+string FIXED_BBOX 0 0 1728 666
 string LEFclass CORE
 string LEFsite unit
 string LEFsymmetry X Y
-string MASKHINTS_NSDM 0 -38 2016 332
-string MASKHINTS_PSDM 0 332 2016 704
-string MASKHINTS_NPC 0 246 2016 346
+string MASKHINTS_NSDM 0 -38 1728 332
+string MASKHINTS_PSDM 0 332 1728 704
+string MASKHINTS_NPC 0 246 1728 352
 << end >>

@@ -24,15 +24,24 @@
 *   P side: P2 (gate DB) joins p3 (the node under the DB-side pfet P(F1)) to
 *     F1, the gate of P(F1): P2 only conducts with DB low, and then its ends
 *     are both at F1's level or P(F1) is off.
-*   Keeper split: NK (W 0.42 L 0.15, gate D) next to DB in series with NKR
-*     (W 0.42 L 4, gate VPWR, always on) to VGND.  Same weak hold strength as
-*     a long keeper, but D sees only the short gate, about 1/13 of the old
-*     gate load: faster empty -> done fall, and the reset passes at ss and
-*     sf -40 C.  PK (W 0.42 L 0.15, gate D) only fights the two-high NMOS
-*     stack.
-* Measured at schematic level (design helper's benches, 5 fF load, 0.1 ns
-* input slew): hold current 55.6 / 139 uA -> 24 nA at tt; empty -> done fall
-* delay at tt 405-482 ps -> 313-368 ps.
+*   Conditional keeper: NK (W 0.42 L 0.15, gate D) joins DB to node k, and
+*     k goes to VGND through four parallel minimum nfets gated T0, F0, T1,
+*     F1 (KT0 KF0 KT1 KF1, W 0.42 L 0.15).  The keeper only has to hold DB
+*     low in the D = 1 hold states, and each of those has at least one input
+*     high (D = 1 with all four inputs low is not a hold state: it is the
+*     reset, the cell switches).  In the reset itself (all inputs 0, the
+*     4-pfet stack pulling DB up) the keeper path is cut, so the stack no
+*     longer fights it; the previous always-on long device (NKR, L 4, gate
+*     VPWR, about 8 sites) that weakened the keeper for the cold-corner
+*     reset (ss / sf at -40 C, 1.6 V) is gone.  No static path: k reaches
+*     only DB (through NK) and VGND.  PK (W 0.42 L 0.15, gate D) only fights
+*     the two-high NMOS stack.
+* Measured (empty -> done fall of D, 5 fF load, 0.1 ns input slew,
+* /tmp/drcd/tb.py on the extracted R+C netlist, three falls in the
+* sequence): tt 407 / 348 / 427 ps (the 21-site NKR version: 438 / 498 /
+* 517 ps); ss -40 C 697 / 614 / 733 ps; sf -40 C 661 / 566 / 689 ps.
+* Static check (tests/checks/static.tcl, 22 hold pairs): worst 369 pA at tt,
+* 1.97 nA at ss.  Width 18 sites (was 21).
 .subckt spmuller__drcd2_1 D F0 F1 T0 T1 VGND VNB VPB VPWR
 XNT1 X T1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.74 l=0.15
 XNF1 X F1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.74 l=0.15
@@ -47,7 +56,10 @@ XPF0 p3 F0 p2 VPB sky130_fd_pr__pfet_01v8 w=1.25 l=0.15
 XPF1 DB F1 p3 VPB sky130_fd_pr__pfet_01v8 w=1.25 l=0.15
 XP2 F1 DB p3 VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 XNK DB D k VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XNKR k VPWR VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=4
+XKT0 k T0 VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XKF0 k F0 VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XKT1 k T1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XKF1 k F1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XPK DB D VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 XNI D DB VGND VNB sky130_fd_pr__nfet_01v8 w=0.74 l=0.15
 XPI D DB VPWR VPB sky130_fd_pr__pfet_01v8 w=1.25 l=0.15

@@ -49,8 +49,32 @@ line per missing item:
 | CDL | `build/<cell>/<cell>.cdl` | `ext2spice format cdl` |
 | DRC test layouts | `build/<cell>/tb_<cell>.gds`, `build/abut/tb_abut.gds` | `scripts/tblayout.tcl` |
 
-Committed views: `lib/spmuller.lef` (checked to equal the regenerated one byte
-for byte).
+| Liberty, per cell and corner | `build/char/<corner>/<cell>.lib` | `scripts/char.tcl <cell> <corner>` (ngspice on the R+C netlist) |
+| Liberty, per corner | `build/lib/spmuller__<corner>.lib` | `scripts/char.tcl --merge <corner>` |
+
+Committed views: `lib/spmuller.lef` and `lib/spmuller__{tt_025C_1v80,ss_100C_1v60,ff_n40C_1v95}.lib`
+(each checked to equal the regenerated one byte for byte; refresh them with
+`make lef` and `make liberty` after a cell changes).
+
+## Liberty
+
+`make` characterises every cell at the three corners `tt_025C_1v80`,
+`ss_100C_1v60`, `ff_n40C_1v95` (models `sky130.lib.spice` tt / ss / ff) on
+its R+C extracted netlist: one ngspice process per (cell, corner), the
+models loaded once, 49 copies of the cell (7 input slews 0.01-1.5 ns x 7
+loads 0.5-155.7 fF, log spaced like the kit's hd tables) walked through every
+sensitising condition of every arc in one transient. The arcs, the
+function or statetable and the leakage states come from the cell's Verilog
+model (explored in Icarus); the method is in the header of
+`scripts/char.tcl`. State-holding cells are written as a `statetable` with one
+internal node per output and `function` naming that node: OpenSTA 3.1 reads
+it without warnings and times through it (the `sta` check reports every
+arc), and Yosys `read_liberty -lib` reads it. The mutex's tau goes in as a
+comment from `reports/mutex.md`.
+
+`tclsh scripts/vs_kit.tcl` (also run by `make report`) writes
+`reports/vs_kit.md`: every cell against the nearest hd and hs constructions
+at 0.1 ns / 5 fF, tt and ss, with ratios.
 
 ## The check (`tests/run.tcl`)
 
@@ -78,7 +102,21 @@ One line per check and cell, `PASS ...` or `FAIL ...: reason`:
    contact of a node removed (LVS), the C-element's inner node cut (LVS and
    simulation), a LEF pin moved off its shape (LEF check).
 7. `model`: the Schmitt-trigger DC model against the paper's example
-   (`model/st.tcl`, see `reports/schmitt.md`).
+   (`model/st.tcl`, see `reports/schmitt.md`); `window`: the hysteresis window
+   of each extracted C-element (inputs tied) at tt and ss above 200 mV and
+   its drawn feedback ratio equal to the report's.
+8. `static`: every stable (state, input) hold pair of every logic cell on the
+   R+C netlist at tt and ss draws less than 100 nA (1 uA at 100 C) from every
+   source at VDD: no DC path in any hold state (`tests/damage_static.tcl`:
+   a 100 kohm VPWR-VGND resistor must be caught).
+9. `liberty`: the committed Liberty files equal the regenerated ones
+   (`committed`); area = LEF, pins = Verilog, every arc of the model present
+   with its timing sense (`cells`); OpenSTA reads the three files without a
+   warning and reports every arc with the table's delay (`sta`); Yosys reads
+   them (`yosys`); per logic cell one arc at one table point (picked from the
+   cell name) re-simulated from scratch within 10 % (`resim`);
+   `tests/damage_liberty.tcl`: one cell's delays halved must be caught by
+   `committed` and by `resim`.
 
 Bad input gets one line naming the file and the cause (unset `$PDK_ROOT`, a
 missing tool, an unknown cell, a `.mag` that does not load).
