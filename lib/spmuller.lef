@@ -15,12 +15,10 @@ MACRO spmuller__ac2_1
     USE GROUND ;
     PORT
       LAYER li1 ;
-        RECT 4.755 1.885 4.925 2.215 ;
         RECT 0.625 0.085 0.795 0.660 ;
         RECT 3.785 0.085 3.955 0.620 ;
         RECT 0.000 -0.085 5.280 0.085 ;
       LAYER met1 ;
-        RECT 4.725 0.245 4.955 2.195 ;
         RECT 0.000 -0.245 5.280 0.245 ;
     END
   END VGND
@@ -39,7 +37,6 @@ MACRO spmuller__c2_1
       LAYER li1 ;
         RECT 0.545 0.085 0.875 0.590 ;
         RECT 3.705 0.085 4.035 0.590 ;
-        RECT 4.775 0.085 4.945 2.160 ;
         RECT 0.000 -0.085 5.760 0.085 ;
       LAYER met1 ;
         RECT 0.000 -0.245 5.760 0.245 ;
@@ -58,12 +55,10 @@ MACRO spmuller__c2_2
     USE GROUND ;
     PORT
       LAYER li1 ;
-        RECT 3.835 2.245 4.005 2.575 ;
         RECT 0.630 0.085 0.800 1.005 ;
         RECT 1.515 0.085 1.685 0.665 ;
         RECT 0.000 -0.085 4.800 0.085 ;
       LAYER met1 ;
-        RECT 3.805 0.245 4.035 2.555 ;
         RECT 0.000 -0.245 4.800 0.245 ;
     END
   END VGND
@@ -80,12 +75,10 @@ MACRO spmuller__c2r_1
     USE GROUND ;
     PORT
       LAYER li1 ;
-        RECT 4.695 1.900 5.025 2.070 ;
         RECT 0.545 0.085 0.875 0.590 ;
         RECT 4.135 0.085 4.465 0.590 ;
         RECT 0.000 -0.085 5.760 0.085 ;
       LAYER met1 ;
-        RECT 4.745 0.245 4.975 2.130 ;
         RECT 0.000 -0.245 5.760 0.245 ;
     END
   END VGND
@@ -103,8 +96,7 @@ MACRO spmuller__c3_1
     PORT
       LAYER li1 ;
         RECT 0.525 0.085 0.855 0.590 ;
-        RECT 3.995 0.085 4.325 0.590 ;
-        RECT 5.025 0.085 5.195 2.215 ;
+        RECT 4.295 0.085 4.625 0.590 ;
         RECT 0.000 -0.085 5.760 0.085 ;
       LAYER met1 ;
         RECT 0.000 -0.245 5.760 0.245 ;
@@ -156,7 +148,7 @@ MACRO spmuller__drcd2_1
   CLASS CORE ;
   FOREIGN spmuller__drcd2_1 ;
   ORIGIN 0.000 0.000 ;
-  SIZE 6.240 BY 3.330 ;
+  SIZE 8.640 BY 3.330 ;
   SYMMETRY X Y ;
   SITE unit ;
   PIN VGND
@@ -164,12 +156,14 @@ MACRO spmuller__drcd2_1
     USE GROUND ;
     PORT
       LAYER li1 ;
-        RECT 0.715 0.085 0.885 0.615 ;
-        RECT 2.635 0.085 2.805 0.615 ;
-        RECT 4.045 0.085 4.215 2.215 ;
-        RECT 0.000 -0.085 6.240 0.085 ;
+        RECT 2.100 0.085 2.270 0.615 ;
+        RECT 3.995 0.085 4.165 0.615 ;
+        RECT 4.995 0.085 5.165 0.630 ;
+        RECT 5.955 0.085 6.125 0.630 ;
+        RECT 8.215 0.085 8.385 0.615 ;
+        RECT 0.000 -0.085 8.640 0.085 ;
       LAYER met1 ;
-        RECT 0.000 -0.245 6.240 0.245 ;
+        RECT 0.000 -0.245 8.640 0.245 ;
     END
   END VGND
 
@@ -231,7 +225,7 @@ MACRO spmuller__lctrl_1
   CLASS CORE ;
   FOREIGN spmuller__lctrl_1 ;
   ORIGIN 0.000 0.000 ;
-  SIZE 6.720 BY 3.330 ;
+  SIZE 7.200 BY 3.330 ;
   SYMMETRY X Y ;
   SITE unit ;
   PIN VGND
@@ -239,14 +233,12 @@ MACRO spmuller__lctrl_1
     USE GROUND ;
     PORT
       LAYER li1 ;
-        RECT 5.675 1.915 6.050 2.085 ;
         RECT 0.625 0.085 0.795 0.665 ;
         RECT 2.045 0.085 2.215 0.665 ;
         RECT 3.465 0.085 3.635 0.665 ;
-        RECT 5.880 0.085 6.050 1.915 ;
-        RECT 0.000 -0.085 6.720 0.085 ;
+        RECT 0.000 -0.085 7.200 0.085 ;
       LAYER met1 ;
-        RECT 0.000 -0.245 6.720 0.245 ;
+        RECT 0.000 -0.245 7.200 0.245 ;
     END
   END VGND
 

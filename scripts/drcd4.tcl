@@ -314,7 +314,8 @@ set running {}
 foreach j $jobs {
     lassign $j d corner deck
     set log [file rootname $deck].log
-    set fh [open "|ngspice -b -o $log $deck 2>@1" r]
+    # run in the deck's folder: ngspice writes bsim4v5.out into its cwd
+    set fh [open "|sh -c {cd \"\$0\" && exec ngspice -b -o \"\$1\" \"\$2\"} [file dirname [file normalize $deck]] [file normalize $log] [file normalize $deck] 2>@1" r]
     dict set running $fh [list $d $corner $log]
 }
 set res {}

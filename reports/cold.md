@@ -7,10 +7,10 @@ Not part of the sign-off check (tt, ss); failures here are open work: the weak k
 |---|---|---|
 | spmuller__ac2_1 | PASS sim spmuller__ac2_1 ss_n40 (25 steps, hold 10us) | PASS sim spmuller__ac2_1 sf_n40 (25 steps, hold 10us) |
 | spmuller__c2_1 | PASS sim spmuller__c2_1 ss_n40 (14 steps, hold 10us) | PASS sim spmuller__c2_1 sf_n40 (14 steps, hold 10us) |
-| spmuller__c2_2 | PASS sim spmuller__c2_2 ss_n40 (14 steps, hold 10us) | FAIL sim spmuller__c2_2 sf_n40: step 0 (A=0 B=0): Q expected 0, measured 1.515 V at end (limit <= 0.160 V) |
+| spmuller__c2_2 | PASS sim spmuller__c2_2 ss_n40 (14 steps, hold 10us) | PASS sim spmuller__c2_2 sf_n40 (14 steps, hold 10us) |
 | spmuller__c2r_1 | PASS sim spmuller__c2r_1 ss_n40 (29 steps, hold 10us) | PASS sim spmuller__c2r_1 sf_n40 (29 steps, hold 10us) |
-| spmuller__c3_1 | PASS sim spmuller__c3_1 ss_n40 (25 steps, hold 10us) | FAIL sim spmuller__c3_1 sf_n40: step 10 (A=0 B=0 C=0): Q expected 0, measured 0.583 V at end (limit <= 0.160 V) |
+| spmuller__c3_1 | PASS sim spmuller__c3_1 ss_n40 (25 steps, hold 10us) | PASS sim spmuller__c3_1 sf_n40 (25 steps, hold 10us) |
 | spmuller__drcd1_1 | PASS sim spmuller__drcd1_1 ss_n40 (9 steps, hold 10us) | PASS sim spmuller__drcd1_1 sf_n40 (9 steps, hold 10us) |
-| spmuller__drcd2_1 | FAIL sim spmuller__drcd2_1 ss_n40: step 20 (T0=0 F0=0 T1=0 F1=0): D expected 0, measured 1.388 V at end (limit <= 0.160 V) | FAIL sim spmuller__drcd2_1 sf_n40: step 0 (T0=0 F0=0 T1=0 F1=0): D expected 0, measured 1.593 V at end (limit <= 0.160 V) |
-| spmuller__lctrl_1 | FAIL sim spmuller__lctrl_1 ss_n40: step 0 (Rin=0 Aout=1): Rout expected 0, measured 1.600 V at end (limit <= 0.160 V) | FAIL sim spmuller__lctrl_1 sf_n40: step 0 (Rin=0 Aout=1): Rout expected 0, measured 1.600 V at end (limit <= 0.160 V) |
+| spmuller__drcd2_1 | PASS sim spmuller__drcd2_1 ss_n40 (66 steps, hold 10us) | PASS sim spmuller__drcd2_1 sf_n40 (66 steps, hold 10us) |
+| spmuller__lctrl_1 | PASS sim spmuller__lctrl_1 ss_n40 (14 steps, hold 10us) | PASS sim spmuller__lctrl_1 sf_n40 (14 steps, hold 10us) |
 | spmuller__mutex_1 | PASS sim spmuller__mutex_1 ss_n40 (18 steps, hold 10us) | PASS sim spmuller__mutex_1 sf_n40 (18 steps, hold 10us) |

@@ -5,22 +5,22 @@ Figures are as measured by that command; do not edit by hand.
 
 ## Conclusion
 
-The one-cell spmuller__drcd4_1 is both smaller (estimate 30 against 54 sites) and faster (sum of the worst empty-to-done and done-to-empty delays, after the calibration correction) than the tree at both corners: the tree is neither smaller nor faster, so it is not chosen, and spmuller__drcd4_1 should be drawn with the structure below. Its figures are from a schematic with an allowance and an area estimate; they must be re-measured on the drawn cell.
+The one-cell spmuller__drcd4_1 is both smaller (estimate 28 against 48 sites) and faster (sum of the worst empty-to-done and done-to-empty delays, after the calibration correction) than the tree at both corners: the tree is neither smaller nor faster, so it is not chosen, and spmuller__drcd4_1 should be drawn with the structure below. Its figures are from a schematic with an allowance and an area estimate; they must be re-measured on the drawn cell.
 
 | | tree (extracted) | drcd4 one cell (schematic + allowance) |
 |---|---|---|
-| devices | 44 | 30 |
-| width | 54 sites (25.92 um, from LEF) | 30 sites (estimate, 14.40 um) |
-| area | 86.31 um^2 | 47.95 um^2 (estimate) |
-| empty-to-done, tt | 663 ps (bit 1, T) | 699 ps (bit 0, T) |
-| done-to-empty, tt | 890 ps (bit 0, T) | 493 ps (bit 0, T) |
-| empty-to-done, ss | 856 ps (bit 1, T) | 970 ps (bit 0, T) |
-| done-to-empty, ss | 1181 ps (bit 0, T) | 712 ps (bit 1, T) |
-| drcd4 corrected by the calibration (x1.000 / x1.000), tt | | 699 / 493 ps |
-| drcd4 corrected by the calibration (x1.000 / x1.000), ss | | 970 / 712 ps |
+| devices | 50 | 30 |
+| width | 48 sites (23.04 um, from LEF) | 28 sites (estimate, 13.44 um) |
+| area | 76.72 um^2 | 44.76 um^2 (estimate) |
+| empty-to-done, tt | 663 ps (bit 1, T) | 727 ps (bit 0, T) |
+| done-to-empty, tt | 890 ps (bit 0, T) | 511 ps (bit 0, T) |
+| empty-to-done, ss | 864 ps (bit 1, T) | 1006 ps (bit 0, T) |
+| done-to-empty, ss | 1086 ps (bit 0, T) | 738 ps (bit 1, T) |
+| drcd4 corrected by the calibration (x1.000 / x1.000), tt | | 727 / 511 ps |
+| drcd4 corrected by the calibration (x1.000 / x1.000), ss | | 1006 / 738 ps |
 
-- tt: empty-to-done faster: tree; done-to-empty faster: drcd4; rise + fall: tree 1553 ps, drcd4 (corrected) 1193 ps -> faster: drcd4.
-- ss: empty-to-done faster: tree; done-to-empty faster: drcd4; rise + fall: tree 2037 ps, drcd4 (corrected) 1682 ps -> faster: drcd4.
+- tt: empty-to-done faster: tree; done-to-empty faster: drcd4; rise + fall: tree 1553 ps, drcd4 (corrected) 1239 ps -> faster: drcd4.
+- ss: empty-to-done faster: tree; done-to-empty faster: drcd4; rise + fall: tree 1950 ps, drcd4 (corrected) 1744 ps -> faster: drcd4.
 - smaller: drcd4.
 
 "Faster" means the smaller sum of the two worst delays (both edges lie on the four-phase cycle of the detector); the drcd4 figures used are the corrected ones.
@@ -32,7 +32,7 @@ Delays are the worst over the eight cases (which bit is last, T or F rail), inpu
 - Corners: `tt` 25 C 1.8 V and `ss` 100 C 1.6 V, sections of `$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice`.
 - Inputs: ideal PWL sources, slew 0.1 ns (10-90 %; linear 0-100 % ramp of 0.125 ns). Load 5 fF on D.
 - Sequence per case (bit k last, rail R): the other three bits' R rails rise at 1.0 / 1.3 / 1.6 ns, bit k at 3.0 ns (empty-to-done); the others fall at 6.0 / 6.3 / 6.6 ns, bit k at 9.0 ns (done-to-empty). D is also checked to be < 10 % VDD at 2.95 ns and 12 ns and > 90 % VDD at 5.95 ns and 8.95 ns (holding while only bit k is valid): all pass.
-- Tree: `build/spmuller__drcd2_1/spmuller__drcd2_1.rc.spice` (bits 0,1 and bits 2,3) into `build/spmuller__c2_1/spmuller__c2_1.rc.spice` (A = D01, B = D23), plus an inter-cell routing allowance of 1.5 fF to VGND on each of D01 and D23 (about 10 um of met1 at ~0.15 fF/um: the cells abut, the nets must reach the c2 pins). The drcd2 files are dated 2026-12-16 05:57 UTC.
+- Tree: `build/spmuller__drcd2_1/spmuller__drcd2_1.rc.spice` (bits 0,1 and bits 2,3) into `build/spmuller__c2_1/spmuller__c2_1.rc.spice` (A = D01, B = D23), plus an inter-cell routing allowance of 1.5 fF to VGND on each of D01 and D23 (about 10 um of met1 at ~0.15 fF/um: the cells abut, the nets must reach the c2 pins). The drcd2 files are dated 2026-12-16 06:18 UTC.
 
 ## The one-cell candidate spmuller__drcd4_1 (schematic only)
 
@@ -43,26 +43,26 @@ The drcd2_1 structure (each bit's Ti || Fi pair folded into the stacks) does not
 - Hold: ZB = INV(Z) (W 0.42 / 0.74) and a weak keeper on Z gated by ZB (NK, PK: W 0.42, L 2.0): in every input state Z is tied to a rail through either a stack or the keeper, so the hold path is static (checked below). No Schmitt feedback pair: 4 devices.
 - Output inverter D = INV(ZB), W 0.74 / 1.25 as in drcd2_1: 2 devices.
 
-Total 30 devices (tree: 44). The netlist is in the script (`drcd4_sch`) and in every generated deck.
+Total 30 devices (tree: 50). The netlist is in the script (`drcd4_sch`) and in every generated deck.
 
 Static hold (deck `build/drcd4/hold_<corner>.spice`, 10 s of simulated time in each hold state, 5 fF on D):
 
-- tt: D = 1 held with bits 0..2 empty, bit 3 valid: min 1.800 V; D = 0 held with bits 0..2 valid, bit 3 empty: max 3.82e-07 V.
-- ss: D = 1 held with bits 0..2 empty, bit 3 valid: min 1.600 V; D = 0 held with bits 0..2 valid, bit 3 empty: max 3.42e-06 V.
+- tt: D = 1 held with bits 0..2 empty, bit 3 valid: min 1.800 V; D = 0 held with bits 0..2 valid, bit 3 empty: max 3.73e-07 V.
+- ss: D = 1 held with bits 0..2 empty, bit 3 valid: min 1.600 V; D = 0 held with bits 0..2 valid, bit 3 empty: max 3.44e-06 V.
 
 ### Wiring / junction allowance of the schematic
 
 A schematic has neither junction nor wiring capacitance. Both are added the same way to every hand-written schematic simulated here:
 
 - every transistor gets unshared drain and source junctions: ad = as = 0.29 W um^2, pd = ps = 2 (W + 0.29) um (the extracted drcd2_1 has 0.165 W for shared and 0.265 W for end diffusions, so this is on the large side);
-- every non-supply net gets Cw = 2.6 fF to VGND: the largest total extracted capacitance of any internal net of drcd2_1 and c2_1 (spmuller__drcd2_1 a_68_437, 2.581 fF, summed over all capacitors on the net in the rc netlist), rounded up to 0.1 fF.
+- every non-supply net gets Cw = 3.0 fF to VGND: the largest total extracted capacitance of any internal net of drcd2_1 and c2_1 (spmuller__drcd2_1 a_68_437, 2.900 fF, summed over all capacitors on the net in the rc netlist), rounded up to 0.1 fF.
 
 Calibration: the tree built from the schematics `cells/<cell>/<cell>.spice` with this allowance (tree_sch) against the same tree extracted:
 
 | corner | tree extracted: rise / fall | tree_sch: rise / fall |
 |---|---|---|
-| tt | 663 / 890 ps | 683 / 966 ps |
-| ss | 856 / 1181 ps | 904 / 1309 ps |
+| tt | 663 / 890 ps | 712 / 902 ps |
+| ss | 864 / 1086 ps | 944 / 1261 ps |
 
 Where the schematic with the allowance came out faster than the extraction, the drcd4 figures are scaled by extracted / schematic of the tree (per corner and direction, never below 1) before the comparison: the 'corrected' row of the table above.
 
@@ -70,18 +70,18 @@ Extracted net capacitances used (sum of all capacitors on the net, fF):
 
 | cell | net | kind | C |
 |---|---|---|---|
-| spmuller__drcd2_1 | D | port | 1.323 |
-| spmuller__drcd2_1 | F0 | port | 2.062 |
-| spmuller__drcd2_1 | F1 | port | 1.439 |
-| spmuller__drcd2_1 | T0 | port | 1.748 |
-| spmuller__drcd2_1 | T1 | port | 0.547 |
+| spmuller__drcd2_1 | D | port | 1.475 |
+| spmuller__drcd2_1 | F0 | port | 3.891 |
+| spmuller__drcd2_1 | F1 | port | 2.892 |
+| spmuller__drcd2_1 | T0 | port | 3.062 |
+| spmuller__drcd2_1 | T1 | port | 3.017 |
 | spmuller__drcd2_1 | a_110_51 | internal | 0.516 |
-| spmuller__drcd2_1 | a_1658_51 | internal | 0.009 |
-| spmuller__drcd2_1 | a_27_51 | internal | 0.913 |
-| spmuller__drcd2_1 | a_495_368 | internal | 0.039 |
-| spmuller__drcd2_1 | a_591_368 | internal | 0.038 |
-| spmuller__drcd2_1 | a_687_368 | internal | 0.427 |
-| spmuller__drcd2_1 | a_68_437 | internal | 2.581 |
+| spmuller__drcd2_1 | a_27_51 | internal | 0.916 |
+| spmuller__drcd2_1 | a_495_368 | internal | 0.041 |
+| spmuller__drcd2_1 | a_591_368 | internal | 0.043 |
+| spmuller__drcd2_1 | a_687_368 | internal | 0.275 |
+| spmuller__drcd2_1 | a_68_437 | internal | 2.900 |
+| spmuller__drcd2_1 | a_895_51 | internal | 0.508 |
 | spmuller__c2_1 | A | port | 1.339 |
 | spmuller__c2_1 | B | port | 0.479 |
 | spmuller__c2_1 | Q | port | 2.769 |
@@ -101,11 +101,11 @@ Density of the drawn logic cells (devices in `cells/<cell>/<cell>.spice`, width 
 | spmuller__c2r_1 | 12 | 12 | 1.000 |
 | spmuller__c3_1 | 12 | 12 | 1.000 |
 | spmuller__drcd1_1 | 6 | 4 | 0.667 |
-| spmuller__drcd2_1 | 17 | 21 | 1.235 |
+| spmuller__drcd2_1 | 20 | 18 | 0.900 |
 | spmuller__lctrl_1 | 16 | 15 | 0.938 |
 | spmuller__mutex_1 | 12 | 8 | 0.667 |
 
-Pooled: 105 sites / 107 devices = 0.981 sites per device. drcd4 estimate = ceil(30 x 0.981) = 30 sites (14.40 um x 3.33 um); with the least and most dense cell's ratio: 20 .. 38 sites. The tree: 2 x 10.08 + 5.76 um = 54 sites.
+Pooled: 102 sites / 110 devices = 0.927 sites per device. drcd4 estimate = ceil(30 x 0.927) = 28 sites (13.44 um x 3.33 um); with the least and most dense cell's ratio: 20 .. 36 sites. The tree: 2 x 8.64 + 5.76 um = 48 sites.
 
 ## The tree as a netlist
 
