@@ -11,7 +11,14 @@ SHELL   := /bin/bash
 CELLS   ?= $(sort $(notdir $(wildcard cells/spmuller__*)))
 BUILD   := build
 MAGICRC  = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-MAGIC    = magic -dnull -noconsole -rcfile $(MAGICRC)
+# setarch -R (no address-space randomisation): Magic's extraction orders and
+# sums coupling capacitances by hash tables keyed on addresses, so with ASLR
+# two runs on the same .mag give R+C netlists that differ in element order
+# and in the last digit of a few capacitances, and the Liberty built on them
+# in the last digit of some table values (seen 2026-12-16: three runs of
+# views.tcl on spmuller__c2_1, three different rc.spice; with setarch -R,
+# identical). The committed Liberty must regenerate byte for byte.
+MAGIC    = setarch -R magic -dnull -noconsole -rcfile $(MAGICRC)
 JOBS    ?= $(shell nproc)
 
 VIEWS := $(foreach c,$(CELLS),$(BUILD)/$(c)/$(c).gds)

@@ -3,7 +3,7 @@ set bad 0
 foreach v {PDK_ROOT FLOW_HOME} {
     if {![info exists env($v)] || $env($v) eq ""} { puts stderr "tools: \$$v is not set"; incr bad }
 }
-foreach t {magic netgen klayout ngspice iverilog vvp tclsh} {
+foreach t {magic netgen klayout ngspice iverilog vvp tclsh setarch sta yosys} {
     if {[auto_execok $t] eq ""} { puts stderr "tools: $t: not found on PATH"; incr bad }
 }
 if {!$bad} {

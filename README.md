@@ -123,28 +123,36 @@ missing tool, an unknown cell, a `.mag` that does not load).
 
 ## Measured
 
-- Full check on a clean clone, 14 cells: `time bash .ci/run` -> 134 passed,
-  0 failed, 5 min 49 s wall on 8 cores (33 min 46 s user CPU). On 2 cores
-  (`taskset -c 0,1 bash .ci/run`, 12 cells, while other jobs loaded the
-  machine) it took 24 min 5 s; from the CPU time, expect about 17-20 min on 2
-  idle cores. The issue's 10-minute goal for the first cells is not met for
-  the whole library: the ngspice runs (two corners, a 10 s static copy, the
-  window and the mutex/ring benches) dominate.
+- Liberty characterisation, every cell at the three corners, on 2 cores:
+  `taskset -c 0,1 make -j2 all` on a clean clone (views + 42 characterisation
+  jobs + merges) took 5 min 30 s wall (10 min 47 s CPU) on 2026-12-16; the
+  issue's limit is 15 min on 2 cores.
+- Full check on 2 cores: `taskset -c 0,1 make -j2 check` on a clean clone
+  after `make -j2 all` (cells of 2026-12-16 06:00, Liberty not yet committed
+  so the Liberty checks failed fast) took 28 min 3 s; with the 5 min 30 s
+  build, about 34 min (the mission's limit is 60 min). Clean clone on 8
+  cores: see the last line of this section.
 - `reports/cells.md` (per cell: sites, area, DRC counts, LVS, simulation),
   from `make check && make report`.
 - `reports/cold.md`: the same simulation at ss and sf, -40 C, 1.6 V
-  (`tclsh scripts/cold.tcl -j 8`, 43 s on 8 cores); not part of the sign-off
-  check. c3_1, c2_2, drcd2_1 and lctrl_1 fail the reset there (keeper too
-  strong against the series stack): open.
-- `reports/schmitt.md`, `reports/mutex.md`, `reports/lctrl.md`: model, fit,
-  windows, tau, ring cycle time, each with its command.
+  (`tclsh scripts/cold.tcl -j 8`); not part of the sign-off check. Every
+  logic cell passes (2026-12-16).
+- `reports/schmitt.md`, `reports/mutex.md`, `reports/lctrl.md`,
+  `reports/vs_kit.md`, `reports/drcd4.md`: model, fit, windows, tau, ring
+  cycle time, the kit comparison and the drcd4 study, each with its command.
 
 ## Known defects (open)
 
-- The Schmitt feedback pair with split inputs draws static current in half
-  of the hold states (e.g. c2_1 with A=1, B=0, Q=1: P0 and P2 both on;
-  45-120 uA at tt). Proposed fix: take the feedback drains from input A
-  instead of the rails.
-- Every C-element misses its area goal (c2_1: 12 sites against 6).
-- Liberty files (issue 7) are not yet produced: `scripts/char*.tcl` are work
-  in progress and not wired into `make`.
+- Every C-element misses its area goal (c2_1: 12 sites against 6; see
+  `reports/vs_kit.md`: area 1.2-1.9 x the hd constructions). A conditional
+  keeper (the keeper's path cut by the inputs during a reset, as drawn in
+  drcd2_1) would remove the long-channel keeper of the other C-elements.
+- Delay goal (0.7 x the hd construction's slower edge at tt) met by c2r_1,
+  c3_1 and drcd2_1 only; against hs no C-element meets it.
+- drcd4: not drawn. `reports/drcd4.md` finds a one-cell drcd4 (schematic,
+  estimated area) smaller and faster over a full cycle than the tree of
+  2 x drcd2_1 + c2_1; the tree is faster on empty-to-done only.
+- lctrl_1: window 234 mV at ss (limit 200 mV); its window comes mostly from the
+  keeper.
+- The QB met1 strap crosses the A/B li1 pins in some C-elements (router
+  access); no OpenROAD block test or pipeline stage yet.
