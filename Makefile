@@ -17,7 +17,9 @@ MAGICRC  = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 # and in the last digit of a few capacitances, and the Liberty built on them
 # in the last digit of some table values (seen 2026-12-16: three runs of
 # views.tcl on spmuller__c2_1, three different rc.spice; with setarch -R,
-# identical). The committed Liberty must regenerate byte for byte.
+# identical). scripts/views.tcl also sorts the capacitors (their order still
+# changed with the build folder's path). The committed Liberty must
+# regenerate byte for byte.
 MAGIC    = setarch -R magic -dnull -noconsole -rcfile $(MAGICRC)
 JOBS    ?= $(shell nproc)
 

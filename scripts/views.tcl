@@ -49,4 +49,24 @@ ext2spice cthresh 0
 ext2spice rthresh 0
 ext2spice extresist on
 ext2spice -o $cell.rc.spice
+# Canonical order of the coupling capacitors: Magic writes them in hash-table
+# order (addresses), which changes from run to run and from folder to folder;
+# ngspice's results then differ in the last digits, and the committed Liberty
+# would not regenerate byte for byte. Each capacitor's two nodes are sorted,
+# the capacitors sorted by (node, node, value) and renumbered, in place of the
+# first one; nothing else changes.
+set fh [open $cell.rc.spice r]; set lines [split [read $fh] \n]; close $fh
+set caps {}; set out {}; set at -1
+foreach l $lines {
+    if {[regexp {^C\d+\s+(\S+)\s+(\S+)\s+(\S+)\s*$} $l -> a b v]} {
+        if {$at < 0} { set at [llength $out] }
+        lappend caps [list {*}[lsort [list $a $b]] $v]
+    } else { lappend out $l }
+}
+if {$at >= 0} {
+    set i 0; set cl {}
+    foreach c [lsort -dictionary $caps] { lappend cl "C$i [join $c { }]"; incr i }
+    set out [linsert $out $at {*}$cl]
+}
+set fh [open $cell.rc.spice w]; puts -nonewline $fh [join $out \n]; close $fh
 quit -noprompt
