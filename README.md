@@ -131,7 +131,8 @@ missing tool, an unknown cell, a `.mag` that does not load).
   after `make -j2 all` (cells of 2026-12-16 06:00, Liberty not yet committed
   so the Liberty checks failed fast) took 28 min 3 s; with the 5 min 30 s
   build, about 34 min (the mission's limit is 60 min). Clean clone on 8
-  cores: see the last line of this section.
+  cores, `time bash .ci/run` (build + check, another job running beside
+  it): 192 passed, 0 failed, 9 min 24 s wall, 39 min CPU (2026-12-16 07:04).
 - `reports/cells.md` (per cell: sites, area, DRC counts, LVS, simulation),
   from `make check && make report`.
 - `reports/cold.md`: the same simulation at ss and sf, -40 C, 1.6 V
