@@ -691,3 +691,32 @@ fitted DIBL. mV; error = model − ngspice.
   approximated (`node`).
 * **lctrl_1:** not modelled: +128 / +190 mV in width, because the model drives AB
   with the ramp while the cell's AB is a restored inverter output.
+
+### 4.6 Every C-element: corners and Monte Carlo (extracted netlists of 2026-12-16)
+
+`tclsh model/window.tcl <cell> -j 3` (11 corners of 4.3 + 200-sample mismatch Monte
+Carlo at tt, seed 1), run 06:37–07:03, two cells at a time, load average 13–24 on
+8 cores; 383–641 s per cell. Netlists: `build/<cell>/<cell>.rc.spice` from the
+.mag files of 06:33. They were regenerated at 06:48 during the runs (views.tcl now
+sorts the coupling capacitors; same .mag, same circuit), so c2_2 and c3_1 ran on the
+06:33 files, drcd2_1 and lctrl_1 on the 06:48 ones, ac2_1 and c2r_1 partly on each.
+c2_1 is in 4.3. ViW in mV, extracted netlist; pass = ViW > 200 mV at every corner and
+Monte Carlo mean − 4.5σ > 200 mV (4.2).
+
+| cell | min ViW over 11 corners (corner) | MC mean | MC σ | MC min | mean − 4.5σ | 200 mV minimum |
+|---|---|---|---|---|---|---|
+| spmuller__c2_2 | 411.5 (fs_100) | 579.0 | 29.1 | 490.8 | 448.1 | pass |
+| spmuller__c3_1 | 537.5 (fs_100) | 728.0 | 36.7 | 622.3 | 562.8 | pass |
+| spmuller__ac2_1 | 427.7 (fs_100) | 596.6 | 34.8 | 515.1 | 440.0 | pass |
+| spmuller__c2r_1 | 454.8 (fs_100) | 640.8 | 39.8 | 548.3 | 461.7 | pass |
+| spmuller__drcd2_1 | 377.6 (sf_100) | 445.3 | 21.7 | 390.2 | 347.8 | pass |
+| spmuller__lctrl_1 | 230.8 (fs_100) | 400.4 | 23.6 | 338.9 | 294.2 | pass |
+
+* lctrl_1 is the narrowest: 230.8 mV at fs_100 and 234.2 mV at ss, 31–34 mV above the
+  minimum. Its Monte Carlo, not run in 4.4, is at tt only (σ 23.6 mV); no Monte
+  Carlo was run at fs_100 or ss.
+* **Rail margin (4.2, not part of the table): c3_1 fails at sf_n40**, ViL = 78.9 mV
+  at 1.6 V (4.9 % of VDD, < 80 mV). The lowest ViL of the others is 124.0 mV
+  (ac2_1) to 137.7 mV (lctrl_1), all at sf_n40; drcd2_1's is 472.0 mV. The highest ViH
+  is ≤ 71.7 % of VDD in every cell (fs_n40, lctrl_1 sf_n40).
+  `tests/checks/window.tcl` checks tt and ss only, so it does not see this.
