@@ -320,23 +320,10 @@ foreach s $steps {
             badinput "$vfile: no single-input path from a forcing vector to hold vector [vecstr $v] in state $e"
         }
         set smap {}
-        set b [expr {$ni-1}]
+        set pwls [simlib::path_pwl $path $ins $vdd $period $edge]
         foreach p $ins {
-            set prev [expr {([lindex $path 0] >> $b) & 1}]
-            set pwl [list 0 [expr {$prev*$vdd}]]
-            set i 0
-            foreach u [lrange $path 1 end] {
-                incr i
-                set bit [expr {($u >> $b) & 1}]
-                if {$bit != $prev} {
-                    set t [expr {$i*$period}]
-                    lappend pwl [format %.10g $t] [expr {$prev*$vdd}] [format %.10g [expr {$t+$edge}]] [expr {$bit*$vdd}]
-                    set prev $bit
-                }
-            }
-            append deck "Vst${k}_$p st${k}_in_$p 0 PWL([join $pwl { }])\n"
+            append deck "Vst${k}_$p st${k}_in_$p 0 PWL([join [dict get $pwls $p] { }])\n"
             dict set smap $p st${k}_in_$p
-            incr b -1
         }
         foreach p $outs { dict set smap $p st${k}_$p }
         append deck [string map [list Xdut Xst$k] [simlib::instance $cell $sports $smap]]

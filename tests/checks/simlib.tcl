@@ -452,6 +452,31 @@ proc simlib::instance {cell ports map} {
     return "Xdut [join $nodes] $cell\n"
 }
 
+# PWL source values of every input pin along a path of input vectors (one
+# vector per step of length step s, linear edges of edge s): dict pin ->
+# {t v t v ...}. Input pins are bits of the vectors, first pin = MSB.
+proc simlib::path_pwl {path ins vdd step edge} {
+    set res {}
+    set b [expr {[llength $ins]-1}]
+    foreach p $ins {
+        set prev [expr {([lindex $path 0] >> $b) & 1}]
+        set pwl [list 0 [expr {$prev*$vdd}]]
+        set i 0
+        foreach u [lrange $path 1 end] {
+            incr i
+            set bit [expr {($u >> $b) & 1}]
+            if {$bit != $prev} {
+                set t [expr {$i*$step}]
+                lappend pwl [format %.10g $t] [expr {$prev*$vdd}] [format %.10g [expr {$t+$edge}]] [expr {$bit*$vdd}]
+                set prev $bit
+            }
+        }
+        dict set res $p $pwl
+        incr b -1
+    }
+    return $res
+}
+
 # Run ngspice in dir (cwd) on deck; returns stdout+stderr text.
 proc simlib::ngspice {dir deck} {
     set here [pwd]

@@ -219,23 +219,10 @@ foreach pr $pairs {
     append deck "Vp$k vp$k 0 DC $vdd\nVb$k vb$k 0 DC $vdd\n"
     append meas [format ".meas tran ip%d AVG i(vp%d) FROM=%.10g TO=%.10g\n" $k $k $tfrom $tstop]
     append meas [format ".meas tran ib%d AVG i(vb%d) FROM=%.10g TO=%.10g\n" $k $k $tfrom $tstop]
-    set b [expr {$ni-1}]
+    set pwls [simlib::path_pwl $path $ins $vdd $stepT $edge]
     foreach p $ins {
-        set prev [expr {([lindex $path 0] >> $b) & 1}]
-        set pwl [list 0 [expr {$prev*$vdd}]]
-        set i 0
-        foreach u [lrange $path 1 end] {
-            incr i
-            set bit [expr {($u >> $b) & 1}]
-            if {$bit != $prev} {
-                set t [expr {$i*$stepT}]
-                lappend pwl [format %.10g $t] [expr {$prev*$vdd}] [format %.10g [expr {$t+$edge}]] [expr {$bit*$vdd}]
-                set prev $bit
-            }
-        }
-        append deck "Vi${k}_$p i${k}_$p 0 PWL([join $pwl { }])\n"
+        append deck "Vi${k}_$p i${k}_$p 0 PWL([join [dict get $pwls $p] { }])\n"
         append meas [format ".meas tran ii%d_%s AVG i(vi%d_%s) FROM=%.10g TO=%.10g\n" $k $p $k $p $tfrom $tstop]
-        incr b -1
     }
     foreach p $outs {
         append deck "Cl${k}_$p o${k}_$p 0 5f\n"
