@@ -11,15 +11,6 @@ SHELL   := /bin/bash
 CELLS   ?= $(sort $(notdir $(wildcard cells/spmuller__*)))
 BUILD   := build
 MAGICRC  = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-# setarch -R (no address-space randomisation): Magic's extraction orders and
-# sums coupling capacitances by hash tables keyed on addresses, so with ASLR
-# two runs on the same .mag give R+C netlists that differ in element order
-# and in the last digit of a few capacitances, and the Liberty built on them
-# in the last digit of some table values (seen 2026-12-16: three runs of
-# views.tcl on spmuller__c2_1, three different rc.spice; with setarch -R,
-# identical). scripts/views.tcl also sorts the capacitors (their order still
-# changed with the build folder's path). The committed Liberty must
-# regenerate byte for byte.
 MAGIC    = setarch -R magic -dnull -noconsole -rcfile $(MAGICRC)
 JOBS    ?= $(shell nproc)
 
@@ -36,11 +27,11 @@ tools:
 
 # every view of one cell comes from one Magic run over its .mag
 define VIEWRULE
-$(BUILD)/$(1)/$(1).gds: cells/$(1)/$(1).mag scripts/views.tcl
-	@mkdir -p $(BUILD)/$(1)
-	@cd $(BUILD)/$(1) && CELL=$(1) BUILD=. $$(MAGIC) $(CURDIR)/scripts/views.tcl > views.log 2>&1 \
-	  || { echo "views: cells/$(1)/$(1).mag: Magic failed (see $(BUILD)/$(1)/views.log)" >&2; exit 1; }
-	@test -s $$@ || { echo "views: cells/$(1)/$(1).mag: no GDS written (see $(BUILD)/$(1)/views.log)" >&2; exit 1; }
+# (Magic runs through scripts/magicviews.tcl: a fixed-length scratch folder
+# and a fixed environment, so the R+C netlist, hence the Liberty, does not
+# depend on where the clone lies; see that script's header)
+$(BUILD)/$(1)/$(1).gds: cells/$(1)/$(1).mag scripts/views.tcl scripts/magicviews.tcl
+	@tclsh scripts/magicviews.tcl $(1) $(BUILD)/$(1)
 	@echo "views $(1)"
 endef
 $(foreach c,$(CELLS),$(eval $(call VIEWRULE,$(c))))

@@ -26,12 +26,7 @@ proc damaged {name cmds} {
     if {$rc} { die "damage: $dir/edit.tcl: Magic failed" }
     return $dir
 }
-proc views {dir} {
-    global root cell
-    lassign [run_magic $root/scripts/views.tcl [list CELL $cell BUILD $dir/views CELLDIR $dir]] rc log
-    if {$rc || ![file exists $dir/views/$cell.lvs.spice]} { die "damage: $dir: extraction failed: [string range $log end-1500 end]" }
-    return $dir/views
-}
+proc views {dir} { return [copy_views $::cell $dir] }
 # run a check; return the list of its FAIL lines
 proc fails {args} {
     catch {exec {*}$args 2>@1} out

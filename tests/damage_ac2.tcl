@@ -27,12 +27,7 @@ foreach f [list $root/cells/$cell/$cell.mag $sch $lvsnet] {
     if {![file readable $f]} { die "damage_ac2: $f: missing (draw the cell and build its views first)" }
 }
 
-proc views {dir} {
-    global root cell
-    lassign [run_magic $root/scripts/views.tcl [list CELL $cell BUILD $dir/views CELLDIR $dir]] rc log
-    if {$rc || ![file exists $dir/views/$cell.rc.spice]} { die "damage_ac2: $dir: extraction failed: [string range $log end-1500 end]" }
-    return $dir/views
-}
+proc views {dir} { return [copy_views $::cell $dir] }
 # run a check; return the list of its FAIL lines
 proc fails {args} {
     catch {exec {*}$args 2>@1} out

@@ -47,6 +47,16 @@ proc run_magic {script envs} {
     return [list $rc $out]
 }
 
+# every view of a copy of <cell> (its .mag in <dir>) into <dir>/views, by
+# the same driver as the build (scripts/magicviews.tcl); dies with the
+# driver's one-line error on failure
+proc copy_views {cell dir} {
+    if {[catch {exec tclsh $::root/scripts/magicviews.tcl $cell $dir/views $dir 2>@1} err]} {
+        die "damage: $dir: extraction failed: [lindex [split [string trim $err] \n] end]"
+    }
+    return $dir/views
+}
+
 proc readfile {f} { set fh [open $f]; set t [read $fh]; close $fh; return $t }
 
 # KLayout with the kit's deck, feol/beol/offgrid on; returns the number of items

@@ -42,7 +42,7 @@ line per missing item:
 
 | view | file | made by |
 |---|---|---|
-| GDS | `build/<cell>/<cell>.gds` | `scripts/views.tcl` (Magic) |
+| GDS | `build/<cell>/<cell>.gds` | `scripts/views.tcl` (Magic, run by `scripts/magicviews.tcl`) |
 | LEF | `build/<cell>/<cell>.lef`, merged `build/spmuller.lef` | `scripts/views.tcl`, `scripts/mergelef.tcl` |
 | LVS netlist | `build/<cell>/<cell>.lvs.spice` | Magic `extract` + `ext2spice lvs` |
 | R+C netlist | `build/<cell>/<cell>.rc.spice` | Magic `extresist` (cells with devices) |
@@ -55,6 +55,17 @@ line per missing item:
 Committed views: `lib/spmuller.lef` and `lib/spmuller__{tt_025C_1v80,ss_100C_1v60,ff_n40C_1v95}.lib`
 (each checked to equal the regenerated one byte for byte; refresh them with
 `make lef` and `make liberty` after a cell changes).
+
+Byte for byte only holds if the R+C netlists are the same wherever the
+clone lies. Magic sums coupling capacitances in an order set by heap
+addresses; `setarch -R` alone was not enough: the heap layout still followed
+the lengths of the paths and of the environment, and `spmuller__c2_1`'s
+`C19` came out 0.04977f in one folder and 0.04976f in another, which moved
+64 lines of its Liberty (the CI failure of 2026-12-16). `scripts/magicviews.tcl`
+therefore runs Magic on copies in a fresh fixed-length folder
+(`/tmp/spmuller.XXXXXXXXXX`) under `env -i` with a fixed environment
+(checked: identical netlists of every cell in clones at `/tmp/pq` and
+`/tmp/a/much/longer/path/ci2`, and with a 5000-character extra variable).
 
 ## Liberty
 
