@@ -22,6 +22,97 @@ MACRO spmuller__ac2_1
         RECT 0.000 -0.245 5.280 0.245 ;
     END
   END VGND
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER li1 ;
+        RECT 0.000 3.245 5.280 3.415 ;
+        RECT 0.625 2.230 0.795 3.245 ;
+        RECT 3.785 2.650 3.955 3.245 ;
+      LAYER met1 ;
+        RECT 0.000 3.085 5.280 3.575 ;
+    END
+  END VPWR
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.000 0.000 5.280 1.660 ;
+    END
+  END VNB
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT -0.190 1.660 5.470 3.520 ;
+    END
+  END VPB
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.279000 ;
+    PORT
+      LAYER li1 ;
+        RECT 3.570 1.335 3.740 1.665 ;
+    END
+  END A
+  PIN P
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.111000 ;
+    ANTENNADIFFAREA 0.111300 ;
+    PORT
+      LAYER li1 ;
+        RECT 2.420 0.850 2.590 1.390 ;
+        RECT 4.245 0.450 4.575 0.620 ;
+      LAYER met1 ;
+        RECT 2.360 0.885 4.525 1.115 ;
+        RECT 4.295 0.390 4.525 0.885 ;
+    END
+  END P
+  PIN M
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.168000 ;
+    ANTENNADIFFAREA 0.111300 ;
+    PORT
+      LAYER li1 ;
+        RECT 2.420 1.870 2.590 2.450 ;
+        RECT 4.755 1.885 4.925 2.215 ;
+      LAYER met1 ;
+        RECT 2.360 2.185 4.955 2.415 ;
+        RECT 4.725 1.905 4.955 2.185 ;
+    END
+  END M
+  PIN Q
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 1.512000 ;
+    ANTENNADIFFAREA 0.530100 ;
+    PORT
+      LAYER li1 ;
+        RECT 0.195 1.080 0.365 2.965 ;
+        RECT 0.195 0.910 1.310 1.080 ;
+        RECT 0.195 0.330 0.365 0.910 ;
+    END
+  END Q
+  OBS
+      LAYER li1 ;
+        RECT 0.580 1.335 0.750 1.665 ;
+        RECT 2.925 0.330 3.095 2.980 ;
+        RECT 3.275 1.965 4.575 2.135 ;
+        RECT 4.540 1.585 4.710 1.665 ;
+        RECT 3.955 1.415 4.790 1.585 ;
+        RECT 4.540 1.335 4.710 1.415 ;
+        RECT 3.275 0.800 4.925 0.970 ;
+        RECT 4.755 0.370 4.925 0.800 ;
+      LAYER met1 ;
+        RECT 0.550 1.355 4.155 1.645 ;
+  END
+END spmuller__ac2_1
 
 MACRO spmuller__c2_1
   CLASS CORE ;
@@ -42,6 +133,89 @@ MACRO spmuller__c2_1
         RECT 0.000 -0.245 5.760 0.245 ;
     END
   END VGND
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER li1 ;
+        RECT 0.000 3.245 5.760 3.415 ;
+        RECT 0.625 2.185 0.795 3.245 ;
+        RECT 3.705 2.720 4.035 3.245 ;
+      LAYER met1 ;
+        RECT 0.000 3.085 5.760 3.575 ;
+    END
+  END VPWR
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.000 0.000 5.760 1.660 ;
+    END
+  END VNB
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT -0.190 1.660 5.950 3.520 ;
+    END
+  END VPB
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.279000 ;
+    ANTENNADIFFAREA 0.382200 ;
+    PORT
+      LAYER li1 ;
+        RECT 4.775 1.830 5.285 2.160 ;
+        RECT 3.095 1.335 3.265 1.740 ;
+        RECT 5.115 0.715 5.285 1.830 ;
+      LAYER met1 ;
+        RECT 3.065 1.800 5.315 2.000 ;
+        RECT 3.065 1.485 3.295 1.800 ;
+        RECT 5.085 1.355 5.315 1.800 ;
+    END
+  END A
+  PIN B
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.279000 ;
+    PORT
+      LAYER li1 ;
+        RECT 3.615 1.335 3.785 1.665 ;
+    END
+  END B
+  PIN Q
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 1.512000 ;
+    ANTENNADIFFAREA 0.530100 ;
+    PORT
+      LAYER li1 ;
+        RECT 0.195 1.130 0.365 2.965 ;
+        RECT 0.195 0.960 1.665 1.130 ;
+        RECT 0.195 0.340 0.365 0.960 ;
+    END
+  END Q
+  OBS
+      LAYER li1 ;
+        RECT 2.925 2.305 3.095 2.970 ;
+        RECT 2.600 2.135 3.095 2.305 ;
+        RECT 3.275 1.910 4.595 2.080 ;
+        RECT 0.580 1.335 0.750 1.665 ;
+        RECT 4.435 1.335 4.605 1.665 ;
+        RECT 2.600 0.830 3.095 1.000 ;
+        RECT 2.925 0.340 3.095 0.830 ;
+        RECT 3.275 0.795 4.595 0.965 ;
+      LAYER met1 ;
+        RECT 0.550 1.300 0.780 1.645 ;
+        RECT 2.605 1.300 2.835 2.370 ;
+        RECT 4.405 1.300 4.635 1.645 ;
+        RECT 0.550 1.150 4.635 1.300 ;
+        RECT 2.605 0.770 2.835 1.150 ;
+  END
+END spmuller__c2_1
 
 MACRO spmuller__c2_2
   CLASS CORE ;
@@ -62,6 +236,108 @@ MACRO spmuller__c2_2
         RECT 0.000 -0.245 4.800 0.245 ;
     END
   END VGND
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER li1 ;
+        RECT 0.000 3.245 4.800 3.415 ;
+        RECT 0.630 1.965 0.800 3.245 ;
+        RECT 1.515 2.245 1.685 3.245 ;
+      LAYER met1 ;
+        RECT 0.000 3.085 4.800 3.575 ;
+    END
+  END VPWR
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.000 0.000 4.800 1.660 ;
+    END
+  END VNB
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT -0.190 1.660 4.990 3.520 ;
+    END
+  END VPB
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.312000 ;
+    ANTENNADIFFAREA 0.222600 ;
+    PORT
+      LAYER li1 ;
+        RECT 4.435 2.245 4.605 2.575 ;
+        RECT 3.650 1.365 3.980 1.535 ;
+        RECT 4.435 0.295 4.605 0.755 ;
+      LAYER met1 ;
+        RECT 3.670 1.520 3.960 1.565 ;
+        RECT 4.405 1.520 4.635 2.555 ;
+        RECT 3.670 1.380 4.635 1.520 ;
+        RECT 3.670 1.335 3.960 1.380 ;
+        RECT 4.405 0.525 4.635 1.380 ;
+    END
+  END A
+  PIN B
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.312000 ;
+    PORT
+      LAYER li1 ;
+        RECT 0.390 1.285 0.560 1.615 ;
+    END
+  END B
+  PIN Q
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 1.344000 ;
+    ANTENNADIFFAREA 0.520800 ;
+    PORT
+      LAYER li1 ;
+        RECT 1.080 1.875 1.250 2.845 ;
+        RECT 1.080 1.705 1.685 1.875 ;
+        RECT 1.515 1.535 1.685 1.705 ;
+        RECT 1.515 1.365 2.295 1.535 ;
+        RECT 1.515 1.195 1.685 1.365 ;
+        RECT 1.080 1.025 1.685 1.195 ;
+        RECT 1.080 0.335 1.250 1.025 ;
+    END
+  END Q
+  OBS
+      LAYER li1 ;
+        RECT 0.175 1.905 0.345 2.915 ;
+        RECT 3.515 1.875 3.685 2.915 ;
+        RECT 3.945 1.905 4.115 2.915 ;
+        RECT 3.115 1.705 3.685 1.875 ;
+        RECT 1.000 1.365 1.330 1.535 ;
+        RECT 3.115 1.195 3.285 1.705 ;
+        RECT 4.220 1.195 4.390 1.615 ;
+        RECT 3.115 1.025 4.390 1.195 ;
+        RECT 0.175 0.335 0.345 1.005 ;
+        RECT 3.515 0.385 3.685 1.025 ;
+        RECT 3.945 0.335 4.115 0.665 ;
+      LAYER met1 ;
+        RECT 0.115 2.480 0.405 2.525 ;
+        RECT 3.885 2.480 4.175 2.525 ;
+        RECT 0.115 2.340 4.175 2.480 ;
+        RECT 0.115 2.295 0.405 2.340 ;
+        RECT 3.885 2.295 4.175 2.340 ;
+        RECT 1.020 1.520 1.310 1.565 ;
+        RECT 3.055 1.520 3.345 1.565 ;
+        RECT 1.020 1.380 3.345 1.520 ;
+        RECT 1.020 1.335 1.310 1.380 ;
+        RECT 3.055 1.335 3.345 1.380 ;
+        RECT 0.115 0.570 0.405 0.615 ;
+        RECT 3.885 0.570 4.175 0.615 ;
+        RECT 0.115 0.430 4.175 0.570 ;
+        RECT 0.115 0.385 0.405 0.430 ;
+        RECT 3.885 0.385 4.175 0.430 ;
+  END
+END spmuller__c2_2
 
 MACRO spmuller__c2r_1
   CLASS CORE ;
@@ -82,6 +358,99 @@ MACRO spmuller__c2r_1
         RECT 0.000 -0.245 5.760 0.245 ;
     END
   END VGND
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER li1 ;
+        RECT 0.000 3.245 5.760 3.415 ;
+        RECT 0.625 2.185 0.795 3.245 ;
+        RECT 3.785 2.640 3.955 3.245 ;
+      LAYER met1 ;
+        RECT 0.000 3.085 5.760 3.575 ;
+    END
+  END VPWR
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.000 0.000 5.760 1.660 ;
+    END
+  END VNB
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT -0.190 1.660 5.950 3.520 ;
+    END
+  END VPB
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.279000 ;
+    ANTENNADIFFAREA 0.239400 ;
+    PORT
+      LAYER li1 ;
+        RECT 5.205 1.820 5.375 2.150 ;
+        RECT 3.090 1.335 3.260 1.665 ;
+        RECT 5.205 0.715 5.375 1.045 ;
+      LAYER met1 ;
+        RECT 5.175 1.645 5.405 2.130 ;
+        RECT 3.060 1.355 5.405 1.645 ;
+        RECT 5.175 0.735 5.405 1.355 ;
+    END
+  END A
+  PIN B
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.279000 ;
+    PORT
+      LAYER li1 ;
+        RECT 3.570 1.335 3.740 1.665 ;
+    END
+  END B
+  PIN RESET_B
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.279000 ;
+    PORT
+      LAYER li1 ;
+        RECT 4.050 1.335 4.220 1.665 ;
+    END
+  END RESET_B
+  PIN Q
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 1.512000 ;
+    ANTENNADIFFAREA 0.530100 ;
+    PORT
+      LAYER li1 ;
+        RECT 0.195 1.130 0.365 2.965 ;
+        RECT 0.195 0.960 1.675 1.130 ;
+        RECT 0.195 0.340 0.365 0.960 ;
+    END
+  END Q
+  OBS
+      LAYER li1 ;
+        RECT 2.925 2.135 3.095 2.970 ;
+        RECT 4.215 2.640 4.385 2.970 ;
+        RECT 4.990 2.560 5.160 2.890 ;
+        RECT 3.275 2.215 4.945 2.385 ;
+        RECT 4.775 1.820 4.945 2.215 ;
+        RECT 0.580 1.335 0.750 1.665 ;
+        RECT 2.925 0.340 3.095 1.000 ;
+        RECT 3.275 0.795 5.025 0.965 ;
+      LAYER met1 ;
+        RECT 2.660 2.690 5.220 2.920 ;
+        RECT 0.550 1.300 0.780 1.645 ;
+        RECT 2.660 1.300 2.890 2.690 ;
+        RECT 0.550 1.150 2.890 1.300 ;
+        RECT 2.660 1.060 2.890 1.150 ;
+        RECT 2.660 0.770 3.125 1.060 ;
+  END
+END spmuller__c2r_1
 
 MACRO spmuller__c3_1
   CLASS CORE ;
@@ -102,6 +471,98 @@ MACRO spmuller__c3_1
         RECT 0.000 -0.245 5.760 0.245 ;
     END
   END VGND
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER li1 ;
+        RECT 0.000 3.245 5.760 3.415 ;
+        RECT 0.605 2.285 0.775 3.245 ;
+        RECT 4.375 2.335 4.545 3.245 ;
+      LAYER met1 ;
+        RECT 0.000 3.085 5.760 3.575 ;
+    END
+  END VPWR
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.000 0.000 5.760 1.660 ;
+    END
+  END VNB
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT -0.190 1.660 5.950 3.520 ;
+    END
+  END VPB
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.298500 ;
+    PORT
+      LAYER li1 ;
+        RECT 4.220 1.335 4.390 1.665 ;
+    END
+  END A
+  PIN B
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.298500 ;
+    PORT
+      LAYER li1 ;
+        RECT 3.740 1.335 3.910 1.665 ;
+    END
+  END B
+  PIN C
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.298500 ;
+    ANTENNADIFFAREA 0.222600 ;
+    PORT
+      LAYER li1 ;
+        RECT 3.260 1.335 3.430 1.665 ;
+        RECT 5.325 0.715 5.495 2.215 ;
+      LAYER met1 ;
+        RECT 5.295 1.955 5.525 2.015 ;
+        RECT 3.230 1.785 5.525 1.955 ;
+        RECT 3.230 1.355 3.460 1.785 ;
+        RECT 5.295 1.725 5.525 1.785 ;
+    END
+  END C
+  PIN Q
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 1.764000 ;
+    ANTENNADIFFAREA 0.527350 ;
+    PORT
+      LAYER li1 ;
+        RECT 0.175 1.130 0.345 3.015 ;
+        RECT 0.175 0.960 1.270 1.130 ;
+        RECT 0.175 0.340 0.345 0.960 ;
+    END
+  END Q
+  OBS
+      LAYER li1 ;
+        RECT 3.105 2.785 3.275 3.045 ;
+        RECT 2.845 2.615 3.275 2.785 ;
+        RECT 3.480 1.965 5.145 2.135 ;
+        RECT 0.535 1.335 0.705 1.665 ;
+        RECT 4.895 1.335 5.065 1.665 ;
+        RECT 2.845 0.705 3.275 0.875 ;
+        RECT 3.480 0.795 5.145 0.965 ;
+        RECT 3.105 0.340 3.275 0.705 ;
+      LAYER met1 ;
+        RECT 0.505 1.150 0.735 1.645 ;
+        RECT 2.815 1.150 3.045 2.845 ;
+        RECT 4.865 1.150 5.095 1.645 ;
+        RECT 0.505 1.000 5.095 1.150 ;
+        RECT 2.815 0.645 3.045 1.000 ;
+  END
+END spmuller__c3_1
 
 MACRO spmuller__decap_4
   CLASS CORE SPACER ;
@@ -123,6 +584,36 @@ MACRO spmuller__decap_4
         RECT 0.000 -0.245 1.920 0.245 ;
     END
   END VGND
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER li1 ;
+        RECT 0.000 3.245 1.920 3.415 ;
+        RECT 0.335 2.300 0.780 3.245 ;
+        RECT 1.415 2.300 1.585 3.245 ;
+        RECT 0.610 1.020 0.780 2.300 ;
+      LAYER met1 ;
+        RECT 0.000 3.085 1.920 3.575 ;
+    END
+  END VPWR
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.000 0.000 1.920 1.660 ;
+    END
+  END VNB
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT -0.190 1.660 2.110 3.520 ;
+    END
+  END VPB
+END spmuller__decap_4
 
 MACRO spmuller__drcd1_1
   CLASS CORE ;
@@ -143,6 +634,79 @@ MACRO spmuller__drcd1_1
         RECT 0.000 -0.245 1.920 0.245 ;
     END
   END VGND
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER li1 ;
+        RECT 0.000 3.245 1.920 3.415 ;
+        RECT 1.035 2.335 1.205 3.245 ;
+      LAYER met1 ;
+        RECT 0.000 3.085 1.920 3.575 ;
+    END
+  END VPWR
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.000 0.000 1.920 1.660 ;
+    END
+  END VNB
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT -0.190 1.660 2.110 3.520 ;
+    END
+  END VPB
+  PIN F
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.298500 ;
+    PORT
+      LAYER li1 ;
+        RECT 0.195 1.335 0.365 1.665 ;
+    END
+  END F
+  PIN T
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.298500 ;
+    PORT
+      LAYER li1 ;
+        RECT 0.810 1.335 0.980 1.665 ;
+    END
+  END T
+  PIN V
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNADIFFAREA 0.527350 ;
+    PORT
+      LAYER li1 ;
+        RECT 1.515 2.200 1.685 3.015 ;
+        RECT 1.515 1.885 1.800 2.200 ;
+        RECT 1.630 1.000 1.800 1.885 ;
+        RECT 1.515 0.830 1.800 1.000 ;
+        RECT 1.515 0.285 1.685 0.830 ;
+    END
+  END V
+  OBS
+      LAYER li1 ;
+        RECT 0.175 1.935 0.345 2.265 ;
+        RECT 1.290 1.335 1.460 1.665 ;
+        RECT 0.605 0.635 0.775 0.965 ;
+      LAYER met1 ;
+        RECT 0.145 2.170 0.375 2.245 ;
+        RECT 0.145 2.030 1.445 2.170 ;
+        RECT 0.145 1.955 0.375 2.030 ;
+        RECT 0.620 0.945 0.760 2.030 ;
+        RECT 1.305 1.645 1.445 2.030 ;
+        RECT 1.260 1.355 1.490 1.645 ;
+        RECT 0.575 0.655 0.805 0.945 ;
+  END
+END spmuller__drcd1_1
 
 MACRO spmuller__drcd2_1
   CLASS CORE ;
@@ -166,6 +730,165 @@ MACRO spmuller__drcd2_1
         RECT 0.000 -0.245 8.640 0.245 ;
     END
   END VGND
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER li1 ;
+        RECT 0.000 3.245 8.640 3.415 ;
+        RECT 1.150 0.300 1.320 3.245 ;
+        RECT 2.100 2.310 2.270 3.245 ;
+        RECT 6.435 2.715 6.605 3.245 ;
+        RECT 8.215 2.310 8.385 3.245 ;
+      LAYER met1 ;
+        RECT 0.000 3.085 8.640 3.575 ;
+    END
+  END VPWR
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.000 0.000 8.640 1.660 ;
+    END
+  END VNB
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT -0.190 1.660 8.830 3.520 ;
+    END
+  END VPB
+  PIN T1
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.361500 ;
+    PORT
+      LAYER li1 ;
+        RECT 2.515 1.665 2.685 2.335 ;
+        RECT 6.170 1.755 6.340 2.085 ;
+        RECT 2.375 1.495 2.685 1.665 ;
+        RECT 2.375 1.335 2.545 1.495 ;
+      LAYER met1 ;
+        RECT 2.455 2.320 2.745 2.365 ;
+        RECT 2.455 2.180 6.325 2.320 ;
+        RECT 2.455 2.135 2.745 2.180 ;
+        RECT 6.185 2.035 6.325 2.180 ;
+        RECT 6.110 1.805 6.400 2.035 ;
+    END
+  END T1
+  PIN T0
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.424500 ;
+    PORT
+      LAYER li1 ;
+        RECT 5.210 2.005 5.380 2.085 ;
+        RECT 2.855 1.835 5.380 2.005 ;
+        RECT 1.490 1.335 1.660 1.665 ;
+        RECT 2.855 1.335 3.025 1.835 ;
+        RECT 5.210 1.755 5.380 1.835 ;
+      LAYER met1 ;
+        RECT 1.430 1.465 3.085 1.695 ;
+    END
+  END T0
+  PIN F0
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.424500 ;
+    PORT
+      LAYER li1 ;
+        RECT 5.690 1.755 5.860 2.085 ;
+        RECT 0.810 1.335 0.980 1.665 ;
+        RECT 3.335 1.335 3.505 1.665 ;
+      LAYER met1 ;
+        RECT 5.630 1.975 5.920 2.035 ;
+        RECT 0.825 1.835 5.920 1.975 ;
+        RECT 0.825 1.695 0.965 1.835 ;
+        RECT 3.350 1.695 3.490 1.835 ;
+        RECT 5.630 1.805 5.920 1.835 ;
+        RECT 0.750 1.465 1.040 1.695 ;
+        RECT 3.275 1.465 3.565 1.695 ;
+    END
+  END F0
+  PIN F1
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.361500 ;
+    ANTENNADIFFAREA 0.140700 ;
+    PORT
+      LAYER li1 ;
+        RECT 4.935 2.735 5.265 2.905 ;
+        RECT 3.815 1.585 3.985 1.665 ;
+        RECT 4.730 1.585 4.900 1.665 ;
+        RECT 3.815 1.415 4.900 1.585 ;
+        RECT 3.815 1.335 3.985 1.415 ;
+        RECT 4.730 1.335 4.900 1.415 ;
+      LAYER met1 ;
+        RECT 4.955 2.890 5.245 2.935 ;
+        RECT 4.955 2.750 6.680 2.890 ;
+        RECT 4.955 2.705 5.245 2.750 ;
+        RECT 4.670 1.650 4.960 1.695 ;
+        RECT 6.540 1.650 6.680 2.750 ;
+        RECT 4.670 1.510 6.680 1.650 ;
+        RECT 4.670 1.465 4.960 1.510 ;
+    END
+  END F1
+  PIN D
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.126000 ;
+    ANTENNADIFFAREA 0.527350 ;
+    PORT
+      LAYER li1 ;
+        RECT 6.650 2.005 6.820 2.085 ;
+        RECT 7.785 2.005 7.955 3.015 ;
+        RECT 6.650 1.835 7.955 2.005 ;
+        RECT 6.650 1.755 6.820 1.835 ;
+        RECT 7.785 0.285 7.955 1.835 ;
+    END
+  END D
+  OBS
+      LAYER li1 ;
+        RECT 3.435 2.735 4.765 2.905 ;
+        RECT 6.865 2.535 7.035 2.985 ;
+        RECT 0.390 2.185 0.560 2.515 ;
+        RECT 3.915 2.365 7.035 2.535 ;
+        RECT 4.730 2.185 4.900 2.365 ;
+        RECT 8.145 1.335 8.315 1.665 ;
+        RECT 0.175 0.300 0.345 0.630 ;
+        RECT 0.630 0.300 0.800 0.950 ;
+        RECT 1.580 0.300 1.750 0.950 ;
+        RECT 3.035 0.705 3.205 1.035 ;
+        RECT 4.515 0.800 6.605 0.970 ;
+        RECT 2.555 0.335 2.725 0.665 ;
+        RECT 3.515 0.335 3.685 0.665 ;
+        RECT 4.515 0.300 4.685 0.800 ;
+        RECT 5.475 0.300 5.645 0.800 ;
+        RECT 6.435 0.300 6.605 0.800 ;
+        RECT 6.915 0.300 7.085 0.630 ;
+      LAYER met1 ;
+        RECT 6.835 2.635 7.065 2.925 ;
+        RECT 0.360 2.205 0.590 2.495 ;
+        RECT 0.405 1.320 0.545 2.205 ;
+        RECT 6.880 1.320 7.020 2.635 ;
+        RECT 8.115 1.320 8.345 1.645 ;
+        RECT 0.405 1.180 8.345 1.320 ;
+        RECT 3.050 1.015 3.190 1.180 ;
+        RECT 0.570 0.735 1.810 0.965 ;
+        RECT 3.005 0.725 3.235 1.015 ;
+        RECT 6.930 0.615 7.070 1.180 ;
+        RECT 0.115 0.570 0.405 0.615 ;
+        RECT 2.495 0.570 2.785 0.615 ;
+        RECT 3.455 0.570 3.745 0.615 ;
+        RECT 0.115 0.430 3.745 0.570 ;
+        RECT 0.115 0.385 0.405 0.430 ;
+        RECT 2.495 0.385 2.785 0.430 ;
+        RECT 3.455 0.385 3.745 0.430 ;
+        RECT 6.855 0.385 7.145 0.615 ;
+  END
+END spmuller__drcd2_1
 
 MACRO spmuller__fill_1
   CLASS CORE SPACER ;
@@ -184,6 +907,33 @@ MACRO spmuller__fill_1
         RECT 0.000 -0.245 0.480 0.245 ;
     END
   END VGND
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER li1 ;
+        RECT 0.000 3.245 0.480 3.415 ;
+      LAYER met1 ;
+        RECT 0.000 3.085 0.480 3.575 ;
+    END
+  END VPWR
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.000 0.000 0.480 1.660 ;
+    END
+  END VNB
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT -0.190 1.660 0.670 3.520 ;
+    END
+  END VPB
+END spmuller__fill_1
 
 MACRO spmuller__fill_2
   CLASS CORE SPACER ;
@@ -202,6 +952,33 @@ MACRO spmuller__fill_2
         RECT 0.000 -0.245 0.960 0.245 ;
     END
   END VGND
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER li1 ;
+        RECT 0.000 3.245 0.960 3.415 ;
+      LAYER met1 ;
+        RECT 0.000 3.085 0.960 3.575 ;
+    END
+  END VPWR
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.000 0.000 0.960 1.660 ;
+    END
+  END VNB
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT -0.190 1.660 1.150 3.520 ;
+    END
+  END VPB
+END spmuller__fill_2
 
 MACRO spmuller__fill_4
   CLASS CORE SPACER ;
@@ -220,6 +997,33 @@ MACRO spmuller__fill_4
         RECT 0.000 -0.245 1.920 0.245 ;
     END
   END VGND
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER li1 ;
+        RECT 0.000 3.245 1.920 3.415 ;
+      LAYER met1 ;
+        RECT 0.000 3.085 1.920 3.575 ;
+    END
+  END VPWR
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.000 0.000 1.920 1.660 ;
+    END
+  END VNB
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT -0.190 1.660 2.110 3.520 ;
+    END
+  END VPB
+END spmuller__fill_4
 
 MACRO spmuller__lctrl_1
   CLASS CORE ;
@@ -241,6 +1045,122 @@ MACRO spmuller__lctrl_1
         RECT 0.000 -0.245 7.200 0.245 ;
     END
   END VGND
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER li1 ;
+        RECT 0.000 3.245 7.200 3.415 ;
+        RECT 0.625 2.635 0.795 3.245 ;
+        RECT 2.045 2.635 2.215 3.245 ;
+        RECT 3.465 2.635 3.635 3.245 ;
+      LAYER met1 ;
+        RECT 0.000 3.085 7.200 3.575 ;
+    END
+  END VPWR
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.000 0.000 7.200 1.660 ;
+    END
+  END VNB
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT -0.190 1.660 7.390 3.520 ;
+    END
+  END VPB
+  PIN Rin
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.279000 ;
+    ANTENNADIFFAREA 0.239400 ;
+    PORT
+      LAYER li1 ;
+        RECT 5.860 1.485 6.030 1.565 ;
+        RECT 6.555 1.485 6.725 2.165 ;
+        RECT 5.860 1.315 6.725 1.485 ;
+        RECT 5.860 1.235 6.030 1.315 ;
+        RECT 6.555 0.715 6.725 1.315 ;
+    END
+  END Rin
+  PIN Aout
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.279000 ;
+    PORT
+      LAYER li1 ;
+        RECT 2.260 1.235 2.430 1.565 ;
+    END
+  END Aout
+  PIN Ain
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNADIFFAREA 0.530100 ;
+    PORT
+      LAYER li1 ;
+        RECT 1.055 0.555 1.225 2.765 ;
+    END
+  END Ain
+  PIN Rout
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 1.176000 ;
+    ANTENNADIFFAREA 0.530100 ;
+    PORT
+      LAYER li1 ;
+        RECT 1.615 0.555 1.785 2.765 ;
+        RECT 3.965 0.880 4.135 1.210 ;
+      LAYER met1 ;
+        RECT 1.555 0.930 4.195 1.160 ;
+    END
+  END Rout
+  PIN Lt
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNADIFFAREA 0.530100 ;
+    PORT
+      LAYER li1 ;
+        RECT 0.195 0.555 0.365 2.765 ;
+    END
+  END Lt
+  OBS
+      LAYER li1 ;
+        RECT 5.620 2.635 5.790 2.965 ;
+        RECT 2.475 2.235 2.770 2.565 ;
+        RECT 6.515 2.455 6.685 2.785 ;
+        RECT 0.625 1.235 0.795 1.565 ;
+        RECT 2.600 1.485 2.770 2.235 ;
+        RECT 6.075 2.085 6.245 2.165 ;
+        RECT 2.955 1.915 6.245 2.085 ;
+        RECT 6.075 1.835 6.245 1.915 ;
+        RECT 3.250 1.485 3.420 1.565 ;
+        RECT 2.600 1.315 3.420 1.485 ;
+        RECT 2.600 0.885 2.770 1.315 ;
+        RECT 3.250 1.235 3.420 1.315 ;
+        RECT 2.475 0.555 2.770 0.885 ;
+        RECT 3.035 0.395 3.205 0.725 ;
+        RECT 4.315 0.585 4.485 1.745 ;
+        RECT 6.075 0.715 6.245 1.045 ;
+        RECT 5.620 0.585 5.790 0.665 ;
+        RECT 4.315 0.415 5.790 0.585 ;
+        RECT 5.620 0.335 5.790 0.415 ;
+      LAYER met1 ;
+        RECT 5.590 2.765 5.820 2.945 ;
+        RECT 5.590 2.520 6.715 2.765 ;
+        RECT 5.590 1.840 5.820 2.520 ;
+        RECT 6.485 2.475 6.715 2.520 ;
+        RECT 0.595 1.700 5.820 1.840 ;
+        RECT 0.595 1.255 0.825 1.700 ;
+        RECT 4.285 1.515 4.515 1.700 ;
+        RECT 6.045 0.705 6.275 1.025 ;
+        RECT 3.005 0.415 6.275 0.705 ;
+  END
+END spmuller__lctrl_1
 
 MACRO spmuller__mutex_1
   CLASS CORE ;
@@ -261,6 +1181,89 @@ MACRO spmuller__mutex_1
         RECT 0.000 -0.245 3.840 0.245 ;
     END
   END VGND
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER li1 ;
+        RECT 0.000 3.245 3.840 3.415 ;
+        RECT 0.695 2.585 0.865 3.245 ;
+        RECT 2.975 2.585 3.145 3.245 ;
+      LAYER met1 ;
+        RECT 0.000 3.085 3.840 3.575 ;
+    END
+  END VPWR
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.000 0.000 3.840 1.660 ;
+    END
+  END VNB
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT -0.190 1.660 4.030 3.520 ;
+    END
+  END VPB
+  PIN R1
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.279000 ;
+    PORT
+      LAYER li1 ;
+        RECT 0.480 1.235 0.650 1.565 ;
+    END
+  END R1
+  PIN R2
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.279000 ;
+    PORT
+      LAYER li1 ;
+        RECT 3.190 1.235 3.360 1.565 ;
+    END
+  END R2
+  PIN G1
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNADIFFAREA 0.530100 ;
+    PORT
+      LAYER li1 ;
+        RECT 2.115 0.555 2.285 2.765 ;
+    END
+  END G1
+  PIN G2
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNADIFFAREA 0.530100 ;
+    PORT
+      LAYER li1 ;
+        RECT 1.555 0.555 1.725 2.765 ;
+    END
+  END G2
+  OBS
+      LAYER li1 ;
+        RECT 0.140 1.915 1.375 2.085 ;
+        RECT 2.465 1.915 3.700 2.085 ;
+        RECT 0.140 0.885 0.310 1.915 ;
+        RECT 1.125 1.235 1.295 1.565 ;
+        RECT 2.545 1.235 2.715 1.565 ;
+        RECT 3.530 0.885 3.700 1.915 ;
+        RECT 0.140 0.555 0.435 0.885 ;
+        RECT 3.405 0.555 3.700 0.885 ;
+      LAYER met1 ;
+        RECT 1.095 1.840 1.325 2.145 ;
+        RECT 1.095 1.700 2.745 1.840 ;
+        RECT 1.095 1.110 1.325 1.545 ;
+        RECT 2.515 1.255 2.745 1.700 ;
+        RECT 1.095 0.970 3.605 1.110 ;
+        RECT 3.375 0.575 3.605 0.970 ;
+  END
+END spmuller__mutex_1
 
 MACRO spmuller__tap_1
   CLASS CORE WELLTAP ;
@@ -282,5 +1285,19 @@ MACRO spmuller__tap_1
         RECT 0.000 -0.245 0.480 0.245 ;
     END
   END VGND
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT -0.190 1.660 0.670 3.520 ;
+      LAYER li1 ;
+        RECT 0.000 3.245 0.480 3.415 ;
+        RECT 0.155 2.580 0.325 3.245 ;
+      LAYER met1 ;
+        RECT 0.000 3.085 0.480 3.575 ;
+    END
+  END VPWR
+END spmuller__tap_1
 
 END LIBRARY

@@ -5,9 +5,12 @@ set body {}
 foreach f [lsort [lrange $argv 1 end]] {
     if {![file readable $f]} { puts stderr "mergelef: $f: no such LEF"; exit 1 }
     set fh [open $f]; set t [read $fh]; close $fh
-    if {![regexp {(?s)(MACRO .*?END \S+)\s*\n(END LIBRARY)?} $t - macro]} {
-        puts stderr "mergelef: $f: no MACRO found"; exit 1
+    # the macro runs to "END <its name>" (not to the first END: the pins'
+    # own END lines come before it)
+    if {![regexp {(?s)MACRO (\S+)\s.*?\nEND \1[ \t]*\n} $t macro]} {
+        puts stderr "mergelef: $f: no complete MACRO ... END <name> found"; exit 1
     }
+    set macro [string trimright $macro]
     append body $macro\n\n
 }
 set fh [open $out w]
