@@ -172,9 +172,9 @@ MACRO spmuller__c2_1
         RECT 3.095 1.335 3.265 1.740 ;
         RECT 5.115 0.715 5.285 1.830 ;
       LAYER met1 ;
-        RECT 3.065 1.800 5.315 2.000 ;
-        RECT 3.065 1.485 3.295 1.800 ;
-        RECT 5.085 1.355 5.315 1.800 ;
+        RECT 3.065 1.900 5.315 2.100 ;
+        RECT 3.065 1.485 3.295 1.900 ;
+        RECT 5.085 1.355 5.315 1.900 ;
     END
   END A
   PIN B

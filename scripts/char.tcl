@@ -288,7 +288,11 @@ proc char_cell {cell corner {tscale 1.0}} {
         incr l
     }
     append dl $lmeas
-    append dl ".option method=gear klu\n.tran 1n $lend\n.end\n"
+    # time step at most 20 ns: during the hold nothing moves, and the default
+    # cap (the 1 ns print step) made this deck 3 of the 8 minutes of
+    # spmuller__drcd2_1 at tt; with 20 ns the 22 leakage currents of that
+    # cell moved by at most 0.15 % (173 s -> 21 s; 100 ns moved them 1.1 %)
+    append dl ".option method=gear klu\n.tran 1n $lend 0 20n\n.end\n"
     char::writefile [file join $dir leak.sp] $dl
 
     set val [char::values [char::ngspice $dir leak.sp]]

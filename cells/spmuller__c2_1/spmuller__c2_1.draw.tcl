@@ -54,10 +54,14 @@ sp::rect metal1 4.405 1.15 4.635 1.645
 # --- met1: A, from its gate pad to the far terminals of N2 and P2 ---
 sp::rect locali 3.095 1.335 3.265 1.74
 sp::cut mcon 3.18 1.63
-sp::rect metal1 3.065 1.485 3.295 2.0
+sp::rect metal1 3.065 1.485 3.295 2.10
 sp::cut mcon 5.2 1.5
-sp::rect metal1 5.085 1.355 5.315 2.0
-sp::rect metal1 3.065 1.80 5.315 2.0
+sp::rect metal1 5.085 1.355 5.315 2.10
+# A's strap at y 1.90: 0.60 of met1 free over the B pin between it and the QB
+# strap (y 1.30), room for a router's mcon pad (0.23 or 0.29) with 0.14 on
+# both sides (at y 1.80 the gap was 0.50 and OpenROAD found no access point
+# for B in a placed block)
+sp::rect metal1 3.065 1.90 5.315 2.10
 # --- signal pins (li1) ---
 sp::pin A locali 3.095 1.335 3.265 1.665 input signal 5
 sp::pin B locali 3.615 1.335 3.785 1.665 input signal 6

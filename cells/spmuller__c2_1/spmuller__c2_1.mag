@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797398743
+timestamp 1797410613
 << checkpaint >>
 rect -1298 -1309 2450 1975
 << nwell >>
@@ -296,8 +296,8 @@ rect 110 283 116 317
 rect 150 283 156 317
 rect 110 260 156 283
 rect 521 260 567 427
-rect 613 360 1063 400
-rect 613 343 659 360
+rect 613 380 1063 420
+rect 613 343 659 380
 rect 613 309 619 343
 rect 653 309 659 343
 rect 613 297 659 309
@@ -305,7 +305,7 @@ rect 881 317 927 329
 rect 881 283 887 317
 rect 921 283 927 317
 rect 881 260 927 283
-rect 1017 317 1063 360
+rect 1017 317 1063 380
 rect 1017 283 1023 317
 rect 1057 283 1063 317
 rect 1017 271 1063 283

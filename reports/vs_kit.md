@@ -13,7 +13,7 @@ Goal for state-holding (C-element) cells: area <= 0.9 x and slower-edge delay <=
 | cell | kit construction | area um^2 ours / kit (ratio) | rise ns ours / kit (ratio) | fall ns ours / kit (ratio) | slower edge ratio | energy pJ ours / kit (ratio) |
 |---|---|---|---|---|---|---|
 | spmuller__ac2_1 | a22o_1 + or2_1 | 17.582 / 15.014 (1.17) | 0.2314 / 0.1747 (1.32) | 0.3653 / 0.4546 (0.80) | 0.80 | 0.0579 / 0.0407 (1.42) |
-| spmuller__c2_1 | maj3_1 | 19.181 / 10.010 (1.92) | 0.2322 / 0.2009 (1.16) | 0.3373 / 0.3985 (0.85) | 0.85 | 0.0537 / 0.0271 (1.98) |
+| spmuller__c2_1 | maj3_1 | 19.181 / 10.010 (1.92) | 0.2322 / 0.2009 (1.16) | 0.3372 / 0.3985 (0.85) | 0.85 | 0.0537 / 0.0271 (1.98) |
 | spmuller__c2_2 | maj3_2 | 15.984 / 11.261 (1.42) | 0.1872 / 0.2119 (0.88) | 0.3044 / 0.3452 (0.88) | 0.88 | 0.0565 / 0.0331 (1.71) |
 | spmuller__c2r_1 | maj3_1 + and2_1 | 19.181 / 16.266 (1.18) | 0.2825 / 0.3002 (0.94) | 0.3453 / 0.5265 (0.66) | 0.66 | 0.0552 / 0.0389 (1.42) |
 | spmuller__c3_1 | a32o_1 + or3_1 | 19.181 / 16.266 (1.18) | 0.2744 / 0.2036 (1.35) | 0.4206 / 0.6128 (0.69) | 0.69 | 0.0569 / 0.0409 (1.39) |
@@ -27,7 +27,7 @@ Goal for state-holding (C-element) cells: area <= 0.9 x and slower-edge delay <=
 | cell | kit construction | area um^2 ours / kit (ratio) | rise ns ours / kit (ratio) | fall ns ours / kit (ratio) | slower edge ratio | energy pJ ours / kit (ratio) |
 |---|---|---|---|---|---|---|
 | spmuller__ac2_1 | a22o_1 + or2_1 | 17.582 / 19.181 (0.92) | 0.2314 / 0.1421 (1.63) | 0.3653 / 0.2485 (1.47) | 1.47 | 0.0579 / 0.0579 (1.00) |
-| spmuller__c2_1 | maj3_1 | 19.181 / 12.787 (1.50) | 0.2322 / 0.1586 (1.46) | 0.3373 / 0.2197 (1.54) | 1.54 | 0.0537 / 0.0434 (1.24) |
+| spmuller__c2_1 | maj3_1 | 19.181 / 12.787 (1.50) | 0.2322 / 0.1586 (1.46) | 0.3372 / 0.2197 (1.53) | 1.53 | 0.0537 / 0.0434 (1.24) |
 | spmuller__c2_2 | maj3_2 | 15.984 / 15.984 (1.00) | 0.1872 / 0.1500 (1.25) | 0.3044 / 0.2353 (1.29) | 1.29 | 0.0565 / 0.0511 (1.11) |
 | spmuller__c2r_1 | maj3_1 + and2_1 | 19.181 / 20.779 (0.92) | 0.2825 / 0.2215 (1.28) | 0.3453 / 0.2798 (1.23) | 1.23 | 0.0552 / 0.0607 (0.91) |
 | spmuller__c3_1 | a32o_1 + or3_1 | 19.181 / 22.378 (0.86) | 0.2744 / 0.1588 (1.73) | 0.4206 / 0.3042 (1.38) | 1.38 | 0.0569 / 0.0666 (0.85) |
@@ -41,7 +41,7 @@ Goal for state-holding (C-element) cells: area <= 0.9 x and slower-edge delay <=
 | cell | kit construction | area um^2 ours / kit (ratio) | rise ns ours / kit (ratio) | fall ns ours / kit (ratio) | slower edge ratio | energy pJ ours / kit (ratio) |
 |---|---|---|---|---|---|---|
 | spmuller__ac2_1 | a22o_1 + or2_1 | 17.582 / 15.014 (1.17) | 0.3162 / 0.3329 (0.95) | 0.4606 / 0.9063 (0.51) | 0.51 | 0.0444 / 0.0339 (1.31) |
-| spmuller__c2_1 | maj3_1 | 19.181 / 10.010 (1.92) | 0.3127 / 0.3627 (0.86) | 0.4252 / 0.8317 (0.51) | 0.51 | 0.0412 / 0.0210 (1.96) |
+| spmuller__c2_1 | maj3_1 | 19.181 / 10.010 (1.92) | 0.3127 / 0.3627 (0.86) | 0.4249 / 0.8317 (0.51) | 0.51 | 0.0412 / 0.0210 (1.96) |
 | spmuller__c2_2 | maj3_2 | 15.984 / 11.261 (1.42) | 0.2536 / 0.4032 (0.63) | 0.3812 / 0.6871 (0.55) | 0.55 | 0.0434 / 0.0261 (1.66) |
 | spmuller__c2r_1 | maj3_1 + and2_1 | 19.181 / 16.266 (1.18) | 0.3959 / 0.5648 (0.70) | 0.4399 / 1.1043 (0.40) | 0.40 | 0.0424 / 0.0307 (1.38) |
 | spmuller__c3_1 | a32o_1 + or3_1 | 19.181 / 16.266 (1.18) | 0.3828 / 0.4125 (0.93) | 0.5472 / 1.2842 (0.43) | 0.43 | 0.0437 / 0.0336 (1.30) |
@@ -63,7 +63,7 @@ Goal for state-holding (C-element) cells: area <= 0.9 x and slower-edge delay <=
 | spmuller__lctrl_1 | sky130_fd_sc_hd | 1.74 | NO | 1.31 | NO |
 | spmuller__mutex_1 | sky130_fd_sc_hd | 0.64 | yes | 0.79 | NO |
 | spmuller__ac2_1 | sky130_fd_sc_hs | 0.92 | NO | 1.47 | NO |
-| spmuller__c2_1 | sky130_fd_sc_hs | 1.50 | NO | 1.54 | NO |
+| spmuller__c2_1 | sky130_fd_sc_hs | 1.50 | NO | 1.53 | NO |
 | spmuller__c2_2 | sky130_fd_sc_hs | 1.00 | NO | 1.29 | NO |
 | spmuller__c2r_1 | sky130_fd_sc_hs | 0.92 | NO | 1.23 | NO |
 | spmuller__c3_1 | sky130_fd_sc_hs | 0.86 | yes | 1.38 | NO |
