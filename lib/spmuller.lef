@@ -790,7 +790,7 @@ MACRO spmuller__drcd2_1
         RECT 2.855 1.335 3.025 1.835 ;
         RECT 5.210 1.755 5.380 1.835 ;
       LAYER met1 ;
-        RECT 1.430 1.465 3.085 1.695 ;
+        RECT 1.430 1.410 3.085 1.695 ;
     END
   END T0
   PIN F0
@@ -871,14 +871,13 @@ MACRO spmuller__drcd2_1
       LAYER met1 ;
         RECT 6.835 2.635 7.065 2.925 ;
         RECT 0.360 2.205 0.590 2.495 ;
-        RECT 0.405 1.320 0.545 2.205 ;
-        RECT 6.880 1.320 7.020 2.635 ;
-        RECT 8.115 1.320 8.345 1.645 ;
-        RECT 0.405 1.180 8.345 1.320 ;
-        RECT 3.050 1.015 3.190 1.180 ;
+        RECT 0.405 1.270 0.545 2.205 ;
+        RECT 6.880 1.270 7.020 2.635 ;
+        RECT 8.115 1.270 8.345 1.645 ;
+        RECT 0.405 1.130 8.345 1.270 ;
         RECT 0.570 0.735 1.810 0.965 ;
-        RECT 3.005 0.725 3.235 1.015 ;
-        RECT 6.930 0.615 7.070 1.180 ;
+        RECT 3.005 0.725 3.235 1.130 ;
+        RECT 6.930 0.615 7.070 1.130 ;
         RECT 0.115 0.570 0.405 0.615 ;
         RECT 2.495 0.570 2.785 0.615 ;
         RECT 3.455 0.570 3.745 0.615 ;

@@ -40,6 +40,7 @@ lappend cmds [list tclsh tests/checks/drc.tcl --abut {*}$cells]
 lappend cmds [list tclsh tests/checks/sanity.tcl]
 lappend cmds [list tclsh tests/checks/committed.tcl]
 lappend cmds [list tclsh tests/checks/model_paper.tcl]
+lappend cmds [list tclsh tests/checks/block.tcl]
 lappend cmds [list tclsh tests/damage.tcl]
 # Liberty (lib/spmuller__<corner>.lib, regenerated into build/lib by make)
 foreach w {committed cells sta yosys} { lappend cmds [list tclsh tests/checks/liberty.tcl $w] }

@@ -100,19 +100,23 @@ foreach {x y} {0.26 0.50 2.64 0.50 3.60 0.50} { sp::via1pad $x $y h }
 sp::rect metal1 0.115 0.43 3.745 0.57             ;# X
 foreach {x y} {0.715 0.85 1.665 0.85} { sp::via1pad $x $y h }
 sp::rect metal1 0.57 0.735 1.81 0.965             ;# m jumper
-sp::rect metal1 0.405 1.18 8.345 1.32             ;# DB track
+sp::rect metal1 0.405 1.13 8.345 1.27             ;# DB track
 sp::via1pad 0.475 2.35 v                          ;# DB (N2 pad)
-sp::rect metal1 0.405 1.18 0.545 2.35
+sp::rect metal1 0.405 1.13 0.545 2.35
 sp::via1pad 3.12 0.87 v                           ;# DB (main n)
-sp::rect metal1 3.05 0.87 3.19 1.32
+sp::rect metal1 3.005 0.87 3.235 1.27
 sp::via1pad 6.95 2.78 v                           ;# DB (PK, p side)
-sp::rect metal1 6.88 1.18 7.02 2.78
+sp::rect metal1 6.88 1.13 7.02 2.78
 sp::via1pad 7.00 0.50 h                           ;# DB (NK)
-sp::rect metal1 6.93 0.50 7.07 1.32
+sp::rect metal1 6.93 0.50 7.07 1.27
 sp::via1pad 8.23 1.50 v                           ;# DB (NI / PI)
-sp::rect metal1 8.115 1.18 8.345 1.645
+sp::rect metal1 8.115 1.13 8.345 1.645
 foreach {x y} {2.94 1.58 1.575 1.58} { sp::via1pad $x $y h }
-sp::rect metal1 1.43 1.465 3.085 1.695            ;# T0
+# T0 strip 0.285 high (y 1.41..1.695) with 0.14 to the DB track (top 1.27)
+# and to F0 (1.835): room for a router's via1 pad (0.26) on the T0 pin; at
+# 0.23 high every via on it came within 0.125 of F0 and OpenROAD left
+# T0-F0 shorts in a placed block
+sp::rect metal1 1.43 1.41 3.085 1.695            ;# T0
 foreach {x y} {3.42 1.58 0.895 1.58 5.775 1.92} { sp::via1pad $x $y h }
 sp::rect metal1 0.825 1.835 5.92 1.975            ;# F0 (to KF0)
 sp::rect metal1 3.35 1.58 3.49 1.975

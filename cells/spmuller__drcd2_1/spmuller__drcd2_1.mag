@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797401934
+timestamp 1797411472
 << checkpaint >>
 rect -1298 -1309 3314 1975
 << nwell >>
@@ -524,7 +524,7 @@ rect 72 453 78 487
 rect 112 453 118 487
 rect 72 441 118 453
 rect 491 467 549 473
-rect 81 264 109 441
+rect 81 254 109 441
 rect 491 433 503 467
 rect 537 464 549 467
 rect 537 436 1265 464
@@ -550,7 +550,7 @@ rect 286 333 617 339
 rect 286 299 298 333
 rect 332 299 571 333
 rect 605 299 617 333
-rect 286 293 617 299
+rect 286 282 617 299
 rect 655 333 713 339
 rect 655 299 667 333
 rect 701 299 713 333
@@ -566,23 +566,22 @@ rect 1367 527 1413 539
 rect 980 302 1336 330
 rect 980 299 992 302
 rect 934 293 992 299
-rect 1376 264 1404 527
+rect 1376 254 1404 527
 rect 1623 317 1669 329
 rect 1623 283 1629 317
 rect 1663 283 1669 317
-rect 1623 264 1669 283
-rect 81 236 1669 264
-rect 610 203 638 236
+rect 1623 254 1669 283
+rect 81 226 1669 254
 rect 114 187 362 193
 rect 114 153 126 187
 rect 160 153 316 187
 rect 350 153 362 187
 rect 114 147 362 153
-rect 601 191 647 203
+rect 601 191 647 226
 rect 601 157 607 191
 rect 641 157 647 191
 rect 601 145 647 157
-rect 1386 123 1414 236
+rect 1386 123 1414 226
 rect 23 117 81 123
 rect 23 83 35 117
 rect 69 114 81 117

@@ -1,0 +1,29 @@
+# ORFS config of the stage8 block test (see README.md). Paths are relative
+# to this file, so the flow can be run from anywhere; every output goes to
+# WORK_HOME (the check uses build/block).
+SPMULLER_ROOT := $(abspath $(dir $(lastword $(MAKEFILE_LIST)))/../..)
+SPMULLER_CELLS = spmuller__c2_1 spmuller__drcd2_1
+
+export DESIGN_NAME     = stage8
+export DESIGN_NICKNAME = stage8
+export PLATFORM        = sky130hs
+
+export VERILOG_FILES = $(SPMULLER_ROOT)/designs/stage8/stage8.v
+export SDC_FILE      = $(SPMULLER_ROOT)/designs/stage8/constraint.sdc
+
+export ADDITIONAL_LEFS = $(SPMULLER_ROOT)/lib/spmuller.lef
+export ADDITIONAL_LIBS = $(SPMULLER_ROOT)/lib/spmuller__tt_025C_1v80.lib
+export ADDITIONAL_GDS  = $(foreach c,$(SPMULLER_CELLS),$(SPMULLER_ROOT)/build/$(c)/$(c).gds)
+
+# The netlist is structural (spmuller cells and two kit inverters), so
+# Yosys has nothing to map: it is handed to the flow as the synthesised
+# netlist. (ORFS's Yosys also cannot read lib/spmuller__*.lib today: its
+# whitebox read_liberty -wb stops at "Can't resolve wire name IQ in
+# spmuller__ac2_1", the statetable outputs' `function : "IQ"`. Run with
+# STAGE8_YOSYS=1 to send the netlist through Yosys and see it.)
+ifneq ($(STAGE8_YOSYS),1)
+export SYNTH_NETLIST_FILES = $(VERILOG_FILES)
+endif
+
+export CORE_UTILIZATION = 40
+export PLACE_DENSITY    = 0.60

@@ -128,6 +128,17 @@ One line per check and cell, `PASS ...` or `FAIL ...: reason`:
    cell name) re-simulated from scratch within 10 % (`resim`);
    `tests/damage_liberty.tcl`: one cell's delays halved must be caught by
    `committed` and by `resim`.
+   `committed` also finds every cell's whole LEF macro in the merged LEF.
+10. `block`: `designs/stage8/` (an 8-bit dual-rail WCHB pipeline stage of 19
+   `c2_1`, 4 `drcd2_1`, 2 hs `inv_1`) through OpenROAD-flow-scripts on
+   sky130hs with the committed `lib/spmuller.lef`, fresh into `build/block/`,
+   through detailed routing (at most 16 iterations): every spmuller instance
+   in the routed design, 0 routing DRC violations, `check_placement` legal,
+   no unrouted net (`tests/checks/block.tcl`, see `designs/stage8/README.md`).
+   It has failed on three real defects, each fixed since: the merged LEF cut
+   every macro at its first pin (OpenROAD discarded the file), `c2_1`'s B
+   pin had no via access point, `drcd2_1`'s T0 met1 was too narrow for a
+   router's via (T0-F0 shorts).
 
 Bad input gets one line naming the file and the cause (unset `$PDK_ROOT`, a
 missing tool, an unknown cell, a `.mag` that does not load).
