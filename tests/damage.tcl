@@ -29,14 +29,24 @@ proc damaged {name cmds} {
 proc views {dir} { return [copy_views $::cell $dir] }
 # run a check; return the list of its FAIL lines
 proc fails {args} {
-    catch {exec {*}$args 2>@1} out
-    return [lsearch -all -inline -regexp [split $out \n] {^FAIL }]
+    set rc [catch {exec {*}$args 2>@1} out]
+    set f [lsearch -all -inline -regexp [split $out \n] {^FAIL }]
+    # a check that stopped without a verdict has not caught anything; say
+    # why, so that the damage line shows it (seen once in a loaded CI run:
+    # "c_inner_node: not caught by sim", not reproduced)
+    if {![llength $f]} {
+        set last [lindex [lsearch -all -inline -not [split [string trim $out] \n] {}] end]
+        if {$rc} { lappend ::why "[file tail [lindex $args 1]] exited without a verdict: $last" }
+    }
+    return $f
 }
+set ::why {}
 proc expect {name owners found} {
     set missed {}
     foreach o $owners { if {![llength [lsearch -all -regexp $found "^FAIL $o "]]} { lappend missed $o } }
     result [expr {![llength $missed]}] damage $name \
-        [expr {[llength $missed] ? "not caught by [join $missed {, }]" : "caught by [join $owners {, }]"}]
+        [expr {[llength $missed] ? "not caught by [join $missed {, }][expr {[llength $::why] ? " ([join $::why {; }])" : ""}]" : "caught by [join $owners {, }]"}]
+    set ::why {}
 }
 
 # (a) a 0.17 x 0.17 li1 square 0.10 um right of the Q strip (li.3 asks 0.17)

@@ -137,7 +137,11 @@ resim {
     set cell [lindex $args 1]
     if {$cell eq ""} { die "usage: liberty.tcl resim <cell>" }
     known_cell $cell
-    set m [char::explore $cell [file join $root build liberty model $cell]]
+    # a folder of its own per run: the runner's resim of a cell, the damage
+    # test's resims of the same cell and the cells check run side by side
+    set rdir [file join $root build liberty resim $cell.[pid]]
+    file delete -force $rdir
+    set m [char::explore $cell [file join $rdir model]]
     if {[dict get $m nologic]} { res 1 resim $cell "no signal pins, no timing"; exit 0 }
     set evs [char::events $m]
     set arcs [char::arcs $m $evs]
@@ -176,7 +180,7 @@ resim {
     set walk [char::walk $m $evs $start $targets]
     set T 25e-9
     set r [expr {$slew * 1e-9 / 0.6}]
-    set dir [file join $root build liberty resim $cell]
+    set dir $rdir
     file delete -force $dir
     char::prepare $dir
     set d "* resim $cell $co $pin->$out $oe slew $slew load $load\n[char::models $cd]"
