@@ -73,6 +73,10 @@ set cmd [list make -f $env(FLOW_HOME)/Makefile DESIGN_CONFIG=$root/designs/stage
 if {[llength $lefs]} { lappend cmd "ADDITIONAL_LEFS=[join $lefs]" }
 if {$verilog ne ""} { lappend cmd VERILOG_FILES=$verilog }
 lappend cmd route
+# the flow's make must not inherit the make that runs the check (make
+# check): with its MAKEFLAGS / MAKELEVEL the flow stopped at once with "No
+# rule to make target .../2_1_floorplan.sdc"
+foreach v {MAKEFLAGS MFLAGS MAKELEVEL MAKEOVERRIDES MAKE_TERMOUT MAKE_TERMERR} { unset -nocomplain env($v) }
 set t0 [clock milliseconds]
 set rc [catch {exec {*}$cmd >& $log}]
 set secs [expr {([clock milliseconds] - $t0) / 1000.0}]

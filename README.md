@@ -172,10 +172,15 @@ missing tool, an unknown cell, a `.mag` that does not load).
   drcd2_1) would remove the long-channel keeper of the other C-elements.
 - Delay goal (0.7 x the hd construction's slower edge at tt) met by c2r_1,
   c3_1 and drcd2_1 only; against hs no C-element meets it.
-- drcd4: not drawn. `reports/drcd4.md` finds a one-cell drcd4 (schematic,
-  estimated area) smaller and faster over a full cycle than the tree of
-  2 x drcd2_1 + c2_1; the tree is faster on empty-to-done only.
+- drcd4: drawn (24 sites) but kept in `wip/spmuller__drcd4_1/` (its README):
+  it fails the cold corners, and the characteriser's exhaustive walk and
+  leakage deck do not scale to 8 inputs (35 min per corner, 7.5 GB).
 - lctrl_1: window 234 mV at ss (limit 200 mV); its window comes mostly from the
   keeper.
-- The QB met1 strap crosses the A/B li1 pins in some C-elements (router
-  access); no OpenROAD block test or pipeline stage yet.
+- The QB met1 strap crosses the A/B li1 pins in some C-elements; the block
+  test routes c2_1 and drcd2_1 cleanly, the other cells are not yet in a
+  routed block.
+- ORFS's own synthesis cannot read the Liberty: Yosys `read_liberty -wb`
+  stops at `Can't resolve wire name IQ` (the statetable cells' `function :
+  "IQ"`); `read_liberty -lib` (the `yosys` check) reads it. The block test
+  therefore hands its structural netlist to the flow as synthesised.
