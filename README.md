@@ -146,15 +146,24 @@ missing tool, an unknown cell, a `.mag` that does not load).
 ## Measured
 
 - Liberty characterisation, every cell at the three corners, on 2 cores:
-  `taskset -c 0,1 make -j2 all` on a clean clone (views + 42 characterisation
-  jobs + merges) took 5 min 30 s wall (10 min 47 s CPU) on 2026-12-16; the
-  issue's limit is 15 min on 2 cores.
-- Full check on 2 cores: `taskset -c 0,1 make -j2 check` on a clean clone
-  after `make -j2 all` (cells of 2026-12-16 06:00, Liberty not yet committed
-  so the Liberty checks failed fast) took 28 min 3 s; with the 5 min 30 s
-  build, about 34 min (the mission's limit is 60 min). Clean clone on 8
-  cores, `time bash .ci/run` (build + check, another job running beside
-  it): 192 passed, 0 failed, 9 min 24 s wall, 39 min CPU (2026-12-16 07:04).
+  in a clean clone, `time taskset -c 0,1 bash .ci/run` (the build part:
+  views + 42 characterisation jobs + merges, read from the timestamps of
+  `.ci/run` and `build/lib/*.lib`) took 19 min 22 s (2026-12-16 09:07 to
+  09:26; another clean-clone run occupied the other 6 cores). The issue's
+  limit is 15 min on 2 cores: NOT met. drcd2_1 alone is about 3 x 4.5 min
+  of ngspice (its walk has 53 steps x 7 slews); the leakage decks were cut
+  from 3 min to 21 s for drcd2_1 (20 ns time-step cap) on the same day.
+- Full check on 2 cores: that same run, build + check, took 48 min 5 s
+  wall (84 min 43 s CPU) on commit 3252eb2: 206 passed, 1 failed: the block
+  test stopped at once there (the flow's make inherited MAKEFLAGS of `make
+  check`; fixed in 0ab226c). The block test alone takes 151 s on 2 cores,
+  so the whole check is about 50.5 min on 2 cores (the mission's limit is
+  60 min).
+- Full check, clean clone, 6 cores: `time taskset -c 2-7 env CI=true bash .ci/run`
+  on commit 0ab226c: 207 passed, 0 failed, 13 min 30 s wall, 65 min 39 s
+  CPU (2026-12-16 09:27-09:40, the 2-core run beside it).
+- Block test alone: `time taskset -c 0,1 tclsh tests/checks/block.tcl`:
+  routed in 151 s on 2 cores (details in `designs/stage8/README.md`).
 - `reports/cells.md` (per cell: sites, area, DRC counts, LVS, simulation),
   from `make check && make report`.
 - `reports/cold.md`: the same simulation at ss and sf, -40 C, 1.6 V

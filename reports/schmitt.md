@@ -720,3 +720,18 @@ Monte Carlo mean − 4.5σ > 200 mV (4.2).
   (ac2_1) to 137.7 mV (lctrl_1), all at sf_n40; drcd2_1's is 472.0 mV. The highest ViH
   is ≤ 71.7 % of VDD in every cell (fs_n40, lctrl_1 sf_n40).
   `tests/checks/window.tcl` checks tt and ss only, so it does not see this.
+
+### 4.7 c2_1 and drcd2_1 after their met1 changes (2026-12-16, third session)
+
+Both cells had met1 moved for router access (c2_1: A's strap 0.10 um higher;
+drcd2_1: DB track 0.05 um lower, T0 strip taller); devices and ratios
+unchanged. Re-measured on the new extracted netlists with
+`taskset -c 2-7 tclsh model/window.tcl <cell> -j 3` (11 corners + 200-sample
+MC at tt_mm), ViW in mV:
+
+| cell | min ViW over 11 corners (corner) | MC mean | MC σ | MC min | mean − 4.5σ | 200 mV minimum |
+|---|---|---|---|---|---|---|
+| spmuller__c2_1 | 427.6 (fs_100) | 595.0 | 31.3 | 518.6 | 454.2 | pass |
+| spmuller__drcd2_1 | 377.8 (sf_100) | 444.9 | 21.8 | 383.5 | 346.6 | pass |
+
+c2_1's lowest ViL is 126.1 mV (sf_n40), drcd2_1's 474.3 mV (sf_n40).
