@@ -70,7 +70,14 @@ if {$env(MODE) eq "cell"} {
     set n 0
     foreach c [lsort $cells] {
         foreach o [concat [lsort $cells] $hs] {
-            lappend seq $c $o $c
+            if {2 * $W($c) + $W($o) > 28.0} {
+                # c o c too wide for the taps on its two sides to reach
+                # every diffusion (LU.2 / LU.3: 15 um): the same two
+                # abutments c|o and o|c, with a tap between them
+                lappend seq $c $o spmuller__tap_1 $o $c
+            } else {
+                lappend seq $c $o $c
+            }
             # a tap every few cells keeps every well within latch-up reach
             lappend seq spmuller__tap_1
         }

@@ -55,8 +55,12 @@ XPE0 p3 E0 p2 VPB sky130_fd_pr__pfet_01v8 w=1.25 l=0.15
 XPE1 Z E1 p3 VPB sky130_fd_pr__pfet_01v8 w=1.25 l=0.15
 XNZ ZB Z VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XPZ ZB Z VPWR VPB sky130_fd_pr__pfet_01v8 w=0.74 l=0.15
-XNK Z ZB VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=2
-XPK Z ZB VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=2
+XNK Z ZB k VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XKE0 k E0 VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XKE1 k E1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XKE2 k E2 VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XKE3 k E3 VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XPK Z ZB VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 XNI D ZB VGND VNB sky130_fd_pr__nfet_01v8 w=0.74 l=0.15
 XPI D ZB VPWR VPB sky130_fd_pr__pfet_01v8 w=1.25 l=0.15
 .ends

@@ -1,13 +1,13 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797407109
+timestamp 1797417993
 << checkpaint >>
-rect -1298 -1309 3602 1975
+rect -1298 -1309 3698 1975
 << nwell >>
-rect -38 332 2342 704
+rect -38 332 2438 704
 << pwell >>
-rect 0 0 2304 332
+rect 0 0 2400 332
 << nmos >>
 rect 85 51 115 199
 rect 181 51 211 199
@@ -21,9 +21,13 @@ rect 1061 51 1091 199
 rect 1157 51 1187 199
 rect 1253 51 1283 199
 rect 1349 51 1379 199
-rect 1445 51 1845 135
-rect 1911 51 1941 135
-rect 2111 51 2141 199
+rect 1445 51 1475 135
+rect 1541 51 1571 135
+rect 1637 51 1667 135
+rect 1733 51 1763 135
+rect 1829 51 1859 135
+rect 2029 51 2059 135
+rect 2229 51 2259 199
 << pmos >>
 rect 85 368 115 618
 rect 181 368 211 618
@@ -37,9 +41,9 @@ rect 1061 368 1091 618
 rect 1157 368 1187 618
 rect 1253 368 1283 618
 rect 1349 368 1379 618
-rect 1445 534 1845 618
-rect 1911 470 1941 618
-rect 2111 368 2141 618
+rect 1445 534 1475 618
+rect 2029 470 2059 618
+rect 2229 368 2259 618
 << ndiff >>
 rect 27 110 85 199
 rect 27 76 35 110
@@ -85,25 +89,45 @@ rect 1379 110 1445 135
 rect 1379 76 1395 110
 rect 1429 76 1445 110
 rect 1379 51 1445 76
-rect 1845 110 1911 135
-rect 1845 76 1857 110
-rect 1891 76 1911 110
-rect 1845 51 1911 76
-rect 1941 110 1999 135
-rect 1941 76 1957 110
-rect 1991 76 1999 110
-rect 1941 51 1999 76
-rect 2053 110 2111 199
-rect 2053 76 2061 110
-rect 2095 76 2111 110
-rect 2053 51 2111 76
-rect 2141 177 2199 199
-rect 2141 143 2157 177
-rect 2191 143 2199 177
-rect 2141 107 2199 143
-rect 2141 73 2157 107
-rect 2191 73 2199 107
-rect 2141 51 2199 73
+rect 1475 110 1541 135
+rect 1475 76 1491 110
+rect 1525 76 1541 110
+rect 1475 51 1541 76
+rect 1571 110 1637 135
+rect 1571 76 1587 110
+rect 1621 76 1637 110
+rect 1571 51 1637 76
+rect 1667 110 1733 135
+rect 1667 76 1683 110
+rect 1717 76 1733 110
+rect 1667 51 1733 76
+rect 1763 110 1829 135
+rect 1763 76 1779 110
+rect 1813 76 1829 110
+rect 1763 51 1829 76
+rect 1859 110 1917 135
+rect 1859 76 1875 110
+rect 1909 76 1917 110
+rect 1859 51 1917 76
+rect 1971 110 2029 135
+rect 1971 76 1979 110
+rect 2013 76 2029 110
+rect 1971 51 2029 76
+rect 2059 110 2117 135
+rect 2059 76 2075 110
+rect 2109 76 2117 110
+rect 2059 51 2117 76
+rect 2171 110 2229 199
+rect 2171 76 2179 110
+rect 2213 76 2229 110
+rect 2171 51 2229 76
+rect 2259 177 2317 199
+rect 2259 143 2275 177
+rect 2309 143 2317 177
+rect 2259 107 2317 143
+rect 2259 73 2275 107
+rect 2309 73 2317 107
+rect 2259 51 2317 73
 << pdiff >>
 rect 27 587 85 618
 rect 27 553 35 587
@@ -144,30 +168,33 @@ rect 1379 577 1445 618
 rect 1379 543 1395 577
 rect 1429 543 1445 577
 rect 1379 534 1445 543
-rect 1845 587 1911 618
-rect 1845 553 1857 587
-rect 1891 553 1911 587
-rect 1845 534 1911 553
+rect 1475 593 1533 618
+rect 1475 559 1491 593
+rect 1525 559 1533 593
+rect 1475 534 1533 559
+rect 1971 587 2029 618
+rect 1971 553 1979 587
+rect 2013 553 2029 587
 rect 1379 368 1430 534
-rect 1860 470 1911 534
-rect 1941 561 1999 618
-rect 1941 527 1957 561
-rect 1991 527 1999 561
-rect 1941 470 1999 527
-rect 2053 587 2111 618
-rect 2053 553 2061 587
-rect 2095 553 2111 587
-rect 2053 368 2111 553
-rect 2141 587 2199 618
-rect 2141 553 2157 587
-rect 2191 553 2199 587
-rect 2141 507 2199 553
-rect 2141 473 2157 507
-rect 2191 473 2199 507
-rect 2141 427 2199 473
-rect 2141 393 2157 427
-rect 2191 393 2199 427
-rect 2141 368 2199 393
+rect 1971 470 2029 553
+rect 2059 561 2117 618
+rect 2059 527 2075 561
+rect 2109 527 2117 561
+rect 2059 470 2117 527
+rect 2171 587 2229 618
+rect 2171 553 2179 587
+rect 2213 553 2229 587
+rect 2171 368 2229 553
+rect 2259 587 2317 618
+rect 2259 553 2275 587
+rect 2309 553 2317 587
+rect 2259 507 2317 553
+rect 2259 473 2275 507
+rect 2309 473 2317 507
+rect 2259 427 2317 473
+rect 2259 393 2275 427
+rect 2309 393 2317 427
+rect 2259 368 2317 393
 << ndiffc >>
 rect 35 76 69 110
 rect 131 83 165 117
@@ -179,11 +206,16 @@ rect 767 76 801 110
 rect 915 83 949 117
 rect 1011 76 1045 110
 rect 1395 76 1429 110
-rect 1857 76 1891 110
-rect 1957 76 1991 110
-rect 2061 76 2095 110
-rect 2157 143 2191 177
-rect 2157 73 2191 107
+rect 1491 76 1525 110
+rect 1587 76 1621 110
+rect 1683 76 1717 110
+rect 1779 76 1813 110
+rect 1875 76 1909 110
+rect 1979 76 2013 110
+rect 2075 76 2109 110
+rect 2179 76 2213 110
+rect 2275 143 2309 177
+rect 2275 73 2309 107
 << pdiffc >>
 rect 35 553 69 587
 rect 227 543 261 577
@@ -193,12 +225,13 @@ rect 715 543 749 577
 rect 819 543 853 577
 rect 1011 553 1045 587
 rect 1395 543 1429 577
-rect 1857 553 1891 587
-rect 1957 527 1991 561
-rect 2061 553 2095 587
-rect 2157 553 2191 587
-rect 2157 473 2191 507
-rect 2157 393 2191 427
+rect 1491 559 1525 593
+rect 1979 553 2013 587
+rect 2075 527 2109 561
+rect 2179 553 2213 587
+rect 2275 553 2309 587
+rect 2275 473 2309 507
+rect 2275 393 2309 427
 << poly >>
 rect 85 618 115 644
 rect 181 618 211 644
@@ -212,10 +245,9 @@ rect 1061 618 1091 644
 rect 1157 618 1187 644
 rect 1253 618 1283 644
 rect 1349 618 1379 644
-rect 1445 618 1845 644
-rect 1911 618 1941 644
-rect 2111 618 2141 644
-rect 1445 508 1845 534
+rect 1445 618 1475 644
+rect 2029 618 2059 644
+rect 2229 618 2259 644
 rect 85 333 115 368
 rect 181 333 211 368
 rect 381 333 411 368
@@ -228,9 +260,9 @@ rect 1061 333 1091 368
 rect 1157 333 1187 368
 rect 1253 333 1283 368
 rect 1349 333 1379 368
-rect 1629 333 1659 508
-rect 1911 333 1941 470
-rect 2111 333 2141 368
+rect 1445 333 1475 534
+rect 2029 333 2059 470
+rect 2229 333 2259 368
 rect 73 317 127 333
 rect 73 283 83 317
 rect 117 283 127 317
@@ -279,18 +311,34 @@ rect 1337 317 1391 333
 rect 1337 283 1347 317
 rect 1381 283 1391 317
 rect 1337 267 1391 283
-rect 1617 317 1671 333
-rect 1617 283 1627 317
-rect 1661 283 1671 317
-rect 1617 267 1671 283
-rect 1847 317 1941 333
-rect 1847 283 1857 317
-rect 1891 283 1941 317
-rect 1847 267 1941 283
-rect 2051 317 2141 333
-rect 2051 283 2061 317
-rect 2095 283 2141 317
-rect 2051 267 2141 283
+rect 1433 317 1487 333
+rect 1433 283 1443 317
+rect 1477 283 1487 317
+rect 1433 267 1487 283
+rect 1529 317 1583 333
+rect 1529 283 1539 317
+rect 1573 283 1583 317
+rect 1529 267 1583 283
+rect 1625 317 1679 333
+rect 1625 283 1635 317
+rect 1669 283 1679 317
+rect 1625 267 1679 283
+rect 1721 317 1775 333
+rect 1721 283 1731 317
+rect 1765 283 1775 317
+rect 1721 267 1775 283
+rect 1817 317 1871 333
+rect 1817 283 1827 317
+rect 1861 283 1871 317
+rect 1817 267 1871 283
+rect 1969 317 2059 333
+rect 1969 283 1979 317
+rect 2013 283 2059 317
+rect 1969 267 2059 283
+rect 2169 317 2259 333
+rect 2169 283 2179 317
+rect 2213 283 2259 317
+rect 2169 267 2259 283
 rect 85 199 115 267
 rect 181 199 211 267
 rect 381 199 411 267
@@ -303,10 +351,13 @@ rect 1061 199 1091 267
 rect 1157 199 1187 267
 rect 1253 199 1283 267
 rect 1349 199 1379 267
-rect 1629 161 1659 267
-rect 1445 135 1845 161
-rect 1911 135 1941 267
-rect 2111 199 2141 267
+rect 1445 135 1475 267
+rect 1541 135 1571 267
+rect 1637 135 1667 267
+rect 1733 135 1763 267
+rect 1829 135 1859 267
+rect 2029 135 2059 267
+rect 2229 199 2259 267
 rect 85 25 115 51
 rect 181 25 211 51
 rect 381 25 411 51
@@ -319,9 +370,13 @@ rect 1061 25 1091 51
 rect 1157 25 1187 51
 rect 1253 25 1283 51
 rect 1349 25 1379 51
-rect 1445 25 1845 51
-rect 1911 25 1941 51
-rect 2111 25 2141 51
+rect 1445 25 1475 51
+rect 1541 25 1571 51
+rect 1637 25 1667 51
+rect 1733 25 1763 51
+rect 1829 25 1859 51
+rect 2029 25 2059 51
+rect 2229 25 2259 51
 << polycont >>
 rect 83 283 117 317
 rect 179 283 213 317
@@ -335,9 +390,13 @@ rect 1059 283 1093 317
 rect 1155 283 1189 317
 rect 1251 283 1285 317
 rect 1347 283 1381 317
-rect 1627 283 1661 317
-rect 1857 283 1891 317
-rect 2061 283 2095 317
+rect 1443 283 1477 317
+rect 1539 283 1573 317
+rect 1635 283 1669 317
+rect 1731 283 1765 317
+rect 1827 283 1861 317
+rect 1979 283 2013 317
+rect 2179 283 2213 317
 << locali >>
 rect 0 649 31 683
 rect 65 649 127 683
@@ -363,7 +422,8 @@ rect 1889 649 1951 683
 rect 1985 649 2047 683
 rect 2081 649 2143 683
 rect 2177 649 2239 683
-rect 2273 649 2304 683
+rect 2273 649 2335 683
+rect 2369 649 2400 683
 rect 35 587 69 649
 rect 35 537 69 553
 rect 227 577 261 593
@@ -377,15 +437,17 @@ rect 715 527 749 543
 rect 819 577 853 593
 rect 819 527 853 543
 rect 1011 587 1045 649
+rect 1491 593 1525 649
 rect 1011 537 1045 553
 rect 1395 577 1429 593
+rect 1491 543 1525 559
+rect 1979 587 2013 649
+rect 2179 587 2213 649
 rect 1395 527 1429 543
-rect 1857 587 1891 649
-rect 2061 587 2095 649
-rect 1857 537 1891 553
-rect 1957 561 1991 577
-rect 2061 537 2095 553
-rect 2157 587 2191 603
+rect 1979 537 2013 553
+rect 2075 561 2109 577
+rect 2179 537 2213 553
+rect 2275 587 2309 603
 rect 331 435 1381 469
 rect 227 367 1285 401
 rect 83 317 117 333
@@ -411,18 +473,27 @@ rect 1155 267 1189 283
 rect 1251 317 1285 367
 rect 1251 267 1285 283
 rect 1347 317 1381 435
+rect 2075 401 2109 527
 rect 1347 267 1381 283
-rect 1627 317 1661 333
-rect 1627 267 1661 283
-rect 1857 317 1891 333
-rect 1857 233 1891 283
+rect 1443 367 2109 401
+rect 1443 317 1477 367
+rect 1443 267 1477 283
+rect 1539 317 1573 333
+rect 1539 267 1573 283
+rect 1635 317 1669 333
+rect 1635 267 1669 283
+rect 1731 317 1765 333
+rect 1731 267 1765 283
+rect 1827 317 1861 333
+rect 1827 267 1861 283
+rect 1979 317 2013 333
+rect 1979 267 2013 283
+rect 2075 317 2109 367
+rect 2275 507 2309 553
+rect 2275 427 2309 473
+rect 2179 317 2213 333
+rect 2075 283 2179 317
 rect 915 199 1093 233
-rect 1395 199 1891 233
-rect 1957 317 1991 527
-rect 2157 507 2191 553
-rect 2157 427 2191 473
-rect 2061 317 2095 333
-rect 1991 283 2061 317
 rect 35 110 69 126
 rect 35 17 69 76
 rect 131 117 165 133
@@ -438,21 +509,32 @@ rect 619 67 653 83
 rect 767 110 801 126
 rect 767 17 801 76
 rect 915 117 949 199
+rect 1491 160 1909 194
 rect 915 67 949 83
 rect 1011 110 1045 126
+rect 1491 110 1525 160
+rect 1379 76 1395 110
+rect 1429 76 1445 110
 rect 1011 17 1045 76
-rect 1395 117 1429 199
-rect 1395 60 1429 76
-rect 1857 110 1891 126
-rect 1857 17 1891 76
-rect 1957 110 1991 283
-rect 2061 267 2095 283
-rect 2157 177 2191 393
-rect 1957 60 1991 76
-rect 2061 110 2095 126
-rect 2061 17 2095 76
-rect 2157 107 2191 143
-rect 2157 57 2191 73
+rect 1491 60 1525 76
+rect 1587 110 1621 126
+rect 1587 17 1621 76
+rect 1683 110 1717 160
+rect 1683 60 1717 76
+rect 1779 110 1813 126
+rect 1779 17 1813 76
+rect 1875 110 1909 160
+rect 1875 60 1909 76
+rect 1979 110 2013 126
+rect 1979 17 2013 76
+rect 2075 110 2109 283
+rect 2179 267 2213 283
+rect 2275 177 2309 393
+rect 2075 60 2109 76
+rect 2179 110 2213 126
+rect 2179 17 2213 76
+rect 2275 107 2309 143
+rect 2275 57 2309 73
 rect 0 -17 31 17
 rect 65 -17 127 17
 rect 161 -17 223 17
@@ -477,7 +559,8 @@ rect 1889 -17 1951 17
 rect 1985 -17 2047 17
 rect 2081 -17 2143 17
 rect 2177 -17 2239 17
-rect 2273 -17 2304 17
+rect 2273 -17 2335 17
+rect 2369 -17 2400 17
 << viali >>
 rect 31 649 65 683
 rect 127 649 161 683
@@ -503,6 +586,7 @@ rect 1951 649 1985 683
 rect 2047 649 2081 683
 rect 2143 649 2177 683
 rect 2239 649 2273 683
+rect 2335 649 2369 683
 rect 227 543 261 577
 rect 331 543 365 577
 rect 715 543 749 577
@@ -510,8 +594,13 @@ rect 819 543 853 577
 rect 1395 543 1429 577
 rect 1059 283 1093 317
 rect 1155 283 1189 317
-rect 1627 283 1661 317
-rect 1957 283 1991 317
+rect 1251 283 1285 317
+rect 1347 283 1381 317
+rect 1539 283 1573 317
+rect 1635 283 1669 317
+rect 1731 283 1765 317
+rect 1827 283 1861 317
+rect 1979 283 2013 317
 rect 131 83 165 117
 rect 427 83 461 117
 rect 619 83 653 117
@@ -541,8 +630,9 @@ rect 1951 -17 1985 17
 rect 2047 -17 2081 17
 rect 2143 -17 2177 17
 rect 2239 -17 2273 17
+rect 2335 -17 2369 17
 << metal1 >>
-rect 0 683 2304 715
+rect 0 683 2400 715
 rect 0 649 31 683
 rect 65 649 127 683
 rect 161 649 223 683
@@ -567,8 +657,9 @@ rect 1889 649 1951 683
 rect 1985 649 2047 683
 rect 2081 649 2143 683
 rect 2177 649 2239 683
-rect 2273 649 2304 683
-rect 0 617 2304 649
+rect 2273 649 2335 683
+rect 2369 649 2400 683
+rect 0 617 2400 649
 rect 215 577 273 583
 rect 215 574 227 577
 rect 134 546 227 574
@@ -597,10 +688,19 @@ rect 1383 577 1441 583
 rect 853 546 1090 574
 rect 853 543 865 546
 rect 807 537 865 543
-rect 1062 329 1090 546
+rect 1062 504 1090 546
 rect 1383 543 1395 577
-rect 1429 543 1441 577
+rect 1429 574 1441 577
+rect 1429 546 2010 574
+rect 1429 543 1441 546
 rect 1383 537 1441 543
+rect 1062 476 1858 504
+rect 1062 329 1090 476
+rect 1350 406 1762 434
+rect 1350 329 1378 406
+rect 1734 329 1762 406
+rect 1830 329 1858 476
+rect 1982 329 2010 546
 rect 1053 317 1099 329
 rect 1053 283 1059 317
 rect 1093 283 1099 317
@@ -609,6 +709,40 @@ rect 1149 317 1195 329
 rect 1149 283 1155 317
 rect 1189 283 1195 317
 rect 1149 271 1195 283
+rect 1245 317 1291 329
+rect 1245 283 1251 317
+rect 1285 283 1291 317
+rect 1245 271 1291 283
+rect 1341 317 1387 329
+rect 1341 283 1347 317
+rect 1381 283 1387 317
+rect 1341 271 1387 283
+rect 1533 317 1579 329
+rect 1533 283 1539 317
+rect 1573 283 1579 317
+rect 1533 271 1579 283
+rect 1629 317 1675 329
+rect 1629 283 1635 317
+rect 1669 283 1675 317
+rect 1629 271 1675 283
+rect 1725 317 1771 329
+rect 1725 283 1731 317
+rect 1765 283 1771 317
+rect 1725 271 1771 283
+rect 1821 317 1867 329
+rect 1821 283 1827 317
+rect 1861 283 1867 317
+rect 1821 271 1867 283
+rect 1973 317 2019 329
+rect 1973 283 1979 317
+rect 2013 283 2019 317
+rect 1973 271 2019 283
+rect 1158 179 1186 271
+rect 1254 235 1282 271
+rect 1542 235 1570 271
+rect 1254 207 1570 235
+rect 1638 179 1666 271
+rect 1158 151 1666 179
 rect 119 117 177 123
 rect 119 83 131 117
 rect 165 83 177 117
@@ -620,27 +754,18 @@ rect 415 77 473 83
 rect 607 117 665 123
 rect 607 83 619 117
 rect 653 114 665 117
-rect 1158 114 1186 271
-rect 1398 123 1426 537
-rect 1621 317 1667 329
-rect 1621 283 1627 317
-rect 1661 314 1667 317
-rect 1951 317 1997 329
-rect 1951 314 1957 317
-rect 1661 286 1957 314
-rect 1661 283 1667 286
-rect 1621 271 1667 283
-rect 1951 283 1957 286
-rect 1991 283 1997 317
-rect 1951 271 1997 283
+rect 1158 114 1186 151
 rect 653 86 1186 114
 rect 1383 117 1441 123
 rect 653 83 665 86
 rect 607 77 665 83
 rect 1383 83 1395 117
-rect 1429 83 1441 117
+rect 1429 114 1441 117
+rect 1982 114 2010 271
+rect 1429 86 2010 114
+rect 1429 83 1441 86
 rect 1383 77 1441 83
-rect 0 17 2304 49
+rect 0 17 2400 49
 rect 0 -17 31 17
 rect 65 -17 127 17
 rect 161 -17 223 17
@@ -665,16 +790,17 @@ rect 1889 -17 1951 17
 rect 1985 -17 2047 17
 rect 2081 -17 2143 17
 rect 2177 -17 2239 17
-rect 2273 -17 2304 17
-rect 0 -49 2304 -17
+rect 2273 -17 2335 17
+rect 2369 -17 2400 17
+rect 0 -49 2400 -17
 << labels >>
-rlabel metal1 0 0 2304 49 0 VGND
+rlabel metal1 0 0 2400 49 0 VGND
 port 1 nsew ground bidirectional
-rlabel metal1 0 617 2304 666 0 VPWR
+rlabel metal1 0 617 2400 666 0 VPWR
 port 2 nsew power bidirectional
-rlabel pwell 0 0 2304 332 0 VNB
+rlabel pwell 0 0 2400 332 0 VNB
 port 3 nsew ground bidirectional
-rlabel nwell 0 580 2304 666 0 VPB
+rlabel nwell 0 580 2400 666 0 VPB
 port 4 nsew power bidirectional
 rlabel locali 83 267 117 333 0 T0
 port 5 nsew signal input
@@ -692,14 +818,14 @@ rlabel locali 867 267 901 333 0 F3
 port 11 nsew signal input
 rlabel locali 963 267 997 333 0 T3
 port 12 nsew signal input
-rlabel locali 2157 410 2191 587 0 D
+rlabel locali 2275 410 2309 587 0 D
 port 13 nsew signal output
 << properties >>
-string FIXED_BBOX 0 0 2304 666
+string FIXED_BBOX 0 0 2400 666
 string LEFclass CORE
 string LEFsite unit
 string LEFsymmetry X Y
-string MASKHINTS_NSDM 0 -38 2304 332
-string MASKHINTS_PSDM 0 332 2304 704
-string MASKHINTS_NPC 0 246 2304 352
+string MASKHINTS_NSDM 0 -38 2400 332
+string MASKHINTS_PSDM 0 332 2400 704
+string MASKHINTS_NPC 0 246 2400 352
 << end >>
