@@ -123,7 +123,7 @@ proc char_cell {cell corner {tscale 1.0}} {
     # targets: every condition of every arc; groups: a non-switching change
     # of each pin edge (any one)
     set targets {}
-    dict for {po sub} $arcs { dict for {ed l} $sub { lappend targets {*}$l } }
+    dict for {po sub} $arcs { dict for {ed l} $sub { lappend targets {*}[char::reduce $m $evs $l] } }
     set quiet [dict create]
     set k 0
     foreach e $evs {

@@ -242,8 +242,15 @@ proc char::explore {cell {dir ""}} {
     set states [lsort [dict keys $prefix]]
     dict set m trans $trans
     dict set m states $states
+    # dual-rail cells: the operating conditions are the legal codes only
+    dict set m pairs [railpairs $ins]
+    dict set m rail_equivalent [dict get [options $cell] rail_equivalent]
     set stable {}
-    foreach st $states { foreach v $vecs { if {[dict get $trans [list $st $v]] eq $st} { lappend stable [list $st $v] } } }
+    foreach st $states {
+        foreach v $vecs {
+            if {[dict get $trans [list $st $v]] eq $st && [legal $m $v]} { lappend stable [list $st $v] }
+        }
+    }
     dict set m stable $stable
     # combinational: next state independent of the state
     set comb 1
@@ -253,6 +260,82 @@ proc char::explore {cell {dir ""}} {
     }
     dict set m comb $comb
     return $m
+}
+
+# Dual-rail inputs.  A cell whose inputs are all rails T<k> / F<k> of
+# complete pairs (the drcd cells) takes only legal dual-rail codes: Tk = Fk
+# = 1 is not an operating condition (the models warn on it), so the
+# characterisation neither holds nor passes through such a vector.
+# railpairs: list of {iT iF} input indices, or {} for any other cell.
+proc char::railpairs {ins} {
+    set idx [dict create]
+    foreach p $ins {
+        if {![regexp {^([TF])(\d+)$} $p -> r k]} { return {} }
+        dict set idx $k $r [lsearch -exact $ins $p]
+    }
+    set pairs {}
+    foreach k [lsort -integer [dict keys $idx]] {
+        if {[dict size [dict get $idx $k]] != 2} { return {} }
+        lappend pairs [list [dict get $idx $k T] [dict get $idx $k F]]
+    }
+    return $pairs
+}
+proc char::legal {m v} {
+    if {![dict exists $m pairs]} { return 1 }
+    foreach pr [dict get $m pairs] {
+        lassign $pr a b
+        if {[string index $v $a] && [string index $v $b]} { return 0 }
+    }
+    return 1
+}
+# Rail-equivalent conditions.  In a cell where every bit forms its own
+# validity in a gate of its own (drcd4_1: Ek = NOR(Tk, Fk)), conditions of an
+# arc that differ only in which rail of a valid, non-switching bit is high
+# drive the same circuit: the other rail moves only the internal node of
+# that bit's own gate.  Such a cell says so in cells/<cell>/<cell>.char
+# ("rail_equivalent 1", with the reason); reduce then keeps the first event
+# of each class.  Not drcd2_1: its P stack chains both rails of both bits,
+# so which rail of the other bit is high changes the charge on DB (dropping
+# those conditions moved its T0 rise_transition by -4.7 % at tt).  The
+# full set of legal conditions is what tests/checks/liberty.tcl resim
+# visits; it must agree within its limit.
+proc char::options {cell} {
+    variable root
+    set f [file join $root cells $cell $cell.char]
+    set o [dict create rail_equivalent 0]
+    if {![file exists $f]} { return $o }
+    foreach line [split [readfile $f] \n] {
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} continue
+        if {[llength $line] != 2 || ![dict exists $o [lindex $line 0]] || ![string is boolean -strict [lindex $line 1]]} {
+            error "$f: bad line '$line' (expected: rail_equivalent 0|1)"
+        }
+        dict set o {*}$line
+    }
+    return $o
+}
+proc char::reduce {m evs targets} {
+    if {![dict exists $m pairs] || ![llength [dict get $m pairs]]} { return $targets }
+    if {![dict get $m rail_equivalent]} { return $targets }
+    set seen [dict create]
+    set keep {}
+    foreach t $targets {
+        set e [lindex $evs $t]
+        set v [dict get $e v]; set ip [dict get $e ip]
+        set key [list [dict get $e s] [dict get $e pin] [dict get $e iedge]]
+        foreach pr [dict get $m pairs] {
+            lassign $pr a b
+            if {$ip == $a || $ip == $b} {
+                lappend key [string index $v $a][string index $v $b]
+            } else {
+                lappend key [expr {[string index $v $a] | [string index $v $b]}]
+            }
+        }
+        if {[dict exists $seen $key]} continue
+        dict set seen $key 1
+        lappend keep $t
+    }
+    return $keep
 }
 
 # settle: apply vector v in state st until stable
@@ -277,6 +360,7 @@ proc char::events {m} {
         lassign $sv st v
         for {set i 0} {$i < [llength $ins]} {incr i} {
             set v2 [flip $v $i]
+            if {![legal $m $v2]} continue
             set s2 [settle $m $st $v2]
             set oc {}
             for {set o 0} {$o < [llength $outs]} {incr o} {

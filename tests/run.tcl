@@ -4,7 +4,8 @@
 # "FAIL <check> <subject>: ..." lines. A command that exits non-zero without
 # printing a FAIL line counts as one failure. Ends with "N passed, N failed"
 # and exits non-zero on any failure. A summary goes to build/results.txt
-# (read by scripts/report.tcl).
+# (read by scripts/report.tcl), the wall time of every job to
+# build/times.txt (longest first).
 set root [file normalize [file dirname [info script]]/..]
 cd $root
 set jobs 2
@@ -58,12 +59,14 @@ set pass 0
 set fail 0
 set running 0
 set results {}
+set times {}
 proc start {cmd} {
     global running
     set fh [open |[concat $cmd [list 2>@1]] r]
     fconfigure $fh -blocking 0 -buffering line
     set ::buf($fh) {}
     set ::cmdof($fh) $cmd
+    set ::t0($fh) [clock milliseconds]
     fileevent $fh readable [list collect $fh]
     incr running
 }
@@ -88,6 +91,7 @@ proc collect {fh} {
             set line "FAIL job [lindex $::cmdof($fh) 1] [lrange $::cmdof($fh) 2 3]: exited with an error: $why"
             puts $line; lappend results $line; incr fail
         }
+        lappend ::times [format "%8.1f s  %s" [expr {([clock milliseconds] - $::t0($fh)) / 1000.0}] [lrange $::cmdof($fh) 1 end]]
         incr running -1
         set ::tick 1
     }
@@ -107,5 +111,7 @@ while {[llength $queue] || $running} {
 }
 file mkdir build
 set fh [open build/results.txt w]; puts $fh [join [lsort $results] \n]; close $fh
+# wall time of every job, longest first (where the check's time goes)
+set fh [open build/times.txt w]; puts $fh [join [lsort -decreasing -real -index 0 $::times] \n]; close $fh
 puts "$pass passed, $fail failed"
 exit [expr {$fail ? 1 : 0}]

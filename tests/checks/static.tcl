@@ -209,37 +209,49 @@ foreach pr $pairs { set maxlen [expr {max($maxlen, [llength [lindex $pr 2]])}] }
 set tlast [expr {$maxlen*$stepT}]
 set tfrom [expr {$tlast + $settle}]
 set tstop [expr {$tfrom + $window}]
-set deck "* static $cell $corner: [llength $pairs] hold pairs\n"
-append deck [simlib::model_lines $section $temp]
-append deck ".include dut.spice\n"
-set meas ""
-set k 0
-foreach pr $pairs {
-    lassign $pr s v path
-    append deck "Vp$k vp$k 0 DC $vdd\nVb$k vb$k 0 DC $vdd\n"
-    append meas [format ".meas tran ip%d AVG i(vp%d) FROM=%.10g TO=%.10g\n" $k $k $tfrom $tstop]
-    append meas [format ".meas tran ib%d AVG i(vb%d) FROM=%.10g TO=%.10g\n" $k $k $tfrom $tstop]
-    set pwls [simlib::path_pwl $path $ins $vdd $stepT $edge]
-    foreach p $ins {
-        append deck "Vi${k}_$p i${k}_$p 0 PWL([join [dict get $pwls $p] { }])\n"
-        append meas [format ".meas tran ii%d_%s AVG i(vi%d_%s) FROM=%.10g TO=%.10g\n" $k $p $k $p $tfrom $tstop]
-    }
-    foreach p $outs {
-        append deck "Cl${k}_$p o${k}_$p 0 5f\n"
-        append meas [format ".meas tran vo%d_%s FIND v(o%d_%s) AT=%.10g\n" $k $p $k $p $tstop]
-    }
-    append deck [instance $k]
-    incr k
-}
-append deck [format ".tran 10p %.10g 0 20n\n" $tstop]
-append deck $meas
-append deck ".end\n"
-simlib::writefile [file join $dir static.spice] $deck
-puts stderr "deck: [file join $dir static.spice]"
-set out [simlib::ngspice $dir static.spice]
+# One deck per chunk of at most $chunk pairs, solved with KLU: the 430
+# pairs of drcd4_1 in one deck with ngspice's default sparse solver took
+# 30 min at tt; a chunk of 24 took 31 s with it and 7 s with KLU (every
+# current within 1e-4 of the default solver's).
+set chunk [expr {[info exists env(STATIC_CHUNK)] ? $env(STATIC_CHUNK) : 64}]
 set mv [dict create]
-foreach {- n x} [regexp -all -inline -line {^\s*((?:ip|ib|ii|vo)\S*)\s*=\s*([-+0-9.eE]+)} $out] {
-    dict set mv [string tolower $n] $x
+set out ""
+for {set c0 0} {$c0 < [llength $pairs]} {incr c0 $chunk} {
+    set cpairs [lrange $pairs $c0 [expr {$c0+$chunk-1}]]
+    set deck "* static $cell $corner: pairs $c0..[expr {$c0+[llength $cpairs]-1}] of [llength $pairs] hold pairs\n"
+    append deck [simlib::model_lines $section $temp]
+    append deck ".include dut.spice\n"
+    set meas ""
+    set k $c0
+    foreach pr $cpairs {
+        lassign $pr s v path
+        append deck "Vp$k vp$k 0 DC $vdd\nVb$k vb$k 0 DC $vdd\n"
+        append meas [format ".meas tran ip%d AVG i(vp%d) FROM=%.10g TO=%.10g\n" $k $k $tfrom $tstop]
+        append meas [format ".meas tran ib%d AVG i(vb%d) FROM=%.10g TO=%.10g\n" $k $k $tfrom $tstop]
+        set pwls [simlib::path_pwl $path $ins $vdd $stepT $edge]
+        foreach p $ins {
+            append deck "Vi${k}_$p i${k}_$p 0 PWL([join [dict get $pwls $p] { }])\n"
+            append meas [format ".meas tran ii%d_%s AVG i(vi%d_%s) FROM=%.10g TO=%.10g\n" $k $p $k $p $tfrom $tstop]
+        }
+        foreach p $outs {
+            append deck "Cl${k}_$p o${k}_$p 0 5f\n"
+            append meas [format ".meas tran vo%d_%s FIND v(o%d_%s) AT=%.10g\n" $k $p $k $p $tstop]
+        }
+        append deck [instance $k]
+        incr k
+    }
+    append deck ".option klu\n"
+    append deck [format ".tran 10p %.10g 0 20n\n" $tstop]
+    append deck $meas
+    append deck ".end\n"
+    set dname [expr {[llength $pairs] > $chunk ? "static_$c0.spice" : "static.spice"}]
+    simlib::writefile [file join $dir $dname] $deck
+    puts stderr "deck: [file join $dir $dname]"
+    set o [simlib::ngspice $dir $dname]
+    append out $o
+    foreach {- n x} [regexp -all -inline -line {^\s*((?:ip|ib|ii|vo)\S*)\s*=\s*([-+0-9.eE]+)} $o] {
+        dict set mv [string tolower $n] $x
+    }
 }
 
 # ---- evaluate
