@@ -889,6 +889,237 @@ MACRO spmuller__drcd2_1
   END
 END spmuller__drcd2_1
 
+MACRO spmuller__drcd4_1
+  CLASS CORE ;
+  FOREIGN spmuller__drcd4_1 ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 12.000 BY 3.330 ;
+  SYMMETRY X Y ;
+  SITE unit ;
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER li1 ;
+        RECT 0.175 0.085 0.345 0.630 ;
+        RECT 1.395 0.085 1.565 0.630 ;
+        RECT 2.615 0.085 2.785 0.630 ;
+        RECT 3.835 0.085 4.005 0.630 ;
+        RECT 5.055 0.085 5.225 0.630 ;
+        RECT 7.935 0.085 8.105 0.630 ;
+        RECT 8.895 0.085 9.065 0.630 ;
+        RECT 9.895 0.085 10.065 0.630 ;
+        RECT 10.895 0.085 11.065 0.630 ;
+        RECT 0.000 -0.085 12.000 0.085 ;
+      LAYER met1 ;
+        RECT 0.000 -0.245 12.000 0.245 ;
+    END
+  END VGND
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER li1 ;
+        RECT 0.000 3.245 12.000 3.415 ;
+        RECT 0.175 2.685 0.345 3.245 ;
+        RECT 2.615 2.685 2.785 3.245 ;
+        RECT 5.055 2.685 5.225 3.245 ;
+        RECT 7.455 2.715 7.625 3.245 ;
+        RECT 9.895 2.685 10.065 3.245 ;
+        RECT 10.895 2.685 11.065 3.245 ;
+      LAYER met1 ;
+        RECT 0.000 3.085 12.000 3.575 ;
+    END
+  END VPWR
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.000 0.000 12.000 1.660 ;
+    END
+  END VNB
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT -0.190 1.660 12.190 3.520 ;
+    END
+  END VPB
+  PIN T0
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.298500 ;
+    PORT
+      LAYER li1 ;
+        RECT 0.415 1.335 0.585 1.665 ;
+    END
+  END T0
+  PIN F0
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.298500 ;
+    PORT
+      LAYER li1 ;
+        RECT 0.895 1.335 1.065 1.665 ;
+    END
+  END F0
+  PIN F1
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.298500 ;
+    PORT
+      LAYER li1 ;
+        RECT 1.895 1.335 2.065 1.665 ;
+    END
+  END F1
+  PIN T1
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.298500 ;
+    PORT
+      LAYER li1 ;
+        RECT 2.375 1.335 2.545 1.665 ;
+    END
+  END T1
+  PIN T2
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.298500 ;
+    PORT
+      LAYER li1 ;
+        RECT 2.855 1.335 3.025 1.665 ;
+    END
+  END T2
+  PIN F2
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.298500 ;
+    PORT
+      LAYER li1 ;
+        RECT 3.335 1.335 3.505 1.665 ;
+    END
+  END F2
+  PIN F3
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.298500 ;
+    PORT
+      LAYER li1 ;
+        RECT 4.335 1.335 4.505 1.665 ;
+    END
+  END F3
+  PIN T3
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.298500 ;
+    PORT
+      LAYER li1 ;
+        RECT 4.815 1.335 4.985 1.665 ;
+    END
+  END T3
+  PIN D
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNADIFFAREA 0.577100 ;
+    PORT
+      LAYER li1 ;
+        RECT 11.375 0.285 11.545 3.015 ;
+    END
+  END D
+  OBS
+      LAYER li1 ;
+        RECT 1.135 2.005 1.305 2.965 ;
+        RECT 1.655 2.345 1.825 2.965 ;
+        RECT 3.575 2.635 3.745 2.965 ;
+        RECT 4.095 2.635 4.265 2.965 ;
+        RECT 6.975 2.635 7.145 2.965 ;
+        RECT 1.655 2.175 6.905 2.345 ;
+        RECT 1.135 1.835 6.425 2.005 ;
+        RECT 5.295 1.165 5.465 1.665 ;
+        RECT 5.775 1.335 5.945 1.665 ;
+        RECT 6.255 1.335 6.425 1.835 ;
+        RECT 6.735 1.335 6.905 2.175 ;
+        RECT 10.375 2.005 10.545 2.885 ;
+        RECT 7.215 1.835 10.545 2.005 ;
+        RECT 7.215 1.335 7.385 1.835 ;
+        RECT 7.695 1.335 7.865 1.665 ;
+        RECT 8.175 1.335 8.345 1.665 ;
+        RECT 8.655 1.335 8.825 1.665 ;
+        RECT 9.135 1.335 9.305 1.665 ;
+        RECT 9.895 1.335 10.065 1.665 ;
+        RECT 10.375 1.585 10.545 1.835 ;
+        RECT 10.895 1.585 11.065 1.665 ;
+        RECT 10.375 1.415 11.065 1.585 ;
+        RECT 4.575 0.995 5.465 1.165 ;
+        RECT 0.655 0.335 0.825 0.665 ;
+        RECT 2.135 0.335 2.305 0.665 ;
+        RECT 3.095 0.335 3.265 0.665 ;
+        RECT 4.575 0.335 4.745 0.995 ;
+        RECT 7.455 0.800 9.545 0.970 ;
+        RECT 6.975 0.550 7.145 0.585 ;
+        RECT 6.895 0.380 7.225 0.550 ;
+        RECT 7.455 0.300 7.625 0.800 ;
+        RECT 8.415 0.300 8.585 0.800 ;
+        RECT 9.375 0.300 9.545 0.800 ;
+        RECT 10.375 0.300 10.545 1.415 ;
+        RECT 10.895 1.335 11.065 1.415 ;
+      LAYER met1 ;
+        RECT 1.075 2.870 1.365 2.915 ;
+        RECT 0.670 2.730 1.365 2.870 ;
+        RECT 0.670 0.615 0.810 2.730 ;
+        RECT 1.075 2.685 1.365 2.730 ;
+        RECT 1.595 2.870 1.885 2.915 ;
+        RECT 3.515 2.870 3.805 2.915 ;
+        RECT 1.595 2.730 2.290 2.870 ;
+        RECT 1.595 2.685 1.885 2.730 ;
+        RECT 2.150 0.615 2.290 2.730 ;
+        RECT 3.110 2.730 3.805 2.870 ;
+        RECT 3.110 0.615 3.250 2.730 ;
+        RECT 3.515 2.685 3.805 2.730 ;
+        RECT 4.035 2.870 4.325 2.915 ;
+        RECT 6.915 2.870 7.205 2.915 ;
+        RECT 4.035 2.730 5.450 2.870 ;
+        RECT 4.035 2.685 4.325 2.730 ;
+        RECT 5.310 2.520 5.450 2.730 ;
+        RECT 6.915 2.730 10.050 2.870 ;
+        RECT 6.915 2.685 7.205 2.730 ;
+        RECT 5.310 2.380 9.290 2.520 ;
+        RECT 5.310 1.645 5.450 2.380 ;
+        RECT 6.750 2.030 8.810 2.170 ;
+        RECT 6.750 1.645 6.890 2.030 ;
+        RECT 8.670 1.645 8.810 2.030 ;
+        RECT 9.150 1.645 9.290 2.380 ;
+        RECT 9.910 1.645 10.050 2.730 ;
+        RECT 5.265 1.355 5.495 1.645 ;
+        RECT 5.745 1.355 5.975 1.645 ;
+        RECT 6.225 1.355 6.455 1.645 ;
+        RECT 6.705 1.355 6.935 1.645 ;
+        RECT 7.665 1.355 7.895 1.645 ;
+        RECT 8.145 1.355 8.375 1.645 ;
+        RECT 8.625 1.355 8.855 1.645 ;
+        RECT 9.105 1.355 9.335 1.645 ;
+        RECT 9.865 1.355 10.095 1.645 ;
+        RECT 5.790 0.895 5.930 1.355 ;
+        RECT 6.270 1.175 6.410 1.355 ;
+        RECT 7.710 1.175 7.850 1.355 ;
+        RECT 6.270 1.035 7.850 1.175 ;
+        RECT 8.190 0.895 8.330 1.355 ;
+        RECT 5.790 0.755 8.330 0.895 ;
+        RECT 0.595 0.385 0.885 0.615 ;
+        RECT 2.075 0.385 2.365 0.615 ;
+        RECT 3.035 0.570 3.325 0.615 ;
+        RECT 5.790 0.570 5.930 0.755 ;
+        RECT 3.035 0.430 5.930 0.570 ;
+        RECT 6.915 0.570 7.205 0.615 ;
+        RECT 9.910 0.570 10.050 1.355 ;
+        RECT 6.915 0.430 10.050 0.570 ;
+        RECT 3.035 0.385 3.325 0.430 ;
+        RECT 6.915 0.385 7.205 0.430 ;
+  END
+END spmuller__drcd4_1
+
 MACRO spmuller__fill_1
   CLASS CORE SPACER ;
   FOREIGN spmuller__fill_1 ;

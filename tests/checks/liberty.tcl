@@ -178,7 +178,11 @@ resim {
     set ports [char::subckt_ports $rc $cell]
     set start [char::start $m]
     set walk [char::walk $m $evs $start $targets]
-    set T 25e-9
+    # step per input change: 1.5 x the characteriser's (scripts/char.tcl
+    # stepT: 8 / 14 / 7 ns), whose own check finds every output settled
+    # within its step; with the 2 ps time-step cap below the run's length
+    # sets its cost (drcd4_1: 8 cycles of 8 steps, 25 ns steps took 525 s)
+    set T [dict get {tt_025C_1v80 12e-9 ss_100C_1v60 21e-9 ff_n40C_1v95 10.5e-9} $co]
     set r [expr {$slew * 1e-9 / 0.6}]
     set dir $rdir
     file delete -force $dir

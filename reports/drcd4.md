@@ -5,25 +5,23 @@ Figures are as measured by that command; do not edit by hand.
 
 ## Conclusion
 
-The one-cell spmuller__drcd4_1 is both smaller (estimate 28 against 48 sites) and faster (sum of the worst empty-to-done and done-to-empty delays, after the calibration correction) than the tree at both corners: the tree is neither smaller nor faster, so it is not chosen, and spmuller__drcd4_1 should be drawn with the structure below. Its figures are from a schematic with an allowance and an area estimate; they must be re-measured on the drawn cell.
+The drawn spmuller__drcd4_1 (25 sites, from its LEF; extracted R+C netlist) is both smaller (against 48 sites) and faster (sum of the worst empty-to-done and done-to-empty delays) than the tree at both corners: the tree is neither smaller nor faster, so it is not chosen.
 
-| | tree (extracted) | drcd4 one cell (schematic + allowance) |
-|---|---|---|
-| devices | 50 | 30 |
-| width | 48 sites (23.04 um, from LEF) | 28 sites (estimate, 13.44 um) |
-| area | 76.72 um^2 | 44.76 um^2 (estimate) |
-| empty-to-done, tt | 663 ps (bit 1, T) | 727 ps (bit 0, T) |
-| done-to-empty, tt | 890 ps (bit 0, T) | 511 ps (bit 0, T) |
-| empty-to-done, ss | 864 ps (bit 1, T) | 1006 ps (bit 0, T) |
-| done-to-empty, ss | 1086 ps (bit 0, T) | 738 ps (bit 1, T) |
-| drcd4 corrected by the calibration (x1.000 / x1.000), tt | | 727 / 511 ps |
-| drcd4 corrected by the calibration (x1.000 / x1.000), ss | | 1006 / 738 ps |
+| | tree (extracted) | spmuller__drcd4_1 drawn (extracted) | drcd4 schematic + allowance (before drawing) |
+|---|---|---|---|
+| devices | 50 | 34 | 30 |
+| width | 48 sites (23.04 um, from LEF) | 25 sites (12.00 um, from LEF) | 28 sites (estimate, 13.44 um) |
+| area | 76.72 um^2 | 39.96 um^2 | 44.76 um^2 (estimate) |
+| empty-to-done, tt | 668 ps (bit 1, T) | 445 ps (bit 3, T) | 720 ps (bit 0, T); corrected x1.000: 720 ps |
+| done-to-empty, tt | 792 ps (bit 0, T) | 442 ps (bit 0, T) | 507 ps (bit 0, T); corrected x1.000: 507 ps |
+| empty-to-done, ss | 864 ps (bit 1, T) | 637 ps (bit 3, T) | 997 ps (bit 0, T); corrected x1.000: 997 ps |
+| done-to-empty, ss | 1086 ps (bit 0, T) | 697 ps (bit 0, T) | 732 ps (bit 1, T); corrected x1.000: 732 ps |
 
-- tt: empty-to-done faster: tree; done-to-empty faster: drcd4; rise + fall: tree 1553 ps, drcd4 (corrected) 1239 ps -> faster: drcd4.
-- ss: empty-to-done faster: tree; done-to-empty faster: drcd4; rise + fall: tree 1950 ps, drcd4 (corrected) 1744 ps -> faster: drcd4.
+- tt: empty-to-done faster: drcd4; done-to-empty faster: drcd4; rise + fall: tree 1460 ps, drcd4 drawn 887 ps -> faster: drcd4.
+- ss: empty-to-done faster: drcd4; done-to-empty faster: drcd4; rise + fall: tree 1950 ps, drcd4 drawn 1334 ps -> faster: drcd4.
 - smaller: drcd4.
 
-"Faster" means the smaller sum of the two worst delays (both edges lie on the four-phase cycle of the detector); the drcd4 figures used are the corrected ones.
+"Faster" means the smaller sum of the two worst delays (both edges lie on the four-phase cycle of the detector); the drcd4 figures used are those of the drawn cell's extraction.
 
 Delays are the worst over the eight cases (which bit is last, T or F rail), input 50 % to D 50 %; the case is shown in brackets.
 
@@ -32,9 +30,9 @@ Delays are the worst over the eight cases (which bit is last, T or F rail), inpu
 - Corners: `tt` 25 C 1.8 V and `ss` 100 C 1.6 V, sections of `$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice`.
 - Inputs: ideal PWL sources, slew 0.1 ns (10-90 %; linear 0-100 % ramp of 0.125 ns). Load 5 fF on D.
 - Sequence per case (bit k last, rail R): the other three bits' R rails rise at 1.0 / 1.3 / 1.6 ns, bit k at 3.0 ns (empty-to-done); the others fall at 6.0 / 6.3 / 6.6 ns, bit k at 9.0 ns (done-to-empty). D is also checked to be < 10 % VDD at 2.95 ns and 12 ns and > 90 % VDD at 5.95 ns and 8.95 ns (holding while only bit k is valid): all pass.
-- Tree: `build/spmuller__drcd2_1/spmuller__drcd2_1.rc.spice` (bits 0,1 and bits 2,3) into `build/spmuller__c2_1/spmuller__c2_1.rc.spice` (A = D01, B = D23), plus an inter-cell routing allowance of 1.5 fF to VGND on each of D01 and D23 (about 10 um of met1 at ~0.15 fF/um: the cells abut, the nets must reach the c2 pins). The drcd2 files are dated 2026-12-16 06:18 UTC.
+- Tree: `build/spmuller__drcd2_1/spmuller__drcd2_1.rc.spice` (bits 0,1 and bits 2,3) into `build/spmuller__c2_1/spmuller__c2_1.rc.spice` (A = D01, B = D23), plus an inter-cell routing allowance of 1.5 fF to VGND on each of D01 and D23 (about 10 um of met1 at ~0.15 fF/um: the cells abut, the nets must reach the c2 pins). The drcd2 files are dated 2026-12-16 08:57 UTC.
 
-## The one-cell candidate spmuller__drcd4_1 (schematic only)
+## The one-cell candidate spmuller__drcd4_1 (schematic, as before drawing)
 
 The drcd2_1 structure (each bit's Ti || Fi pair folded into the stacks) does not scale: the pull-down becomes four parallel pairs in series (4 high, 8 NMOS) and the pull-up a series chain of all 8 rails (8 PMOS high). The candidate instead forms each bit's *empty* signal first and puts a 4-input C-element over them:
 
@@ -45,24 +43,31 @@ The drcd2_1 structure (each bit's Ti || Fi pair folded into the stacks) does not
 
 Total 30 devices (tree: 50). The netlist is in the script (`drcd4_sch`) and in every generated deck.
 
+The drawn cell `cells/spmuller__drcd4_1` has the same structure with three changes: the stacks are W 0.74 (NMOS) / 1.25 (PMOS), the row's diffusion heights (the poly contact row between N and P leaves no room for W 1.0 / 1.5), in the order E3 (rail) .. E1 (Z); the keeper is conditional, as in drcd2_1: NK (gate ZB, L 0.15) reaches VGND only through four parallel nfets gated E0..E3 (W 0.42), so it is cut off when all bits are valid and never fights the 4-high PMOS stack (with the L 2.0 keeper of this schematic the drawn cell failed to rise at ss and sf, -40 C, 1.6 V); PK is L 0.15. 34 devices.
+
 Static hold (deck `build/drcd4/hold_<corner>.spice`, 10 s of simulated time in each hold state, 5 fF on D):
 
-- tt: D = 1 held with bits 0..2 empty, bit 3 valid: min 1.800 V; D = 0 held with bits 0..2 valid, bit 3 empty: max 3.73e-07 V.
-- ss: D = 1 held with bits 0..2 empty, bit 3 valid: min 1.600 V; D = 0 held with bits 0..2 valid, bit 3 empty: max 3.44e-06 V.
+- tt: D = 1 held with bits 0..2 empty, bit 3 valid: min 1.800 V; D = 0 held with bits 0..2 valid, bit 3 empty: max 3.76e-07 V.
+- ss: D = 1 held with bits 0..2 empty, bit 3 valid: min 1.600 V; D = 0 held with bits 0..2 valid, bit 3 empty: max 3.42e-06 V.
+
+The same on the drawn cell's extraction (deck `build/drcd4/hold_rc_<corner>.spice`; every hold state is checked by tests/checks/static.tcl and tests/checks/sim.tcl):
+
+- tt: D = 1 held: min 1.798 V; D = 0 held: max 8.09e-07 V.
+- ss: D = 1 held: min 1.600 V; D = 0 held: max 4.63e-06 V.
 
 ### Wiring / junction allowance of the schematic
 
 A schematic has neither junction nor wiring capacitance. Both are added the same way to every hand-written schematic simulated here:
 
 - every transistor gets unshared drain and source junctions: ad = as = 0.29 W um^2, pd = ps = 2 (W + 0.29) um (the extracted drcd2_1 has 0.165 W for shared and 0.265 W for end diffusions, so this is on the large side);
-- every non-supply net gets Cw = 3.0 fF to VGND: the largest total extracted capacitance of any internal net of drcd2_1 and c2_1 (spmuller__drcd2_1 a_68_437, 2.900 fF, summed over all capacitors on the net in the rc netlist), rounded up to 0.1 fF.
+- every non-supply net gets Cw = 2.9 fF to VGND: the largest total extracted capacitance of any internal net of drcd2_1 and c2_1 (spmuller__drcd2_1 a_68_437, 2.897 fF, summed over all capacitors on the net in the rc netlist), rounded up to 0.1 fF.
 
 Calibration: the tree built from the schematics `cells/<cell>/<cell>.spice` with this allowance (tree_sch) against the same tree extracted:
 
 | corner | tree extracted: rise / fall | tree_sch: rise / fall |
 |---|---|---|
-| tt | 663 / 890 ps | 712 / 902 ps |
-| ss | 864 / 1086 ps | 944 / 1261 ps |
+| tt | 668 / 792 ps | 704 / 892 ps |
+| ss | 864 / 1086 ps | 934 / 1247 ps |
 
 Where the schematic with the allowance came out faster than the extraction, the drcd4 figures are scaled by extracted / schematic of the tree (per corner and direction, never below 1) before the comparison: the 'corrected' row of the table above.
 
@@ -70,24 +75,24 @@ Extracted net capacitances used (sum of all capacitors on the net, fF):
 
 | cell | net | kind | C |
 |---|---|---|---|
-| spmuller__drcd2_1 | D | port | 1.475 |
-| spmuller__drcd2_1 | F0 | port | 3.891 |
-| spmuller__drcd2_1 | F1 | port | 2.892 |
-| spmuller__drcd2_1 | T0 | port | 3.062 |
-| spmuller__drcd2_1 | T1 | port | 3.017 |
-| spmuller__drcd2_1 | a_110_51 | internal | 0.516 |
-| spmuller__drcd2_1 | a_27_51 | internal | 0.916 |
+| spmuller__drcd2_1 | D | port | 1.474 |
+| spmuller__drcd2_1 | F0 | port | 3.883 |
+| spmuller__drcd2_1 | F1 | port | 2.873 |
+| spmuller__drcd2_1 | T0 | port | 3.081 |
+| spmuller__drcd2_1 | T1 | port | 3.023 |
+| spmuller__drcd2_1 | a_110_51 | internal | 0.530 |
+| spmuller__drcd2_1 | a_27_51 | internal | 0.922 |
 | spmuller__drcd2_1 | a_495_368 | internal | 0.041 |
 | spmuller__drcd2_1 | a_591_368 | internal | 0.043 |
 | spmuller__drcd2_1 | a_687_368 | internal | 0.275 |
-| spmuller__drcd2_1 | a_68_437 | internal | 2.900 |
-| spmuller__drcd2_1 | a_895_51 | internal | 0.508 |
-| spmuller__c2_1 | A | port | 1.339 |
-| spmuller__c2_1 | B | port | 0.479 |
+| spmuller__drcd2_1 | a_68_437 | internal | 2.897 |
+| spmuller__drcd2_1 | a_895_51 | internal | 0.513 |
+| spmuller__c2_1 | A | port | 1.350 |
+| spmuller__c2_1 | B | port | 0.476 |
 | spmuller__c2_1 | Q | port | 2.769 |
-| spmuller__c2_1 | a_660_368 | internal | 0.214 |
-| spmuller__c2_1 | a_660_70 | internal | 0.202 |
-| spmuller__c2_1 | a_84_44 | internal | 1.356 |
+| spmuller__c2_1 | a_660_368 | internal | 0.212 |
+| spmuller__c2_1 | a_660_70 | internal | 0.201 |
+| spmuller__c2_1 | a_84_44 | internal | 1.351 |
 
 ### Area estimate
 
