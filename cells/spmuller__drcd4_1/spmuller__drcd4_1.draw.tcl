@@ -17,9 +17,12 @@
 # and NI / PI gates reach theirs by a poly arm into the VGND / VPWR contact
 # column on their left.
 # Wiring of the NOR outputs to the stack gates (no crossing on one layer):
-#   E0: met1 N contact -> P contact at x 0.74; li1 tunnel y 1.92 to its gate.
-#   E1: met1 at x 2.22; li1 tunnel y 2.26 to its gate.
-#   E2: met1 at x 3.18; met1 track y 0.50 to its gate pad.
+#   E0: li1 from the N contact (y 0.90) to the gap x 1.48, li1 tunnel y 1.92
+#       from the P contact to its gate.
+#   E1: met1 from the N contact (y 0.50) to the gap x 1.60, up to the li1
+#       tunnel y 2.26 from the P contact to its gate.
+#   E2: met1 track y 0.50 from the N contact to its gate pad; the P contact
+#       joins it by met1 y 2.80 and the gap column x 3.80.
 #   E3: li1 from the N contact (y 1.08) to its gate pad; met1 y 2.80 from
 #       the P contact down to the pad.
 # On to the keeper gates, all met1 (mcon on each gate pad), nested so that
@@ -83,13 +86,17 @@ foreach x {0.26 2.70 5.14 9.98 10.98} {                 ;# VPWR
 sp::rect locali 7.455 2.715 7.625 3.33                  ;# VPWR (PK)
 foreach x {0.74 2.22 3.18} { sp::lipad $x 0.50 v }       ;# E0 E1 E2 (N)
 foreach x {3.66 4.18} { sp::lipad $x 2.80 v }            ;# E2 E3 (P)
-# E0: P contact down to the tunnel y 1.92, tunnel to the E0 gate pad
+# E0: P contact down to the tunnel y 1.92, tunnel to the E0 gate pad; N
+# contact down to y 0.90, across to the gap column x 1.48, up to the tunnel
 sp::rect locali 1.135 1.835 1.305 2.965
 sp::rect locali 1.135 1.835 6.425 2.005
+sp::rect locali 0.655 0.335 0.825 0.985
+sp::rect locali 0.655 0.815 1.565 0.985
+sp::rect locali 1.395 0.815 1.565 2.005
 sp::rect locali 6.255 1.335 6.425 2.005
 # E1: P contact down to the tunnel y 2.26, tunnel to the E1 gate pad
 sp::rect locali 1.655 2.175 1.825 2.965
-sp::rect locali 1.655 2.175 6.905 2.345
+sp::rect locali 1.515 2.175 6.905 2.345
 sp::rect locali 6.735 1.335 6.905 2.345
 # E3: N contact up to y 1.08, across to the E3 gate pad
 sp::rect locali 4.575 0.335 4.745 1.165
@@ -111,21 +118,19 @@ sp::rect locali 7.215 1.335 7.385 2.005
 # D: the NI / PI drains
 sp::rect locali 11.375 0.285 11.545 3.015
 # --- met1 ---
-# E0
-sp::via1pad 0.74 0.50 h
-sp::via1pad 1.22 2.80 h
-sp::rect metal1 0.67 0.50 0.81 2.80
-sp::rect metal1 0.67 2.73 1.22 2.87
-# E1
+# (no met1 column next to an input pin: the router's via onto a pin needs
+# 0.14 of met1 space on both sides; the N-to-P links of the NOR outputs run
+# in the two 1 um gaps between pin pairs, x 1.48 / 1.60 and x 3.80)
+# E1: N contact -> met1 y 0.50 -> column x 1.60 -> the E1 tunnel (li y 2.26)
 sp::via1pad 2.22 0.50 h
-sp::via1pad 1.74 2.80 h
-sp::rect metal1 2.15 0.50 2.29 2.80
-sp::rect metal1 1.74 2.73 2.29 2.87
-# E2
+sp::rect metal1 1.53 0.43 2.22 0.57
+sp::rect metal1 1.53 0.43 1.67 2.26
+sp::via1pad 1.60 2.26 v
+# E2: N contact on the met1 track y 0.50; P contact -> met1 y 2.80 -> column x 3.80
 sp::via1pad 3.18 0.50 h
 sp::via1pad 3.66 2.80 h
-sp::rect metal1 3.11 0.50 3.25 2.80
-sp::rect metal1 3.11 2.73 3.66 2.87
+sp::rect metal1 3.73 0.50 3.87 2.87
+sp::rect metal1 3.66 2.73 3.87 2.87
 sp::rect metal1 3.18 0.43 5.93 0.57
 sp::rect metal1 5.79 0.43 5.93 1.50
 sp::via1pad 5.86 1.50 v

@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797417993
+timestamp 1797423126
 << checkpaint >>
 rect -1298 -1309 3698 1975
 << nwell >>
@@ -448,12 +448,13 @@ rect 1979 537 2013 553
 rect 2075 561 2109 577
 rect 2179 537 2213 553
 rect 2275 587 2309 603
-rect 331 435 1381 469
+rect 337 435 1381 469
 rect 227 367 1285 401
 rect 83 317 117 333
 rect 83 267 117 283
 rect 179 317 213 333
 rect 179 267 213 283
+rect 279 197 313 367
 rect 379 317 413 333
 rect 379 267 413 283
 rect 475 317 509 333
@@ -493,10 +494,11 @@ rect 2275 507 2309 553
 rect 2275 427 2309 473
 rect 2179 317 2213 333
 rect 2075 283 2179 317
+rect 131 163 313 197
 rect 915 199 1093 233
 rect 35 110 69 126
 rect 35 17 69 76
-rect 131 117 165 133
+rect 131 117 165 163
 rect 131 67 165 83
 rect 279 110 313 126
 rect 279 17 313 76
@@ -587,11 +589,10 @@ rect 2047 649 2081 683
 rect 2143 649 2177 683
 rect 2239 649 2273 683
 rect 2335 649 2369 683
-rect 227 543 261 577
-rect 331 543 365 577
 rect 715 543 749 577
 rect 819 543 853 577
 rect 1395 543 1429 577
+rect 303 435 337 469
 rect 1059 283 1093 317
 rect 1155 283 1189 317
 rect 1251 283 1285 317
@@ -601,7 +602,6 @@ rect 1635 283 1669 317
 rect 1731 283 1765 317
 rect 1827 283 1861 317
 rect 1979 283 2013 317
-rect 131 83 165 117
 rect 427 83 461 117
 rect 619 83 653 117
 rect 1395 110 1429 117
@@ -660,34 +660,33 @@ rect 2177 649 2239 683
 rect 2273 649 2335 683
 rect 2369 649 2400 683
 rect 0 617 2400 649
-rect 215 577 273 583
-rect 215 574 227 577
-rect 134 546 227 574
-rect 134 123 162 546
-rect 215 543 227 546
-rect 261 543 273 577
-rect 215 537 273 543
-rect 319 577 377 583
-rect 319 543 331 577
-rect 365 574 377 577
 rect 703 577 761 583
-rect 703 574 715 577
-rect 365 546 458 574
-rect 365 543 377 546
-rect 319 537 377 543
-rect 430 123 458 546
-rect 622 546 715 574
-rect 622 123 650 546
-rect 703 543 715 546
-rect 749 543 761 577
-rect 703 537 761 543
+rect 703 543 715 577
+rect 749 574 761 577
 rect 807 577 865 583
+rect 749 543 774 574
+rect 703 537 774 543
 rect 807 543 819 577
 rect 853 574 865 577
 rect 1383 577 1441 583
 rect 853 546 1090 574
 rect 853 543 865 546
 rect 807 537 865 543
+rect 297 469 343 481
+rect 297 435 303 469
+rect 337 435 343 469
+rect 297 423 343 435
+rect 306 114 334 423
+rect 415 117 473 123
+rect 415 114 427 117
+rect 306 86 427 114
+rect 415 83 427 86
+rect 461 83 473 117
+rect 415 77 473 83
+rect 607 117 665 123
+rect 607 83 619 117
+rect 653 114 665 117
+rect 746 114 774 537
 rect 1062 504 1090 546
 rect 1383 543 1395 577
 rect 1429 574 1441 577
@@ -743,17 +742,6 @@ rect 1542 235 1570 271
 rect 1254 207 1570 235
 rect 1638 179 1666 271
 rect 1158 151 1666 179
-rect 119 117 177 123
-rect 119 83 131 117
-rect 165 83 177 117
-rect 119 77 177 83
-rect 415 117 473 123
-rect 415 83 427 117
-rect 461 83 473 117
-rect 415 77 473 83
-rect 607 117 665 123
-rect 607 83 619 117
-rect 653 114 665 117
 rect 1158 114 1186 151
 rect 653 86 1186 114
 rect 1383 117 1441 123

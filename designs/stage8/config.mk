@@ -2,7 +2,7 @@
 # to this file, so the flow can be run from anywhere; every output goes to
 # WORK_HOME (the check uses build/block).
 SPMULLER_ROOT := $(abspath $(dir $(lastword $(MAKEFILE_LIST)))/../..)
-SPMULLER_CELLS = spmuller__c2_1 spmuller__drcd2_1
+SPMULLER_CELLS = spmuller__c2_1 spmuller__drcd2_1 spmuller__drcd4_1
 
 export DESIGN_NAME     = stage8
 export DESIGN_NICKNAME = stage8
@@ -25,5 +25,8 @@ ifneq ($(STAGE8_YOSYS),1)
 export SYNTH_NETLIST_FILES = $(VERILOG_FILES)
 endif
 
-export CORE_UTILIZATION = 40
+# 25 %: the sky130hs PDN puts met5 straps (15.2 um wide with their offset
+# 13.6 um) on the core; with the drcd4_1 + drcd2_1 completion the cells are ~500 um2,
+# and at 40 % the core (26.6 um) was too narrow for them (PDN-0185)
+export CORE_UTILIZATION = 25
 export PLACE_DENSITY    = 0.60

@@ -12,8 +12,12 @@
 // Structure (power pins implicit, as in cells/<cell>/<cell>.v):
 //   ien:            en = ~rack                       (sky130_fd_sc_hs__inv_1)
 //   ct<i>, cf<i>:     QT[i] = C(T[i], en), QF[i] = C(F[i], en)   (16 x c2_1)
-//   cd0..cd3:       d[k] = completion of output bits 2k, 2k+1 (4 x drcd2_1)
-//   ca, cb, cr:     done = C(C(d0, d1), C(d2, d3))    (3 x c2_1 tree)
+//   cd0:            d03 = completion of output bits 0..3 (drcd4_1)
+//   cd1, cd2:       d45, d67 = completion of bits 4, 5 and 6, 7 (2 x drcd2_1)
+//   ca, cr:         done = C(d03, C(d45, d67))        (2 x c2_1)
+//   (drcd4_1 for all eight bits, two of them and one c2_1, is smaller; the
+//   completion is mixed on purpose so that the block test routes both
+//   completion cells)
 //   iack:           lack_n = ~done                     (sky130_fd_sc_hs__inv_1)
 // Four-phase cycle: data arrives -> rails set (en = 1) -> done rises ->
 // lack_n falls; next stage acks (rack = 1, en = 0) and the previous stage
@@ -30,7 +34,7 @@ module stage8 (T, F, rack, QT, QF, lack_n);
   output [7:0] QT;
   output [7:0] QF;
   output lack_n;
-  wire en, done, d0, d1, d2, d3, d01, d23;
+  wire en, done, d03, d45, d67, d47;
 
   sky130_fd_sc_hs__inv_1 ien (.A(rack), .Y(en));
   spmuller__c2_1 ct0 (.A(T[0]), .B(en), .Q(QT[0]));
@@ -49,12 +53,11 @@ module stage8 (T, F, rack, QT, QF, lack_n);
   spmuller__c2_1 cf6 (.A(F[6]), .B(en), .Q(QF[6]));
   spmuller__c2_1 ct7 (.A(T[7]), .B(en), .Q(QT[7]));
   spmuller__c2_1 cf7 (.A(F[7]), .B(en), .Q(QF[7]));
-  spmuller__drcd2_1 cd0 (.T0(QT[0]), .F0(QF[0]), .T1(QT[1]), .F1(QF[1]), .D(d0));
-  spmuller__drcd2_1 cd1 (.T0(QT[2]), .F0(QF[2]), .T1(QT[3]), .F1(QF[3]), .D(d1));
-  spmuller__drcd2_1 cd2 (.T0(QT[4]), .F0(QF[4]), .T1(QT[5]), .F1(QF[5]), .D(d2));
-  spmuller__drcd2_1 cd3 (.T0(QT[6]), .F0(QF[6]), .T1(QT[7]), .F1(QF[7]), .D(d3));
-  spmuller__c2_1 ca (.A(d0), .B(d1), .Q(d01));
-  spmuller__c2_1 cb (.A(d2), .B(d3), .Q(d23));
-  spmuller__c2_1 cr (.A(d01), .B(d23), .Q(done));
+  spmuller__drcd4_1 cd0 (.T0(QT[0]), .F0(QF[0]), .T1(QT[1]), .F1(QF[1]),
+                         .T2(QT[2]), .F2(QF[2]), .T3(QT[3]), .F3(QF[3]), .D(d03));
+  spmuller__drcd2_1 cd1 (.T0(QT[4]), .F0(QF[4]), .T1(QT[5]), .F1(QF[5]), .D(d45));
+  spmuller__drcd2_1 cd2 (.T0(QT[6]), .F0(QF[6]), .T1(QT[7]), .F1(QF[7]), .D(d67));
+  spmuller__c2_1 ca (.A(d45), .B(d67), .Q(d47));
+  spmuller__c2_1 cr (.A(d03), .B(d47), .Q(done));
   sky130_fd_sc_hs__inv_1 iack (.A(done), .Y(lack_n));
 endmodule

@@ -12,5 +12,6 @@ Not part of the sign-off check (tt, ss); failures here are open work: the weak k
 | spmuller__c3_1 | PASS sim spmuller__c3_1 ss_n40 (25 steps, hold 10us) | PASS sim spmuller__c3_1 sf_n40 (25 steps, hold 10us) |
 | spmuller__drcd1_1 | PASS sim spmuller__drcd1_1 ss_n40 (9 steps, hold 10us) | PASS sim spmuller__drcd1_1 sf_n40 (9 steps, hold 10us) |
 | spmuller__drcd2_1 | PASS sim spmuller__drcd2_1 ss_n40 (66 steps, hold 10us) | PASS sim spmuller__drcd2_1 sf_n40 (66 steps, hold 10us) |
+| spmuller__drcd4_1 | PASS sim spmuller__drcd4_1 ss_n40 (1232 steps, hold 10us) | PASS sim spmuller__drcd4_1 sf_n40 (1232 steps, hold 10us) |
 | spmuller__lctrl_1 | PASS sim spmuller__lctrl_1 ss_n40 (14 steps, hold 10us) | PASS sim spmuller__lctrl_1 sf_n40 (14 steps, hold 10us) |
 | spmuller__mutex_1 | PASS sim spmuller__mutex_1 ss_n40 (18 steps, hold 10us) | PASS sim spmuller__mutex_1 sf_n40 (18 steps, hold 10us) |
