@@ -1035,8 +1035,9 @@ MACRO spmuller__drcd4_1
         RECT 3.575 2.635 3.745 2.965 ;
         RECT 4.095 2.635 4.265 2.965 ;
         RECT 6.975 2.635 7.145 2.965 ;
-        RECT 1.655 2.175 6.905 2.345 ;
+        RECT 1.515 2.175 6.905 2.345 ;
         RECT 1.135 1.835 6.425 2.005 ;
+        RECT 1.395 0.985 1.565 1.835 ;
         RECT 5.295 1.165 5.465 1.665 ;
         RECT 5.775 1.335 5.945 1.665 ;
         RECT 6.255 1.335 6.425 1.835 ;
@@ -1052,8 +1053,9 @@ MACRO spmuller__drcd4_1
         RECT 10.375 1.585 10.545 1.835 ;
         RECT 10.895 1.585 11.065 1.665 ;
         RECT 10.375 1.415 11.065 1.585 ;
+        RECT 0.655 0.815 1.565 0.985 ;
         RECT 4.575 0.995 5.465 1.165 ;
-        RECT 0.655 0.335 0.825 0.665 ;
+        RECT 0.655 0.335 0.825 0.815 ;
         RECT 2.135 0.335 2.305 0.665 ;
         RECT 3.095 0.335 3.265 0.665 ;
         RECT 4.575 0.335 4.745 0.995 ;
@@ -1066,22 +1068,19 @@ MACRO spmuller__drcd4_1
         RECT 10.375 0.300 10.545 1.415 ;
         RECT 10.895 1.335 11.065 1.415 ;
       LAYER met1 ;
-        RECT 1.075 2.870 1.365 2.915 ;
-        RECT 0.670 2.730 1.365 2.870 ;
-        RECT 0.670 0.615 0.810 2.730 ;
-        RECT 1.075 2.685 1.365 2.730 ;
-        RECT 1.595 2.870 1.885 2.915 ;
         RECT 3.515 2.870 3.805 2.915 ;
-        RECT 1.595 2.730 2.290 2.870 ;
-        RECT 1.595 2.685 1.885 2.730 ;
-        RECT 2.150 0.615 2.290 2.730 ;
-        RECT 3.110 2.730 3.805 2.870 ;
-        RECT 3.110 0.615 3.250 2.730 ;
-        RECT 3.515 2.685 3.805 2.730 ;
         RECT 4.035 2.870 4.325 2.915 ;
         RECT 6.915 2.870 7.205 2.915 ;
+        RECT 3.515 2.685 3.870 2.870 ;
         RECT 4.035 2.730 5.450 2.870 ;
         RECT 4.035 2.685 4.325 2.730 ;
+        RECT 1.485 2.115 1.715 2.405 ;
+        RECT 1.530 0.570 1.670 2.115 ;
+        RECT 2.075 0.570 2.365 0.615 ;
+        RECT 1.530 0.430 2.365 0.570 ;
+        RECT 2.075 0.385 2.365 0.430 ;
+        RECT 3.035 0.570 3.325 0.615 ;
+        RECT 3.730 0.570 3.870 2.685 ;
         RECT 5.310 2.520 5.450 2.730 ;
         RECT 6.915 2.730 10.050 2.870 ;
         RECT 6.915 2.685 7.205 2.730 ;
@@ -1107,9 +1106,6 @@ MACRO spmuller__drcd4_1
         RECT 6.270 1.035 7.850 1.175 ;
         RECT 8.190 0.895 8.330 1.355 ;
         RECT 5.790 0.755 8.330 0.895 ;
-        RECT 0.595 0.385 0.885 0.615 ;
-        RECT 2.075 0.385 2.365 0.615 ;
-        RECT 3.035 0.570 3.325 0.615 ;
         RECT 5.790 0.570 5.930 0.755 ;
         RECT 3.035 0.430 5.930 0.570 ;
         RECT 6.915 0.570 7.205 0.615 ;

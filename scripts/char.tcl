@@ -18,7 +18,9 @@
 #     (state, inputs) pair produces, with every such pair as a sensitising
 #     condition.  A walk of single-input changes from a forcing vector (all
 #     inputs low for a C-element) visits every condition of every arc and one
-#     non-switching change of each input edge.
+#     non-switching change of each input edge.  Dual-rail cells: legal codes
+#     only, and with rail_equivalent in cells/<cell>/<cell>.char one
+#     condition per rail class (char::railpairs, char::reduce).
 #   * 49 copies of the R+C netlist, one per (input slew, output load) point
 #     of the 7 x 7 grid, each with its own supply source, input sources and
 #     load capacitor, run the same walk in one transient.  Input edges are

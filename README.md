@@ -77,7 +77,13 @@ loads 0.5-155.7 fF, log spaced like the kit's hd tables) walked through every
 sensitising condition of every arc in one transient. The arcs, the
 function or statetable and the leakage states come from the cell's Verilog
 model (explored in Icarus); the method is in the header of
-`scripts/char.tcl`. State-holding cells are written as a `statetable` with one
+`scripts/char.tcl`. Dual-rail cells (inputs `T<k>`/`F<k>`) are characterised
+on legal codes only (no `Tk = Fk = 1`); a cell whose bits each form their
+validity in a gate of their own says so in `cells/<cell>/<cell>.char`
+(`rail_equivalent 1`: drcd4_1), and then one condition per class of
+conditions that differ only in which rail of a valid, non-switching bit is
+high is simulated (the `resim` check walks all of them: drcd4_1's F1->D
+rise within 0.2 %). State-holding cells are written as a `statetable` with one
 internal node per output and `function` naming that node: OpenSTA 3.1 reads
 it without warnings and times through it (the `sta` check reports every
 arc), and Yosys `read_liberty -lib` reads it. The mutex's tau goes in as a
@@ -129,8 +135,8 @@ One line per check and cell, `PASS ...` or `FAIL ...: reason`:
    `tests/damage_liberty.tcl`: one cell's delays halved must be caught by
    `committed` and by `resim`.
    `committed` also finds every cell's whole LEF macro in the merged LEF.
-10. `block`: `designs/stage8/` (an 8-bit dual-rail WCHB pipeline stage of 19
-   `c2_1`, 4 `drcd2_1`, 2 hs `inv_1`) through OpenROAD-flow-scripts on
+10. `block`: `designs/stage8/` (an 8-bit dual-rail WCHB pipeline stage of 18
+   `c2_1`, 2 `drcd2_1`, 1 `drcd4_1`, 2 hs `inv_1`) through OpenROAD-flow-scripts on
    sky130hs with the committed `lib/spmuller.lef`, fresh into `build/block/`,
    through detailed routing (at most 16 iterations): every spmuller instance
    in the routed design, 0 routing DRC violations, `check_placement` legal,
@@ -138,7 +144,8 @@ One line per check and cell, `PASS ...` or `FAIL ...: reason`:
    It has failed on three real defects, each fixed since: the merged LEF cut
    every macro at its first pin (OpenROAD discarded the file), `c2_1`'s B
    pin had no via access point, `drcd2_1`'s T0 met1 was too narrow for a
-   router's via (T0-F0 shorts).
+   router's via (T0-F0 shorts), `drcd4_1`'s met1 columns beside its input
+   pins left T0 (and others) without an access point.
 
 Bad input gets one line naming the file and the cause (unset `$PDK_ROOT`, a
 missing tool, an unknown cell, a `.mag` that does not load).
@@ -181,14 +188,16 @@ missing tool, an unknown cell, a `.mag` that does not load).
   drcd2_1) would remove the long-channel keeper of the other C-elements.
 - Delay goal (0.7 x the hd construction's slower edge at tt) met by c2r_1,
   c3_1 and drcd2_1 only; against hs no C-element meets it.
-- drcd4: drawn (24 sites) but kept in `wip/spmuller__drcd4_1/` (its README):
-  it fails the cold corners, and the characteriser's exhaustive walk and
-  leakage deck do not scale to 8 inputs (35 min per corner, 7.5 GB).
+- drcd4_1 departs from the library's hold path: its C-element (Z over the
+  four bits' NOR outputs E0..E3) holds by a conditional keeper, not by a
+  Schmitt feedback pair (reports/drcd4.md). Its stack inputs are the NOR
+  outputs, full-swing and local, not the cell's inputs; the `window` check
+  has no feedback pair to measure in it and prints nothing for it.
 - lctrl_1: window 234 mV at ss (limit 200 mV); its window comes mostly from the
   keeper.
 - The QB met1 strap crosses the A/B li1 pins in some C-elements; the block
-  test routes c2_1 and drcd2_1 cleanly, the other cells are not yet in a
-  routed block.
+  test routes c2_1, drcd2_1 and drcd4_1 cleanly, the other cells are not yet
+  in a routed block.
 - ORFS's own synthesis cannot read the Liberty: Yosys `read_liberty -wb`
   stops at `Can't resolve wire name IQ` (the statetable cells' `function :
   "IQ"`); `read_liberty -lib` (the `yosys` check) reads it. The block test
