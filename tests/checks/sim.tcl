@@ -85,6 +85,10 @@
 #     FAIL, C = 5.11 / 8.12 / 8.12 fF outside 9.59..14.7 fF (tt, ss).
 #   * decap_4 with 1 GOhm VPWR-VGND: FAIL at tt (1.8 nA > 1 nA), PASS at ss
 #     (1.6 nA < 10 nA), as the bounds intend.
+#   * drcd4_1 schematic (--netlist cells/.../spmuller__drcd4_1.spice) with
+#     the unconditional L 2.0 keeper it was first drawn with (2026-12-16):
+#     FAIL sf_n40 step 56: D expected 1, measured 0.000 V; ss_n40 step 414:
+#     D 1.344 V (limit 1.440 V); the conditional keeper passes every corner.
 #   * unknown cell / corner, missing netlist, Verilog with a syntax error,
 #     ngspice not on PATH: exit 2 with a one-line message.
 # Runtime (one core): c2_1 ~9-15 s at tt and at ss (up to ~40 s on a heavily

@@ -57,7 +57,8 @@
 #     before .ends: FAIL at tt (18 uA in all 6 hold states) and ss (16 uA);
 #   * unknown cell or corner, missing netlist: exit 2, one line naming it.
 # Settling: 2 us against 200 us on the fixed c2_1: every hold current
-# within 6 pA.  Runtime: 3-8 s per cell and corner on an idle core.
+# within 6 pA.  Runtime: 3-8 s per cell and corner on an idle core;
+# drcd4_1 (430 hold pairs, 7 decks) 293 s at tt, 356 s at ss.
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here simlib.tcl]

@@ -13,12 +13,12 @@ The drawn spmuller__drcd4_1 (25 sites, from its LEF; extracted R+C netlist) is b
 | width | 48 sites (23.04 um, from LEF) | 25 sites (12.00 um, from LEF) | 28 sites (estimate, 13.44 um) |
 | area | 76.72 um^2 | 39.96 um^2 | 44.76 um^2 (estimate) |
 | empty-to-done, tt | 668 ps (bit 1, T) | 445 ps (bit 3, T) | 720 ps (bit 0, T); corrected x1.000: 720 ps |
-| done-to-empty, tt | 792 ps (bit 0, T) | 442 ps (bit 0, T) | 507 ps (bit 0, T); corrected x1.000: 507 ps |
+| done-to-empty, tt | 792 ps (bit 0, T) | 440 ps (bit 0, T) | 507 ps (bit 0, T); corrected x1.000: 507 ps |
 | empty-to-done, ss | 864 ps (bit 1, T) | 637 ps (bit 3, T) | 997 ps (bit 0, T); corrected x1.000: 997 ps |
-| done-to-empty, ss | 1086 ps (bit 0, T) | 697 ps (bit 0, T) | 732 ps (bit 1, T); corrected x1.000: 732 ps |
+| done-to-empty, ss | 1086 ps (bit 0, T) | 694 ps (bit 0, T) | 732 ps (bit 1, T); corrected x1.000: 732 ps |
 
-- tt: empty-to-done faster: drcd4; done-to-empty faster: drcd4; rise + fall: tree 1460 ps, drcd4 drawn 887 ps -> faster: drcd4.
-- ss: empty-to-done faster: drcd4; done-to-empty faster: drcd4; rise + fall: tree 1950 ps, drcd4 drawn 1334 ps -> faster: drcd4.
+- tt: empty-to-done faster: drcd4; done-to-empty faster: drcd4; rise + fall: tree 1460 ps, drcd4 drawn 885 ps -> faster: drcd4.
+- ss: empty-to-done faster: drcd4; done-to-empty faster: drcd4; rise + fall: tree 1950 ps, drcd4 drawn 1332 ps -> faster: drcd4.
 - smaller: drcd4.
 
 "Faster" means the smaller sum of the two worst delays (both edges lie on the four-phase cycle of the detector); the drcd4 figures used are those of the drawn cell's extraction.
@@ -52,8 +52,8 @@ Static hold (deck `build/drcd4/hold_<corner>.spice`, 10 s of simulated time in e
 
 The same on the drawn cell's extraction (deck `build/drcd4/hold_rc_<corner>.spice`; every hold state is checked by tests/checks/static.tcl and tests/checks/sim.tcl):
 
-- tt: D = 1 held: min 1.798 V; D = 0 held: max 8.09e-07 V.
-- ss: D = 1 held: min 1.600 V; D = 0 held: max 4.63e-06 V.
+- tt: D = 1 held: min 1.798 V; D = 0 held: max 8.02e-07 V.
+- ss: D = 1 held: min 1.600 V; D = 0 held: max 4.62e-06 V.
 
 ### Wiring / junction allowance of the schematic
 
