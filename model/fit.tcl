@@ -89,6 +89,8 @@ proc fit::prepare {dir} {
     global env
     file mkdir $dir
     file copy -force $env(PDK_ROOT)/sky130A/libs.tech/ngspice/spinit [file join $dir .spiceinit]
+    # one OpenMP thread per ngspice (see tests/checks/simlib.tcl prepare_dir)
+    set fh [open [file join $dir .spiceinit] a]; puts $fh "set num_threads=1"; close $fh
 }
 
 # ------------------------------------------------------------ device sweeps

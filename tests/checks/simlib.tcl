@@ -436,6 +436,11 @@ proc simlib::prepare_dir {dir netlist} {
     set spinit [file join $::env(PDK_ROOT) sky130A libs.tech ngspice spinit]
     if {![file readable $spinit]} { bad "$spinit: cannot read (PDK_ROOT?)" }
     file copy -force $spinit [file join $dir .spiceinit]
+    # one OpenMP thread per ngspice (its num_threads is 2 unless set, and the
+    # workers busy-wait): with the check's jobs on every core, a 4 s c2_1
+    # simulation took 115-135 s with two threads and 6 s with one (measured
+    # 2026-12-16; scripts/char_lib.tcl does the same for the characteriser)
+    set fh [open [file join $dir .spiceinit] a]; puts $fh "set num_threads=1"; close $fh
     file copy -force $netlist [file join $dir dut.spice]
 }
 
