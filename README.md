@@ -152,25 +152,29 @@ missing tool, an unknown cell, a `.mag` that does not load).
 
 ## Measured
 
-- Liberty characterisation, every cell at the three corners, on 2 cores:
-  in a clean clone, `time taskset -c 0,1 bash .ci/run` (the build part:
-  views + 42 characterisation jobs + merges, read from the timestamps of
-  `.ci/run` and `build/lib/*.lib`) took 19 min 22 s (2026-12-16 09:07 to
-  09:26; another clean-clone run occupied the other 6 cores). The issue's
-  limit is 15 min on 2 cores: NOT met. drcd2_1 alone is about 3 x 4.5 min
-  of ngspice (its walk has 53 steps x 7 slews); the leakage decks were cut
-  from 3 min to 21 s for drcd2_1 (20 ns time-step cap) on the same day.
-- Full check on 2 cores: that same run, build + check, took 48 min 5 s
-  wall (84 min 43 s CPU) on commit 3252eb2: 206 passed, 1 failed: the block
-  test stopped at once there (the flow's make inherited MAKEFLAGS of `make
-  check`; fixed in 0ab226c). The block test alone takes 151 s on 2 cores,
-  so the whole check is about 50.5 min on 2 cores (the mission's limit is
-  60 min).
-- Full check, clean clone, 6 cores: `time taskset -c 2-7 env CI=true bash .ci/run`
-  on commit 0ab226c: 207 passed, 0 failed, 13 min 30 s wall, 65 min 39 s
-  CPU (2026-12-16 09:27-09:40, the 2-core run beside it).
-- Block test alone: `time taskset -c 0,1 tclsh tests/checks/block.tcl`:
-  routed in 151 s on 2 cores (details in `designs/stage8/README.md`).
+- Build on 2 cores (views + 45 characterisation jobs + merges), clean clone
+  of ad4daee, machine otherwise idle: `time taskset -c 0,1 bash .ci/run`,
+  build part read from the timestamps of `.ci/run` and `build/lib/*.lib`:
+  22 min 50 s (2026-12-16 12:43-13:06). The issue's 15 min on 2 cores is
+  NOT met. drcd4_1 is 28.5 CPU-min of it (tt 485 s, ss 717 s, ff 507 s:
+  `grep 'char:' ` in the log); drcd2_1 went from ~3 x 270 s to 83-105 s per
+  corner (legal dual-rail codes only: walk 53 -> 30 steps).
+- Full check on 2 cores, same run: 219 passed, 0 failed, 71 min 2 s wall
+  (`/usr/bin/time`: 8305 s user, 197 % CPU); the mission's 60 min is NOT
+  met there. Its check part (48 min) was slowed by a defect found in it:
+  the sim / static / window checks ran ngspice with two busy-waiting OpenMP
+  threads each, and with both cores busy a 4 s c2_1 simulation took 115 s
+  (`build/times.txt` of the run: sim c2_1 tt 124.5 s). Fixed in 0ffec54
+  (one thread, as the characteriser already had); 2-core timing after the
+  fix not measured this session.
+- Full check, clean clone, 8 cores, after the fix: see the session note
+  (`bash .ci/run` on 0ffec54).
+- Per job wall times of the last check: `build/times.txt` (longest first).
+  drcd4_1 on 2 cores (before the fix): sim tt / ss 530 / 506 s, static tt /
+  ss 299 / 318 s (430 hold pairs in decks of 64, KLU), resim 337 s.
+- Block test alone: `time taskset -c 5-7 tclsh tests/checks/block.tcl --cores 3`:
+  routed in 74 s (c2_1 + drcd4_1 only) and 296 s (the committed mix, machine
+  loaded); details in `designs/stage8/README.md`.
 - `reports/cells.md` (per cell: sites, area, DRC counts, LVS, simulation),
   from `make check && make report`.
 - `reports/cold.md`: the same simulation at ss and sf, -40 C, 1.6 V

@@ -3,8 +3,10 @@
 `stage8.v` is an 8-bit dual-rail four-phase pipeline stage (WCHB-style half
 buffer) built from spmuller cells: 16 `spmuller__c2_1` output rails
 (`QT[i] = C(T[i], en)`, `QF[i] = C(F[i], en)`, `en = ~rack`), completion of
-the eight output bits by 4 `spmuller__drcd2_1` and a tree of 3
-`spmuller__c2_1`, and `lack_n = ~done` to the previous stage; two
+bits 0..3 by one `spmuller__drcd4_1`, of bits 4..7 by 2 `spmuller__drcd2_1`
+and a `spmuller__c2_1`, `done` = a `spmuller__c2_1` of the two (mixed on
+purpose: the test routes both completion cells), and `lack_n = ~done` to
+the previous stage; two
 `sky130_fd_sc_hs__inv_1`. See the header of `stage8.v` for the ports and
 their polarity.
 
@@ -47,14 +49,19 @@ cell and core area, nets routed and wire length.
 
 ## Measured
 
-2026-12-16, after the three fixes below, `time taskset -c 0,1 tclsh tests/checks/block.tcl`
-(2 cores, machine otherwise lightly loaded):
+2026-12-16, with drcd4_1 in the netlist and `CORE_UTILIZATION` 25 (at 40 the
+core was too narrow for the met5 PDN straps, PDN-0185),
+`time taskset -c 5-7 tclsh tests/checks/block.tcl --cores 3 --lef build/spmuller__c2_1/spmuller__c2_1.lef --lef build/spmuller__drcd4_1/spmuller__drcd4_1.lef --lef build/spmuller__drcd2_1/spmuller__drcd2_1.lef`
+(machine loaded by other jobs):
 
-    PASS block stage8 (routed in 151 s on 2 cores: 19 spmuller__c2_1, 4 spmuller__drcd2_1;
-    59 std-cell instances in all, 706.5 um2 of cells in a 34.08 x 29.97 um core (1021 um2, 69 %);
-    76 nets routed, 707 um of wire; 0 DRC violations; placement legal)
+    PASS block stage8 (routed in 296 s on 3 cores: 18 spmuller__c2_1, 2 spmuller__drcd2_1, 1 spmuller__drcd4_1;
+    57 std-cell instances in all, 669.7 um2 of cells in a 41.76 x 39.96 um core (1669 um2, 40 %);
+    74 nets routed, 744 um of wire; 0 DRC violations; placement legal)
 
-The 59 instances include 34 hs `buf_1` port buffers the resizer adds; 11
+Before drcd4_1 (19 c2_1, 4 drcd2_1): 706.5 um2 of cells, routed in 151 s on
+2 cores.
+
+The instances include the hs `buf_1` port buffers the resizer adds; 11
 tap cells are not counted. Synthesis is bypassed (see above).
 
 What the check found before (each a real defect, each fixed):
@@ -63,6 +70,7 @@ What the check found before (each a real defect, each fixed):
 |---|---|---|
 | committed `lib/spmuller.lef` | `ODB-0292`: the LEF discarded; `scripts/mergelef.tcl` cut every macro at its first pin's `END` | the merge runs to `END <macro>`; `committed` checks every macro is whole |
 | per-cell LEFs | `DRT-0073 No access point for ca/B (spmuller__c2_1)`: 0.50 um of free met1 over B between the QB strap and A's strap, a router's mcon pad needs 0.51 | A's strap raised by 0.10 um |
+| drcd4_1 in the netlist | `DRT-0073 No access point for cd0/T0 (spmuller__drcd4_1)`: the NOR outputs' met1 columns ran 0.055 um from the via pads of the input pins beside them | the N-to-P links of the NOR outputs moved to the 1 um gaps between pin pairs |
 | `c2_2` in place of `c2_1` (diagnostic) | met1 shorts T0-F0 inside every `drcd2_1` after 50 iterations (40 min): T0's met1 was 0.23 um high, a via1 pad is 0.26, with 0.14 to F0 and to the DB track | DB track lowered 0.05, T0 strip 0.285 high |
 
 The check caps detailed routing at 16 iterations (ORFS allows 64) so that a
