@@ -167,8 +167,10 @@ missing tool, an unknown cell, a `.mag` that does not load).
   (`build/times.txt` of the run: sim c2_1 tt 124.5 s). Fixed in 0ffec54
   (one thread, as the characteriser already had); 2-core timing after the
   fix not measured this session.
-- Full check, clean clone, 8 cores, after the fix: see the session note
-  (`bash .ci/run` on 0ffec54).
+- Full check, clean clone of 0ffec54 (after the fix), 8 cores, machine
+  otherwise idle: `bash .ci/run`: 219 passed, 0 failed, 20 min 34 s
+  (2026-12-16 14:30-14:51). Sum of the check's job wall times 43.0 min
+  (before the fix, on 2 cores: 94.9 min); sim c2_1 tt 15.2 s (before: 124.5 s).
 - Per job wall times of the last check: `build/times.txt` (longest first).
   drcd4_1 on 2 cores (before the fix): sim tt / ss 530 / 506 s, static tt /
   ss 299 / 318 s (430 hold pairs in decks of 64, KLU), resim 337 s.
