@@ -266,7 +266,7 @@ foreach pr $pairs {
     foreach n $need {
         if {![dict exists $mv $n]} {
             set e [simlib::ngspice_error $out]
-            fail "no ngspice measurement $n[expr {$e ne {} ? ": $e" : ""}] (see [file join $dir static.out])"
+            fail "no ngspice measurement $n[expr {$e ne {} ? ": $e" : ""}] (see [file join $dir static*.out])"
         }
     }
     # the copy must hold the state, or the current belongs to another state
