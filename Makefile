@@ -19,8 +19,14 @@ CORNERS := tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95
 LIBS    := $(foreach k,$(CORNERS),$(BUILD)/lib/spmuller__$(k).lib)
 CHARSRC := scripts/char.tcl scripts/char_lib.tcl reports/mutex.md
 
-.PHONY: all check lef liberty report tools clean mag
-all: tools $(VIEWS) $(BUILD)/spmuller.lef $(LIBS)
+# characterisation jobs longest first (cells by the number of devices in
+# their hand schematic, largest first), so that no long job starts last
+BYSIZE := $(shell for c in $(CELLS); do echo "$$(grep -ciE '^[xm]' cells/$$c/$$c.spice) $$c"; done | sort -k1,1nr -k2,2 | cut -d' ' -f2)
+CHARS  := $(foreach c,$(BYSIZE),$(foreach k,$(CORNERS),$(BUILD)/char/$(k)/$(c).lib))
+
+.PHONY: all check lef liberty report tools clean mag chars bench
+all: tools $(VIEWS) $(BUILD)/spmuller.lef chars $(LIBS)
+chars: $(CHARS)
 
 tools:
 	@tclsh scripts/tools.tcl

@@ -259,6 +259,7 @@ proc char_cell {cell corner {tscale 1.0}} {
     append dl ".include [file normalize $rc]\n"
     set l 0
     set lmeas ""
+    set lsave ""
     set lend 10e-6
     foreach sv $stable {
         lassign $sv st v
@@ -282,14 +283,18 @@ proc char_cell {cell corner {tscale 1.0}} {
             dict set map $p nl${l}_[string tolower $p]
             append dl ".nodeset v(nl${l}_[string tolower $p])=[expr {[string index [lindex $start 0] $oi] * $vdd}]\n"
             append lmeas ".meas tran lv${l}_$oi FIND v(nl${l}_[string tolower $p]) AT=$lend\n"
+            append lsave ".save v(nl${l}_[string tolower $p])\n"
             incr oi
         }
         append dl "Vl$l vl$l 0 $vdd\n"
         append dl [char::inst XL$l $cell $ports vl$l 0 $map]
         append lmeas ".meas tran lc$l AVG i(vl$l) FROM=[expr {$lend - 1e-6}] TO=$lend\n"
+        append lsave ".save i(vl$l)\n"
         incr l
     }
-    append dl $lmeas
+    # only what is measured is kept (every node of 145 copies was 10 % of
+    # the run of spmuller__drcd4_1)
+    append dl $lmeas $lsave
     # time step at most 20 ns: during the hold nothing moves, and the default
     # cap (the 1 ns print step) made this deck 3 of the 8 minutes of
     # spmuller__drcd2_1 at tt; with 20 ns the 22 leakage currents of that
@@ -607,10 +612,14 @@ if {$a0 eq "--merge"} {
     if {![file isdirectory [file join $char::root cells $cell]]} { die "cells/$cell: unknown cell" }
     if {[catch {char::cornername $corner} cn]} { die $cn }
     set t0 [clock milliseconds]
-    # a step too short for an output to settle: retry with 1.5 x, twice
+    # the cell's declared step scale at this corner (cells/<cell>/<cell>.char);
+    # a step still too short for an output to settle: retry with 1.5 x, twice
+    if {[catch {char::options $cell} opt]} { die $opt }
     set tscale 1.0
+    if {[dict exists $opt step_scale $cn]} { set tscale [dict get $opt step_scale $cn] }
+    set tmaxscale [expr {$tscale * 2.0}]
     while {[catch {char_cell $cell $cn $tscale} err opts]} {
-        if {[lrange [dict get $opts -errorcode] 0 1] eq {CHAR SHORT} && $tscale < 2.0} {
+        if {[lrange [dict get $opts -errorcode] 0 1] eq {CHAR SHORT} && $tscale < $tmaxscale} {
             set tscale [expr {$tscale * 1.5}]
             puts "char: $cell $cn: $err: retrying with steps x $tscale"
             continue

@@ -299,18 +299,30 @@ proc char::legal {m v} {
 # those conditions moved its T0 rise_transition by -4.7 % at tt).  The
 # full set of legal conditions is what tests/checks/liberty.tcl resim
 # visits; it must agree within its limit.
+# Options of a cell, each line of cells/<cell>/<cell>.char with its reason
+# in comments:
+#   rail_equivalent 0|1          see above
+#   step_scale <corner> <x>      the walk's step at <corner> is x times the
+#                                corner's (a cell whose outputs settle later
+#                                than the step, e.g. a large internal filter)
 proc char::options {cell} {
     variable root
+    variable corners
     set f [file join $root cells $cell $cell.char]
-    set o [dict create rail_equivalent 0]
+    set o [dict create rail_equivalent 0 step_scale {}]
     if {![file exists $f]} { return $o }
     foreach line [split [readfile $f] \n] {
         set line [string trim $line]
         if {$line eq "" || [string index $line 0] eq "#"} continue
-        if {[llength $line] != 2 || ![dict exists $o [lindex $line 0]] || ![string is boolean -strict [lindex $line 1]]} {
-            error "$f: bad line '$line' (expected: rail_equivalent 0|1)"
+        lassign $line k a b
+        if {$k eq "rail_equivalent" && [llength $line] == 2 && [string is boolean -strict $a]} {
+            dict set o $k $a
+        } elseif {$k eq "step_scale" && [llength $line] == 3 && [dict exists $corners $a]
+                  && [string is double -strict $b] && $b >= 1.0} {
+            dict set o step_scale $a $b
+        } else {
+            error "$f: bad line '$line' (expected: rail_equivalent 0|1, or step_scale <corner> <factor >= 1>)"
         }
-        dict set o {*}$line
     }
     return $o
 }

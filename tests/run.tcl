@@ -21,6 +21,27 @@ foreach c $cells {
     if {![file isdirectory cells/$c]} { puts stderr "run: cells/$c: unknown cell"; exit 2 }
 }
 set py /usr/bin/python3
+# Longest jobs first, so that no long job starts last on few cores: the
+# simulation jobs of a cell cost in proportion to its devices (the count in
+# its hand schematic), so the cells go in that order, largest first, with
+# their simulation jobs ahead of everything else; the OpenROAD block test,
+# the abutment DRC and the damage tests come next.
+proc devices {c} {
+    set n 0
+    set fh [open cells/$c/$c.spice]
+    foreach line [split [read $fh] \n] { if {[regexp -nocase {^[xm]} $line]} { incr n } }
+    close $fh
+    return $n
+}
+set bysize [lsort -integer -decreasing -index 0 [lmap c $cells {list [devices $c] $c}]]
+set heavy {}
+foreach dc $bysize {
+    set c [lindex $dc 1]
+    if {[regexp {__(fill|tap|decap)_} $c]} continue
+    foreach corner {tt ss} { lappend heavy [list tclsh tests/checks/static.tcl $c $corner] }
+    foreach corner {tt ss} { lappend heavy [list tclsh tests/checks/sim.tcl $c $corner] }
+    lappend heavy [list tclsh tests/checks/liberty.tcl resim $c]
+}
 set cmds {}
 foreach c $cells {
     lappend cmds [list tclsh tests/checks/drc.tcl $c]
@@ -31,10 +52,10 @@ foreach c $cells {
     # sign-off corners of the issue: tt and ss. The cold corners where the
     # keeper fight is hardest are measured by scripts/cold.tcl into
     # reports/cold.md (known failures there are open work, see that report).
-    foreach corner {tt ss} { lappend cmds [list tclsh tests/checks/sim.tcl $c $corner] }
-    # hold-state supply current (no DC path in any stable state)
-    if {![regexp {__(fill|tap|decap)_} $c]} {
-        foreach corner {tt ss} { lappend cmds [list tclsh tests/checks/static.tcl $c $corner] }
+    # (logic cells: in $heavy above, with the hold-state supply current
+    # check static: no DC path in any stable state)
+    if {[regexp {__(fill|tap|decap)_} $c]} {
+        foreach corner {tt ss} { lappend cmds [list tclsh tests/checks/sim.tcl $c $corner] }
     }
 }
 lappend cmds [list tclsh tests/checks/drc.tcl --abut {*}$cells]
@@ -45,15 +66,25 @@ lappend cmds [list tclsh tests/checks/block.tcl]
 lappend cmds [list tclsh tests/damage.tcl]
 # Liberty (lib/spmuller__<corner>.lib, regenerated into build/lib by make)
 foreach w {committed cells sta yosys} { lappend cmds [list tclsh tests/checks/liberty.tcl $w] }
-foreach c $cells {
-    if {[regexp {__(fill|tap|decap)_} $c]} continue
-    lappend cmds [list tclsh tests/checks/liberty.tcl resim $c]
-}
 lappend cmds [list tclsh tests/damage_liberty.tcl]
 lappend cmds [list tclsh tests/damage_static.tcl]
 if {"spmuller__ac2_1" in $cells} { lappend cmds [list tclsh tests/damage_ac2.tcl] }
+if {"spmuller__drcd4_1" in $cells} {
+    foreach c {static sim} { lappend cmds [list tclsh tests/damage_drcd4.tcl $c] }
+}
 if {"spmuller__mutex_1" in $cells} { lappend cmds [list tclsh tests/checks/mutex.tcl] }
 if {"spmuller__lctrl_1" in $cells} { lappend cmds [list tclsh tests/checks/lctrl_ring.tcl] }
+
+# the block test and the abutment DRC, then the damage tests, then the rest
+set first {}
+set damage {}
+set rest {}
+foreach c $cmds {
+    if {[lindex $c 1] in {tests/checks/block.tcl} || [lindex $c 2] eq "--abut"} { lappend first $c
+    } elseif {[string match tests/damage* [lindex $c 1]]} { lappend damage $c
+    } else { lappend rest $c }
+}
+set cmds [concat $heavy $first $damage $rest]
 
 set pass 0
 set fail 0

@@ -184,6 +184,18 @@ resim {
     # sets its cost (drcd4_1: 8 cycles of 8 steps, 25 ns steps took 525 s)
     set T [dict get {tt_025C_1v80 12e-9 ss_100C_1v60 21e-9 ff_n40C_1v95 10.5e-9} $co]
     set r [expr {$slew * 1e-9 / 0.6}]
+    # the steps that only lead from one condition to the next switch their
+    # input in 10 ps and last T / 3: only a measured step needs the table's
+    # slew and the long settling (drcd4_1: 64 steps, 8 measured; 278 s ->
+    # see reports/ci_time.md).  Start time of each step:
+    set rs 10e-12
+    set tstep {}
+    set tt 1e-9
+    foreach ei $walk {
+        lappend tstep $tt
+        set tt [expr {$tt + ($ei in $targets ? $T : $T / 3.0)}]
+    }
+    set tend $tt
     set dir $rdir
     file delete -force $dir
     char::prepare $dir
@@ -205,9 +217,10 @@ resim {
         foreach ei $walk {
             set e [lindex $evs $ei]
             if {[dict get $e ip] == $ip} {
-                set t [expr {1e-9 + $s * $T}]
+                set t [lindex $tstep $s]
                 set nv [string index [dict get $e v2] $ip]
-                lappend pts [format %.9g $t] [expr {$val * $vdd}] [format %.9g [expr {$t + $r}]] [expr {$nv * $vdd}]
+                set re [expr {$ei in $targets ? $r : $rs}]
+                lappend pts [format %.9g $t] [expr {$val * $vdd}] [format %.9g [expr {$t + $re}]] [expr {$nv * $vdd}]
                 set val $nv
             }
             incr s
@@ -223,7 +236,7 @@ resim {
     foreach ei $walk {
         if {$ei in $targets} {
             set e [lindex $evs $ei]
-            set ts [format %.9g [expr {1e-9 + $s * $T}]]
+            set ts [format %.9g [lindex $tstep $s]]
             set IE [string toupper [dict get $e iedge]]
             set o [string tolower $out]
             append d ".meas tran dl$s TRIG v([string tolower $pin]) VAL=[expr {$vdd/2}] $IE=1 TD=$ts TARG v($o) VAL=[expr {$vdd/2}] $OE=1 TD=$ts\n"
@@ -236,7 +249,7 @@ resim {
         }
         incr s
     }
-    append d ".option method=gear\n.tran 1p [format %.9g [expr {1e-9 + [llength $walk] * $T}]] 0 2p\n.end\n"
+    append d ".option method=gear\n.tran 1p [format %.9g $tend] 0 2p\n.end\n"
     char::writefile [file join $dir resim.sp] $d
     if {[catch {char::ngspice $dir resim.sp} log]} { res 0 resim $subject $log; exit 1 }
     set v [char::values $log]

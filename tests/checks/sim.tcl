@@ -305,16 +305,22 @@ append deck [simlib::instance $cell $sports $map]
 # Static hold: per hold step, a static copy of the cell whose inputs start
 # at a vector that forces the held state, then flip one at a time (one per
 # step period) to the hold vector through vectors under which the model
-# keeps the state, and stay there until the end of the transient, after
-# staticTime.  That is long against every leakage time constant of a
-# node left floating (C ~ fF, I ~ pA gives ms at tt), so the end value is
-# the static equilibrium; a cell that holds only dynamically (e.g. keepers
-# missing) loses the state here while it passes the 10 us hold.  (A DC
-# operating point with .nodeset, or a DC sweep, does not work for this: on
-# the R+C netlist ngspice falls back to gmin stepping or jumps between the
-# two stable solutions.)
+# keeps the state, and stay there until staticTime.  That is long against
+# every leakage time constant of a node left floating (C ~ fF, I ~ pA gives
+# ms at tt), so the end value is the static equilibrium; a cell that holds
+# only dynamically (e.g. keepers missing) loses the state here while it
+# passes the 10 us hold.  (A DC operating point with .nodeset, or a DC
+# sweep, does not work for this: on the R+C netlist ngspice falls back to
+# gmin stepping or jumps between the two stable solutions.)
+# The static copies are a deck of their own (static.spice): in the main
+# deck they were solved at every time point of the walk (drcd4_1 tt: 117 s
+# for both; 20 s main + 16 s static apart, every measurement identical).
 set reach [dict get $w reach]
 set tmain $tstop
+set sdeck "* sim $cell $corner: static copies of the hold steps\n"
+append sdeck [simlib::model_lines $section $temp]
+append sdeck ".include dut.spice\n"
+append sdeck "Vdd vdd 0 DC $vdd\n"
 set k 0
 foreach s $steps {
     if {[lindex $s 2]} {
@@ -326,12 +332,11 @@ foreach s $steps {
         set smap {}
         set pwls [simlib::path_pwl $path $ins $vdd $period $edge]
         foreach p $ins {
-            append deck "Vst${k}_$p st${k}_in_$p 0 PWL([join [dict get $pwls $p] { }])\n"
+            append sdeck "Vst${k}_$p st${k}_in_$p 0 PWL([join [dict get $pwls $p] { }])\n"
             dict set smap $p st${k}_in_$p
         }
         foreach p $outs { dict set smap $p st${k}_$p }
-        append deck [string map [list Xdut Xst$k] [simlib::instance $cell $sports $smap]]
-        set tstop [expr {max($tstop, $staticTime)}]
+        append sdeck [string map [list Xdut Xst$k] [simlib::instance $cell $sports $smap]]
     }
     incr k
 }
@@ -339,7 +344,8 @@ foreach s $steps {
 # which costs minutes over the holds; input edges are breakpoints and the
 # local truncation error control keeps the 2 ns steps accurate (checked
 # against a run capped at 10 ps: samples agree within 0.1 mV).
-append deck ".tran 10p [format %.10g $tstop] 0 1m\n"
+append deck ".tran 10p [format %.10g $tmain] 0 1m\n"
+append sdeck ".tran 10p [format %.10g $staticTime] 0 1m\n"
 set k 0
 foreach s $steps t $starts {
     set tend [expr {$k+1 < [llength $starts] ? [lindex $starts $k+1] : $tmain}]
@@ -349,21 +355,27 @@ foreach s $steps t $starts {
         if {[lindex $s 2]} {
             append deck [format ".meas tran lo%d_%d MIN v(out_%s) FROM=%.10g TO=%.10g\n" $k $j $p [expr {$t+$period}] $tend]
             append deck [format ".meas tran hi%d_%d MAX v(out_%s) FROM=%.10g TO=%.10g\n" $k $j $p [expr {$t+$period}] $tend]
-            append deck [format ".meas tran st%d_%d FIND v(st%d_%s) AT=%.10g\n" $k $j $k $p $tstop]
+            append sdeck [format ".meas tran st%d_%d FIND v(st%d_%s) AT=%.10g\n" $k $j $k $p $staticTime]
         }
         incr j
     }
     incr k
 }
 append deck ".end\n"
+append sdeck ".end\n"
 set deckf [file join $dir tran.spice]
 simlib::writefile $deckf $deck
+simlib::writefile [file join $dir static.spice] $sdeck
 puts stderr "deck: $deckf"
 
-set out [simlib::ngspice $dir tran.spice]
+set out ""
 set meas [dict create]
-foreach {- n v} [regexp -all -inline -line {^\s*((?:m|lo|hi|st)\d+_\d+)\s*=\s*([-+0-9.eE]+)} $out] {
-    dict set meas $n $v
+foreach d {tran.spice static.spice} {
+    set o [simlib::ngspice $dir $d]
+    append out $o
+    foreach {- n v} [regexp -all -inline -line {^\s*((?:m|lo|hi|st)\d+_\d+)\s*=\s*([-+0-9.eE]+)} $o] {
+        dict set meas $n $v
+    }
 }
 set vhi [expr {0.9*$vdd}]; set vlo [expr {0.1*$vdd}]
 set k 0
@@ -376,7 +388,7 @@ foreach s $steps e $exp {
         foreach n [list m${k}_$j {*}[expr {[lindex $s 2] ? [list lo${k}_$j hi${k}_$j st${k}_$j] : {}}]] {
             if {![dict exists $meas $n]} {
                 set err [simlib::ngspice_error $out]
-                result 0 "no ngspice measurement $n ($kind $k)[expr {$err ne {} ? ": $err" : ""}] (see [file join $dir tran.out])"
+                result 0 "no ngspice measurement $n ($kind $k)[expr {$err ne {} ? ": $err" : ""}] (see [file join $dir tran.out] and static.out)"
             }
         }
         set checks [list [dict get $meas m${k}_$j] "at end"]

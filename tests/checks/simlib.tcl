@@ -184,6 +184,14 @@ proc simlib::hamming {a b} {
     while {$x} { incr n [expr {$x & 1}]; set x [expr {$x >> 1}] }
     return $n
 }
+# the vectors one input change away from u, in ascending order (the order a
+# scan of every vector would meet them in)
+proc simlib::flips {m u} {
+    set n [dict get $m ninputs]
+    set l {}
+    for {set b 0} {$b < $n} {incr b} { lappend l [expr {$u ^ (1 << $b)}] }
+    return [lsort -integer $l]
+}
 proc simlib::known {s} { return [regexp {^[01]+$} $s] }
 
 # Explore the model: BFS over output states.  A state is reached by a
@@ -232,7 +240,7 @@ proc simlib::explore {vfile cell ins outs workdir} {
             }
         }
     }
-    return [dict create vectors $vectors states [lsort [dict keys $prefix]] f $f init $init]
+    return [dict create vectors $vectors states [lsort [dict keys $prefix]] f $f init $init ninputs $ni]
 }
 
 # Choose a resetting vector: one that takes every known state (and the
@@ -268,9 +276,8 @@ proc simlib::bfs {m s u pred single} {
         set next {}
         foreach node $queue {
             lassign $node cs cu
-            foreach v $vectors {
+            foreach v [expr {$single ? [flips $m $cu] : $vectors}] {
                 if {$v == $cu} continue
-                if {$single && [hamming $v $cu] != 1} continue
                 set ns [dict get $f $cs,$v]
                 if {![known $ns]} continue
                 set nn [list $ns $v]
@@ -290,9 +297,8 @@ proc simlib::bfs {m s u pred single} {
 # u, or any uncovered pair at s
 proc simlib::uncov1 {s u} {
     variable cov
-    foreach k [dict keys $cov $s,*] {
-        if {[dict get $cov $k] == 0 && [hamming [lindex [split $k ,] 1] $u] == 1} { return 1 }
-    }
+    variable walkm
+    foreach v [flips $walkm $u] { if {[dict get $cov $s,$v] == 0} { return 1 } }
     return 0
 }
 proc simlib::uncovAny {s u} {
@@ -321,6 +327,7 @@ proc simlib::build_walk {m} {
     }
     set reach [lsort $reach]
     variable cov [dict create]
+    variable walkm $m
     foreach s $reach { foreach v $vectors { dict set cov $s,$v 0 } }
     set steps {}
     set cur $s0; set cu $v0
@@ -342,8 +349,8 @@ proc simlib::build_walk {m} {
         set pick {}
         if {$r ne ""} {
             foreach v [lindex $r 1] { apply $apply $v }
-            foreach v $vectors {
-                if {[hamming $v $cu] == 1 && [dict get $cov $cur,$v] == 0} { set pick $v; break }
+            foreach v [flips $m $cu] {
+                if {[dict get $cov $cur,$v] == 0} { set pick $v; break }
             }
         } else {
             set r [bfs $m $cur $cu simlib::uncovAny 1]
@@ -396,6 +403,21 @@ proc simlib::build_walk {m} {
 # input at a time through vectors under which the model stays in s, ending
 # at h.  Returns the vector list, or {} if there is none.
 proc simlib::hold_path {m reach s h} {
+    variable holdtree
+    set key [list [dict get $m f] $reach $s]
+    if {![info exists holdtree] || [lindex $holdtree 0] ne $key} {
+        set holdtree [list $key [hold_tree $m $reach $s]]
+    }
+    set prev [lindex $holdtree 1]
+    if {![dict exists $prev $h]} { return {} }
+    set u $h
+    set path [list $u]
+    while {[dict get $prev $u] ne ""} { set u [dict get $prev $u]; set path [linsert $path 0 $u] }
+    return $path
+}
+# breadth-first tree of hold_path for state s: vector -> the vector before
+# it ("" for a forcing vector), over every vector reachable that way
+proc simlib::hold_tree {m reach s} {
     set f [dict get $m f]
     set queue {}; set prev [dict create]
     foreach g [dict get $m vectors] {
@@ -406,13 +428,8 @@ proc simlib::hold_path {m reach s h} {
     while {[llength $queue]} {
         set next {}
         foreach u $queue {
-            if {$u == $h} {
-                set path [list $u]
-                while {[dict get $prev $u] ne ""} { set u [dict get $prev $u]; set path [linsert $path 0 $u] }
-                return $path
-            }
-            foreach v [dict get $m vectors] {
-                if {[hamming $u $v] != 1 || [dict exists $prev $v]} continue
+            foreach v [flips $m $u] {
+                if {[dict exists $prev $v]} continue
                 if {[dict get $f $s,$v] ne $s} continue
                 dict set prev $v $u
                 lappend next $v
@@ -420,7 +437,7 @@ proc simlib::hold_path {m reach s h} {
         }
         set queue $next
     }
-    return {}
+    return $prev
 }
 
 # ---------------------------------------------------------------- ngspice

@@ -12,8 +12,8 @@
 # own copy of the R+C extracted netlist build/<cell>/<cell>.rc.spice, with its
 # own VPWR and VPB sources, driven by simlib::hold_path (a vector that forces
 # s, then one input change per 10 ns through vectors that keep s, ending at
-# v).  After the last edge the cell settles for 2 us; the current is the mean
-# over the following 2 us of
+# v).  After the last edge the cell settles for 1 us; the current is the mean
+# over the following 1 us (time step at most 100 ns) of
 #     I = I(VPWR) + I(VPB) + I(inputs held at VDD)
 # i.e. the current drawn from every source at VDD.  Every source is at 0 or
 # VDD, so every DC path, also one that starts at a high input (the C-elements'
@@ -57,16 +57,21 @@
 #     before .ends: FAIL at tt (18 uA in all 6 hold states) and ss (16 uA);
 #   * unknown cell or corner, missing netlist: exit 2, one line naming it.
 # Settling: 2 us against 200 us on the fixed c2_1: every hold current
-# within 6 pA.  Runtime: 3-8 s per cell and corner on an idle core;
-# drcd4_1 (430 hold pairs, 7 decks) 293 s at tt, 356 s at ss.
+# within 6 pA.  1 us + 1 us with 100 ns steps against 2 us + 2 us with 20 ns
+# steps (drcd4_1 tt, all 430 hold pairs): every current within 60 pA (max
+# 1.53 -> 1.54 nA), 254 s -> 167 s; the limits are 100 nA / 1 uA.
+# Runtime: 3-8 s per cell and corner on an idle core; drcd4_1 (430 hold
+# pairs, 7 decks of 64, each deck about 6 s of model loading and 7 s of
+# netlist expansion) 167 s at tt.
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here simlib.tcl]
 
-set settle   2e-6     ;# after the last input edge
-set window   2e-6     ;# averaging window after settling
+set settle   1e-6     ;# after the last input edge (see "Settling" above)
+set window   1e-6     ;# averaging window after settling
 set stepT    10e-9    ;# per input change on the hold path
 set edge     100e-12
+set tmax     100e-9   ;# largest time step (see "Settling" above)
 set limit    ""       ;# default from the corner's temperature, see header
 
 proc usage {} {
@@ -205,44 +210,52 @@ proc instance {k} {
     return "X$k [join $nodes] $cell\n"
 }
 guarded {simlib::prepare_dir $dir $netlist}
-set maxlen 0
-foreach pr $pairs { set maxlen [expr {max($maxlen, [llength [lindex $pr 2]])}] }
-set tlast [expr {$maxlen*$stepT}]
-set tfrom [expr {$tlast + $settle}]
-set tstop [expr {$tfrom + $window}]
+# Pairs in order of the length of their input path, so that a chunk of
+# short paths does not ride through the long walks of others: each deck
+# ends settle + window after its own last edge.
+set pairs [lsort -integer -index 3 [lmap pr $pairs {linsert $pr end [llength [lindex $pr 2]]}]]
 # One deck per chunk of at most $chunk pairs, solved with KLU: the 430
 # pairs of drcd4_1 in one deck with ngspice's default sparse solver took
 # 30 min at tt; a chunk of 24 took 31 s with it and 7 s with KLU (every
-# current within 1e-4 of the default solver's).
+# current within 1e-4 of the default solver's).  Only the measured
+# vectors are saved.
 set chunk [expr {[info exists env(STATIC_CHUNK)] ? $env(STATIC_CHUNK) : 64}]
 set mv [dict create]
 set out ""
 for {set c0 0} {$c0 < [llength $pairs]} {incr c0 $chunk} {
     set cpairs [lrange $pairs $c0 [expr {$c0+$chunk-1}]]
+    set tlast [expr {[lindex $cpairs end 3]*$stepT}]
+    set tfrom [expr {$tlast + $settle}]
+    set tstop [expr {$tfrom + $window}]
     set deck "* static $cell $corner: pairs $c0..[expr {$c0+[llength $cpairs]-1}] of [llength $pairs] hold pairs\n"
     append deck [simlib::model_lines $section $temp]
     append deck ".include dut.spice\n"
     set meas ""
+    set saves {}
     set k $c0
     foreach pr $cpairs {
         lassign $pr s v path
         append deck "Vp$k vp$k 0 DC $vdd\nVb$k vb$k 0 DC $vdd\n"
         append meas [format ".meas tran ip%d AVG i(vp%d) FROM=%.10g TO=%.10g\n" $k $k $tfrom $tstop]
         append meas [format ".meas tran ib%d AVG i(vb%d) FROM=%.10g TO=%.10g\n" $k $k $tfrom $tstop]
+        lappend saves i(vp$k) i(vb$k)
         set pwls [simlib::path_pwl $path $ins $vdd $stepT $edge]
         foreach p $ins {
             append deck "Vi${k}_$p i${k}_$p 0 PWL([join [dict get $pwls $p] { }])\n"
             append meas [format ".meas tran ii%d_%s AVG i(vi%d_%s) FROM=%.10g TO=%.10g\n" $k $p $k $p $tfrom $tstop]
+            lappend saves i(vi${k}_$p)
         }
         foreach p $outs {
             append deck "Cl${k}_$p o${k}_$p 0 5f\n"
             append meas [format ".meas tran vo%d_%s FIND v(o%d_%s) AT=%.10g\n" $k $p $k $p $tstop]
+            lappend saves v(o${k}_$p)
         }
         append deck [instance $k]
         incr k
     }
     append deck ".option klu\n"
-    append deck [format ".tran 10p %.10g 0 20n\n" $tstop]
+    foreach sv $saves { append deck ".save $sv\n" }
+    append deck [format ".tran 10p %.10g 0 %g\n" $tstop $tmax]
     append deck $meas
     append deck ".end\n"
     set dname [expr {[llength $pairs] > $chunk ? "static_$c0.spice" : "static.spice"}]
