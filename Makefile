@@ -5,6 +5,8 @@
 #   make liberty    refresh the committed lib/spmuller__<corner>.lib from build/lib/
 #   make report     regenerate reports/cells.md from the last check and
 #                   reports/vs_kit.md from build/lib
+#   make bench      wall time of the build and of the check in a clean clone
+#                   on BENCH_CORES cores (default 2) -> reports/ci_time.md
 # Parallel across cells: make -j$(nproc)
 
 SHELL   := /bin/bash
@@ -74,6 +76,10 @@ check: all
 report:
 	@tclsh scripts/report.tcl
 	@tclsh scripts/vs_kit.tcl --libdir $(BUILD)/lib
+
+BENCH_CORES ?= 2
+bench:
+	@tclsh scripts/bench.tcl -n $(BENCH_CORES) --report
 
 clean:
 	rm -rf $(BUILD)
