@@ -3,8 +3,9 @@
 #   make check      the full sign-off check (tests/run.tcl), ends "N passed, N failed"
 #   make lef        refresh the committed lib/spmuller.lef from build/
 #   make liberty    refresh the committed lib/spmuller__<corner>.lib from build/lib/
-#   make report     regenerate reports/cells.md from the last check and
-#                   reports/vs_kit.md from build/lib
+#   make report     regenerate reports/cells.md from the last check,
+#                   reports/vs_kit.md from build/lib and reports/equiv.md
+#                   (declared reductions against the full condition sets)
 #   make bench      wall time of the build and of the check in a clean clone
 #                   on BENCH_CORES cores (default 2) -> reports/ci_time.md
 # Parallel across cells: make -j$(nproc)
@@ -76,6 +77,7 @@ check: all
 report:
 	@tclsh scripts/report.tcl
 	@tclsh scripts/vs_kit.tcl --libdir $(BUILD)/lib
+	@tclsh scripts/equiv.tcl
 
 BENCH_CORES ?= 2
 bench:

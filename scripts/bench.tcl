@@ -1,9 +1,10 @@
 # scripts/bench.tcl -- wall time of the build and of the check on N cores.
 #
-#   tclsh scripts/bench.tcl [-n N] [--report]
+#   tclsh scripts/bench.tcl [-n N] [--cores LIST] [--report]
 #
 # A benchmark, not a test: clones the committed HEAD into a fresh folder
-# under /tmp, and there, pinned to cores 0..N-1 (taskset) with an empty
+# under /tmp, and there, pinned to cores 0..N-1 (taskset; --cores gives
+# another list of N cores, e.g. 2,3, on a machine busy elsewhere) with an empty
 # HOME, runs the README's two commands one after the other:
 #     make -j N            (every view, the characterisation, the Liberty)
 #     make -j N check      (the whole check)
@@ -16,11 +17,13 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
 set n 2
 set report 0
+set cores ""
 for {set i 0} {$i < [llength $argv]} {incr i} {
     switch -- [lindex $argv $i] {
         -n       { set n [lindex $argv [incr i]] }
         --report { set report 1 }
-        default  { puts stderr "usage: tclsh scripts/bench.tcl \[-n N\] \[--report\]"; exit 2 }
+        --cores  { set cores [lindex $argv [incr i]] }
+        default  { puts stderr "usage: tclsh scripts/bench.tcl \[-n N\] \[--cores LIST\] \[--report\]"; exit 2 }
     }
 }
 if {![string is integer -strict $n] || $n < 1 || $n > [exec nproc]} {
@@ -33,8 +36,12 @@ set head [string trim [exec git -C $root rev-parse --short HEAD]]
 set dir [exec mktemp -d /tmp/spmuller-bench.XXXXXX]
 exec git clone -q $root $dir/repo
 set home [exec mktemp -d]
-set cores [join [lmap c [lrange {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} 0 [expr {$n - 1}]] {set c}] ,]
-if {$n > 16} { set cores 0-[expr {$n - 1}] }
+if {$cores eq ""} {
+    set l {}
+    for {set c 0} {$c < $n} {incr c} { lappend l $c }
+    set cores [join $l ,]
+}
+if {[llength [split $cores ,]] != $n} { puts stderr "bench: --cores $cores: not $n cores"; exit 2 }
 
 # run one make goal in the clone; returns {seconds output}
 proc step {goal log} {

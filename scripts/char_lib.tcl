@@ -324,6 +324,8 @@ proc char::options {cell} {
             error "$f: bad line '$line' (expected: rail_equivalent 0|1, or step_scale <corner> <factor >= 1>)"
         }
     }
+    # CHAR_FULL=1: every condition, for the equivalence report (scripts/equiv.tcl)
+    if {[info exists ::env(CHAR_FULL)] && $::env(CHAR_FULL)} { dict set o rail_equivalent 0 }
     return $o
 }
 proc char::reduce {m evs targets} {

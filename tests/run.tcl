@@ -2,7 +2,8 @@
 #   tclsh tests/run.tcl [-j N] [cell ...]
 # Each check is a command that prints "PASS <check> <subject> ..." or
 # "FAIL <check> <subject>: ..." lines. A command that exits non-zero without
-# printing a FAIL line counts as one failure. Ends with "N passed, N failed"
+# printing a FAIL line counts as one failure. Prints reports/unmet.md (the
+# goals not yet met), then ends with "N passed, N failed"
 # and exits non-zero on any failure. A summary goes to build/results.txt
 # (read by scripts/report.tcl), the wall time of every job to
 # build/times.txt (longest first).
@@ -144,5 +145,11 @@ file mkdir build
 set fh [open build/results.txt w]; puts $fh [join [lsort $results] \n]; close $fh
 # wall time of every job, longest first (where the check's time goes)
 set fh [open build/times.txt w]; puts $fh [join [lsort -decreasing -real -index 0 $::times] \n]; close $fh
+# the goals not yet met, just before the count (reports/unmet.md)
+if {[file readable reports/unmet.md]} {
+    set fh [open reports/unmet.md]; puts -nonewline [read $fh]; close $fh
+} else {
+    puts "FAIL unmet reports/unmet.md: missing"; incr fail
+}
 puts "$pass passed, $fail failed"
 exit [expr {$fail ? 1 : 0}]

@@ -23,7 +23,9 @@ Every cell is a folder `cells/<cell>/`:
 `.ci/run` runs exactly the second command (which also builds what is missing).
 Other targets: `make mag` redraws every `.mag` from its drawing script,
 `make lef` refreshes the committed `lib/spmuller.lef`, `make report`
-rewrites `reports/cells.md` from the last check, `make tools` confirms the tools.
+rewrites `reports/cells.md` from the last check (and `reports/vs_kit.md`,
+`reports/equiv.md`), `make bench` times the build and the check of a clean
+clone on 2 cores into `reports/ci_time.md`, `make tools` confirms the tools.
 
 ## Tools it needs (and how to confirm them)
 
@@ -83,7 +85,10 @@ validity in a gate of their own says so in `cells/<cell>/<cell>.char`
 (`rail_equivalent 1`: drcd4_1), and then one condition per class of
 conditions that differ only in which rail of a valid, non-switching bit is
 high is simulated (the `resim` check walks all of them: drcd4_1's F1->D
-rise within 0.2 %). State-holding cells are written as a `statetable` with one
+rise within 0.2 %; `reports/equiv.md` compares every table entry with a
+characterisation over all conditions). A cell whose outputs settle later
+than the corner's step says so too (`step_scale <corner> <factor>`: mutex_1
+and lctrl_1 at tt and ff). State-holding cells are written as a `statetable` with one
 internal node per output and `function` naming that node: OpenSTA 3.1 reads
 it without warnings and times through it (the `sta` check reports every
 arc), and Yosys `read_liberty -lib` reads it. The mutex's tau goes in as a
@@ -108,7 +113,9 @@ One line per check and cell, `PASS ...` or `FAIL ...: reason`:
    Cells without devices (fill, tap) are compared by ports.
 3. `sim`: ngspice on the R+C netlist at `tt` (25 C, 1.8 V) and `ss` (100 C,
    1.6 V): every (state, input) transition of the Verilog model (explored
-   with Icarus), outputs within 10 % of the rails, and a 10 us hold;
+   with Icarus), outputs within 10 % of the rails, and a 10 us hold; per
+   hold state a static copy held for 10 s (a deck of its own: in the walk's
+   deck it was solved at every time point of the walk);
    tap/fill/decap get a DC leakage bound and, for the decap, a capacitance range.
 4. `lef`: every LEF pin rectangle lies on a GDS shape of the same layer and net,
    SIZE equals the boundary, SITE is `unit`.
@@ -117,7 +124,9 @@ One line per check and cell, `PASS ...` or `FAIL ...: reason`:
 6. `damage`: damaged copies in `build/damage/` must be caught by the check
    that owns them: li1 spacing below the rule (Magic and KLayout DRC), the only
    contact of a node removed (LVS), the C-element's inner node cut (LVS and
-   simulation), a LEF pin moved off its shape (LEF check).
+   simulation), a LEF pin moved off its shape (LEF check); an nfet from D
+   to VGND gated by T0 added to drcd4_1 (`tests/damage_drcd4.tcl`: caught by
+   `sim` and by `static`).
 7. `model`: the Schmitt-trigger DC model against the paper's example
    (`model/st.tcl`, see `reports/schmitt.md`); `window`: the hysteresis window
    of each extracted C-element (inputs tied) at tt and ss above 200 mV and
@@ -125,13 +134,18 @@ One line per check and cell, `PASS ...` or `FAIL ...: reason`:
 8. `static`: every stable (state, input) hold pair of every logic cell on the
    R+C netlist at tt and ss draws less than 100 nA (1 uA at 100 C) from every
    source at VDD: no DC path in any hold state (`tests/damage_static.tcl`:
-   a 100 kohm VPWR-VGND resistor must be caught).
+   a 100 kohm VPWR-VGND resistor must be caught). Each pair is walked into
+   and held 1 us + 1 us (mean over the second); pairs go into decks of 64 in
+   order of their input path length.
 9. `liberty`: the committed Liberty files equal the regenerated ones
    (`committed`); area = LEF, pins = Verilog, every arc of the model present
    with its timing sense (`cells`); OpenSTA reads the three files without a
    warning and reports every arc with the table's delay (`sta`); Yosys reads
    them (`yosys`); per logic cell one arc at one table point (picked from the
-   cell name) re-simulated from scratch within 10 % (`resim`);
+   cell name) re-simulated from scratch within 10 % (`resim`: every
+   condition of the arc, 2 ps time steps; the steps that only lead from one
+   condition to the next switch in 10 ps and last a third of a measured
+   step);
    `tests/damage_liberty.tcl`: one cell's delays halved must be caught by
    `committed` and by `resim`.
    `committed` also finds every cell's whole LEF macro in the merged LEF.
@@ -152,28 +166,18 @@ missing tool, an unknown cell, a `.mag` that does not load).
 
 ## Measured
 
-- Build on 2 cores (views + 45 characterisation jobs + merges), clean clone
-  of ad4daee, machine otherwise idle: `time taskset -c 0,1 bash .ci/run`,
-  build part read from the timestamps of `.ci/run` and `build/lib/*.lib`:
-  22 min 50 s (2026-12-16 12:43-13:06). The issue's 15 min on 2 cores is
-  NOT met. drcd4_1 is 28.5 CPU-min of it (tt 485 s, ss 717 s, ff 507 s:
-  `grep 'char:' ` in the log); drcd2_1 went from ~3 x 270 s to 83-105 s per
-  corner (legal dual-rail codes only: walk 53 -> 30 steps).
-- Full check on 2 cores, same run: 219 passed, 0 failed, 71 min 2 s wall
-  (`/usr/bin/time`: 8305 s user, 197 % CPU); the mission's 60 min is NOT
-  met there. Its check part (48 min) was slowed by a defect found in it:
-  the sim / static / window checks ran ngspice with two busy-waiting OpenMP
-  threads each, and with both cores busy a 4 s c2_1 simulation took 115 s
-  (`build/times.txt` of the run: sim c2_1 tt 124.5 s). Fixed in 0ffec54
-  (one thread, as the characteriser already had); 2-core timing after the
-  fix not measured this session.
-- Full check, clean clone of 0ffec54 (after the fix), 8 cores, machine
-  otherwise idle: `bash .ci/run`: 219 passed, 0 failed, 20 min 34 s
-  (2026-12-16 14:30-14:51). Sum of the check's job wall times 43.0 min
-  (before the fix, on 2 cores: 94.9 min); sim c2_1 tt 15.2 s (before: 124.5 s).
-- Per job wall times of the last check: `build/times.txt` (longest first).
-  drcd4_1 on 2 cores (before the fix): sim tt / ss 530 / 506 s, static tt /
-  ss 299 / 318 s (430 hold pairs in decks of 64, KLU), resim 337 s.
+- Time of the build and of the check: `reports/ci_time.md` (the last 2-core
+  measurement, its date and command), made by `make bench`
+  (`tclsh scripts/bench.tcl -n 2 --report`: a clean clone, taskset to 2
+  cores, empty HOME; the ten slowest jobs of each part). Per job wall times
+  of any check run: `build/times.txt` (longest first). The check's jobs run
+  longest first (cells by device count, their simulation jobs ahead), and so
+  do the characterisation jobs under `make -j`.
+- Goals not yet met, each with its measured value and command:
+  `reports/unmet.md`, printed by the check just before its count.
+- Declared reductions (a cell's `.char`: `rail_equivalent`) against the full
+  condition sets: `reports/equiv.md` (`tclsh scripts/equiv.tcl`, part of
+  `make report`): every table entry of drcd4_1 within 0.5 %.
 - Block test alone: `time taskset -c 5-7 tclsh tests/checks/block.tcl --cores 3`:
   routed in 74 s (c2_1 + drcd4_1 only) and 296 s (the committed mix, machine
   loaded); details in `designs/stage8/README.md`.

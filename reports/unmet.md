@@ -1,0 +1,17 @@
+# Goals not yet met
+
+One row per stated goal the project does not meet today, with the value as
+measured and the command that measures it. `tests/run.tcl` prints this file
+at the end of every check. No release is tagged while it holds a row.
+
+| goal | measured | command | date |
+|---|---|---|---|
+| whole check (build + check), clean clone, 2 cores: at most 40 min (issue 12) | see reports/ci_time.md | `make bench` | 2026-12-16 |
+| characterisation of every cell, 3 corners, 2 cores: at most 10 min (issue 12) | see reports/ci_time.md (build part) | `make bench` | 2026-12-16 |
+| no job longer than 3 min on one core (issue 12) | char spmuller__drcd4_1: tt 436 s, ff 442 s, ss ~750 s (one ngspice process each, 6 cores busy) | `tclsh scripts/char.tcl spmuller__drcd4_1 ss` | 2026-12-16 |
+| C-element area at most 0.9 x the hd construction (tt) | c2_1 1.92, c2_2 1.42, lctrl_1 1.74, drcd2_1 1.28, c2r_1 1.18, c3_1 1.18, ac2_1 1.17 | `tclsh scripts/vs_kit.tcl` (reports/vs_kit.md) | 2026-12-16 |
+| C-element area at most 0.9 x the hs construction (tt) | c2_1 1.50, lctrl_1 1.36, c2_2 1.00, drcd2_1 1.00, ac2_1 0.92, c2r_1 0.92 (met: c3_1 0.86) | `tclsh scripts/vs_kit.tcl` (reports/vs_kit.md) | 2026-12-16 |
+| C-element slower-edge delay at most 0.7 x the hd construction (tt) | c2_1 0.85, c2_2 0.88, ac2_1 0.80, lctrl_1 1.31 (met: c2r_1 0.66, c3_1 0.69, drcd2_1 0.69) | `tclsh scripts/vs_kit.tcl` (reports/vs_kit.md) | 2026-12-16 |
+| C-element slower-edge delay at most 0.7 x the hs construction (tt) | none meets it: drcd2_1 1.22, c2r_1 1.23, c2_2 1.29, c3_1 1.38, ac2_1 1.47, c2_1 1.53, lctrl_1 2.35 | `tclsh scripts/vs_kit.tcl` (reports/vs_kit.md) | 2026-12-16 |
+| every C-element holds by a Schmitt-trigger feedback pair | drcd4_1 holds by a conditional keeper (no feedback pair; `window` has nothing to measure) | `tclsh tests/checks/window.tcl spmuller__drcd4_1` | 2026-12-16 |
+| ORFS synthesis reads the Liberty | Yosys `read_liberty -wb` stops: `Can't resolve wire name IQ` (statetable cells) | `yosys -p "read_liberty -wb -ignore_miss_func lib/spmuller__tt_025C_1v80.lib"` | 2026-12-16 |
