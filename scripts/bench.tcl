@@ -64,7 +64,7 @@ foreach line [split [readf $dir/build.log] \n] {
 set chars [lrange [lsort -real -decreasing -index 0 $chars] 0 9]
 set jobs {}
 if {[file exists $dir/repo/build/times.txt]} {
-    set jobs [lrange [split [string trim [readf $dir/repo/build/times.txt]] \n] 0 9]
+    set jobs [lrange [split [string trimright [readf $dir/repo/build/times.txt]] \n] 0 9]
 }
 set date [clock format [clock seconds] -format "%Y-%m-%d %H:%M UTC" -gmt 1]
 set t "# Build and check time on $n cores\n\n"

@@ -255,13 +255,14 @@ proc char_cell {cell corner {tscale 1.0}} {
     # operating point with .nodeset on the outputs was tried first: for the
     # mutex with both requests high it converged to the metastable point.)
     set stable [dict get $m stable]
+    lassign [char::leak_plan $m] lsims lplan
     set dl "* leakage $cell $corner (scripts/char.tcl)\n[char::models $cd]"
     append dl ".include [file normalize $rc]\n"
     set l 0
     set lmeas ""
     set lsave ""
     set lend 10e-6
-    foreach sv $stable {
+    foreach sv $lsims {
         lassign $sv st v
         set path [char::path $evs $start $sv]
         set map {}
@@ -343,12 +344,11 @@ proc char_cell {cell corner {tscale 1.0}} {
         incr s
     }
     # ---- leakage (W per stable pair)
-    set leaks {}
-    set leakW [dict create]
+    set lcur {}
     set l 0
-    foreach sv $stable {
+    foreach sv $lsims {
         lassign $sv st v
-        set cur [need $val lc$l]
+        lappend lcur [need $val lc$l]
         set oi 0
         foreach o $outs {
             set want [expr {[string index $st $oi] * $vdd}]
@@ -357,9 +357,16 @@ proc char_cell {cell corner {tscale 1.0}} {
             }
             incr oi
         }
+        incr l
+    }
+    set leaks {}
+    set leakW [dict create]
+    foreach sv $stable {
+        lassign $sv st v
+        set cur 0.0
+        foreach tm [dict get $lplan $sv] { set cur [expr {$cur + [lindex $tm 0] * [lindex $lcur [lindex $tm 1]]}] }
         lappend leaks [list [char::cond [concat $ins $outs] "$v$st"] [expr {-$cur * $vdd * 1e9}]]
         dict set leakW $sv [expr {-$cur * $vdd}]
-        incr l
     }
     # internal energy of step s at copy k (pJ): supply energy less the static
     # (leakage) power of the old state up to the input's 50 % point and of

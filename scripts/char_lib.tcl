@@ -352,6 +352,74 @@ proc char::reduce {m evs targets} {
     return $keep
 }
 
+# Leakage plan: which stable pairs are simulated (sims, in order) and, per
+# stable pair, its leakage as a sum of {coefficient sim-index} terms.
+# Every pair is simulated unless the cell is rail_equivalent: there the
+# leakage of a pair is that of its class representative (the first pair
+# with the same state and the same valid / empty bits) plus, for every valid
+# bit whose high rail differs from the representative's, the change delta_k
+# of that bit's own gate between its two rails (F high less T high),
+# measured once per bit and output state on a representative and its copy
+# with that bit's rails swapped.  drcd4_1: 145 pairs -> 30 representatives
+# + 8; the full set is what scripts/equiv.tcl compares it with.
+proc char::leak_plan {m} {
+    set stable [dict get $m stable]
+    set plan [dict create]
+    if {![dict get $m rail_equivalent] || ![llength [dict get $m pairs]]} {
+        set i 0
+        foreach sv $stable { dict set plan $sv [list [list 1 $i]]; incr i }
+        return [list $stable $plan]
+    }
+    set pairs [dict get $m pairs]
+    set sims {}
+    set rep [dict create]
+    foreach sv $stable {
+        set key [list [lindex $sv 0] {*}[lmap pr $pairs {expr {[string index [lindex $sv 1] [lindex $pr 0]] | [string index [lindex $sv 1] [lindex $pr 1]]}}]]
+        if {![dict exists $rep $key]} { dict set rep $key [llength $sims]; lappend sims $sv }
+        dict set keyof $sv $key
+    }
+    # per output state and bit k: sim indices of the pair with F_k high and
+    # of the one with T_k high (the rails' difference measured in each state)
+    set delta [dict create]
+    foreach st [dict get $m states] {
+        set k 0
+        foreach pr $pairs {
+            lassign $pr a b
+            set r ""
+            foreach sv $sims {
+                if {[lindex $sv 0] eq $st && ([string index [lindex $sv 1] $a] | [string index [lindex $sv 1] $b])} { set r $sv; break }
+            }
+            if {$r ne ""} {
+                set v [lindex $r 1]
+                set w [string replace [string replace $v $a $a [string index $v $b]] $b $b [string index $v $a]]
+                set partner [list $st $w]
+                if {$partner ni $stable} { error "leak_plan: [join $partner /] is not a stable pair" }
+                set ir [lsearch -exact $sims $r]
+                set ip [llength $sims]; lappend sims $partner
+                dict set delta $st $k [expr {[string index $v $b] ? [list $ir $ip] : [list $ip $ir]}]
+            }
+            incr k
+        }
+    }
+    foreach sv $stable {
+        set ir [dict get $rep [dict get $keyof $sv]]
+        set terms [list [list 1 $ir]]
+        set v [lindex $sv 1]; set rv [lindex [lindex $sims $ir] 1]
+        set k 0
+        foreach pr $pairs {
+            lassign $pr a b
+            set c [expr {[string index $v $b] - [string index $rv $b]}]
+            if {$c != 0 && ([string index $v $a] | [string index $v $b])} {
+                lassign [dict get $delta [lindex $sv 0] $k] iF iT
+                lappend terms [list $c $iF] [list [expr {-$c}] $iT]
+            }
+            incr k
+        }
+        dict set plan $sv $terms
+    }
+    return [list $sims $plan]
+}
+
 # settle: apply vector v in state st until stable
 proc char::settle {m st v} {
     set trans [dict get $m trans]

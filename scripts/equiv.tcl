@@ -1,6 +1,6 @@
 # scripts/equiv.tcl -- the reduced condition sets against the full ones.
 #
-#   tclsh scripts/equiv.tcl [-j N] [corner ...]
+#   tclsh scripts/equiv.tcl [-j N] [--compare] [corner ...]
 #
 # Run by `make report` (outside CI, after `make`).  A cell that declares a
 # reduction in cells/<cell>/<cell>.char (today: rail_equivalent, one
@@ -8,7 +8,9 @@
 # more with every condition (CHAR_FULL=1, into build/char/<corner>/<cell>_full.lib,
 # N jobs at once, default 3) and every table entry of the reduced Liberty
 # (build/char/<corner>/<cell>.lib, made by `make`) is compared with the full
-# one: the declaration holds if each differs by at most 0.5 % (of the entry,
+# one (--compare: only this, on the full files already there), the
+# leakage of every state too: the declaration holds if each differs by at
+# most 0.5 % (of the entry,
 # or of a floor of 1 ps for times, 1 fJ for energies, 0.01 fF for
 # capacitances and 0.001 nW for leakage, where the entry is smaller).
 # Writes reports/equiv.md; exits 1 if an entry is off.
@@ -17,9 +19,12 @@ set ::char_no_main 1
 source [file join $root scripts char_lib.tcl]
 set jobs 3
 set corners {}
+set compareOnly 0
 for {set i 0} {$i < [llength $argv]} {incr i} {
     set a [lindex $argv $i]
-    if {$a eq "-j"} { set jobs [lindex $argv [incr i]] } else { lappend corners [char::cornername $a] }
+    if {$a eq "-j"} { set jobs [lindex $argv [incr i]]
+    } elseif {$a eq "--compare"} { set compareOnly 1
+    } else { lappend corners [char::cornername $a] }
 }
 if {![llength $corners]} { set corners [dict keys $char::corners] }
 set limit 0.005
@@ -32,7 +37,7 @@ foreach c [char::cells] {
 }
 # the full characterisations, N at a time
 set queue {}
-foreach c $cells { foreach k $corners { lappend queue [list $c $k] } }
+if {!$compareOnly} { foreach c $cells { foreach k $corners { lappend queue [list $c $k] } } }
 set running 0
 proc done {fh} {
     if {[gets $fh line] >= 0} { puts $line; return }
@@ -81,6 +86,15 @@ foreach c $cells {
         set full [dict get [wrap $ff] $c]
         set worst [dict create]
         note leakage [dict get $red attrs cell_leakage_power] [dict get $full attrs cell_leakage_power] cell_leakage_power
+        # the leakage of every state (when -> value)
+        foreach f {fr ff} {
+            set lk($f) [dict create]
+            foreach {- v w} [regexp -all -inline {leakage_power \(\) \{\s*value : ([-0-9.eE+]+);\s*when : "([^"]*)";} [char::readfile [set $f]]] {
+                dict set lk($f) $w $v
+            }
+        }
+        if {[dict size $lk(fr)] != [dict size $lk(ff)]} { puts stderr "equiv: $c $k: [dict size $lk(fr)] leakage states reduced, [dict size $lk(ff)] full"; exit 1 }
+        dict for {w v} $lk(ff) { note leakage [dict get $lk(fr) $w] $v "leakage when $w" }
         dict for {pin p} [dict get $full pins] {
             set rp [dict get $red pins $pin]
             if {[dict exists $p attrs capacitance]} {
