@@ -305,11 +305,13 @@ proc char::legal {m v} {
 #   step_scale <corner> <x>      the walk's step at <corner> is x times the
 #                                corner's (a cell whose outputs settle later
 #                                than the step, e.g. a large internal filter)
+#   static_parts <n>             the static-current check of the cell runs as
+#                                n jobs (tests/run.tcl; many hold pairs)
 proc char::options {cell} {
     variable root
     variable corners
     set f [file join $root cells $cell $cell.char]
-    set o [dict create rail_equivalent 0 step_scale {}]
+    set o [dict create rail_equivalent 0 step_scale {} static_parts 1]
     if {![file exists $f]} { return $o }
     foreach line [split [readfile $f] \n] {
         set line [string trim $line]
@@ -320,8 +322,10 @@ proc char::options {cell} {
         } elseif {$k eq "step_scale" && [llength $line] == 3 && [dict exists $corners $a]
                   && [string is double -strict $b] && $b >= 1.0} {
             dict set o step_scale $a $b
+        } elseif {$k eq "static_parts" && [llength $line] == 2 && [string is integer -strict $a] && $a >= 1} {
+            dict set o static_parts $a
         } else {
-            error "$f: bad line '$line' (expected: rail_equivalent 0|1, or step_scale <corner> <factor >= 1>)"
+            error "$f: bad line '$line' (expected: rail_equivalent 0|1, step_scale <corner> <factor >= 1> or static_parts <n >= 1>)"
         }
     }
     # CHAR_FULL=1: every condition, for the equivalence report (scripts/equiv.tcl)

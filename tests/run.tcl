@@ -35,11 +35,19 @@ proc devices {c} {
     return $n
 }
 set bysize [lsort -integer -decreasing -index 0 [lmap c $cells {list [devices $c] $c}]]
+# a cell with many hold pairs declares how many jobs its static check is
+# split into (cells/<cell>/<cell>.char: static_parts)
+set ::char_no_main 1
+source scripts/char_lib.tcl
 set heavy {}
 foreach dc $bysize {
     set c [lindex $dc 1]
     if {[regexp {__(fill|tap|decap)_} $c]} continue
-    foreach corner {tt ss} { lappend heavy [list tclsh tests/checks/static.tcl $c $corner] }
+    if {[catch {dict get [char::options $c] static_parts} np]} { puts stderr "run: $np"; exit 2 }
+    foreach corner {tt ss} {
+        if {$np == 1} { lappend heavy [list tclsh tests/checks/static.tcl $c $corner]; continue }
+        for {set k 1} {$k <= $np} {incr k} { lappend heavy [list tclsh tests/checks/static.tcl $c $corner --part $k/$np] }
+    }
     foreach corner {tt ss} { lappend heavy [list tclsh tests/checks/sim.tcl $c $corner] }
     lappend heavy [list tclsh tests/checks/liberty.tcl resim $c]
 }

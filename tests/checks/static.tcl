@@ -1,6 +1,6 @@
 # tests/checks/static.tcl -- static (hold-state) supply current of a logic cell.
 #
-#   tclsh tests/checks/static.tcl <cell> [corner] [--netlist FILE] [--verilog FILE] [--limit AMPS]
+#   tclsh tests/checks/static.tcl <cell> [corner] [--netlist FILE] [--verilog FILE] [--limit AMPS] [--part K/N]
 #
 # Run from the repository root; corner defaults to tt (corners as in
 # tests/checks/simlib.tcl).  Needs $PDK_ROOT, ngspice, iverilog, vvp.
@@ -39,7 +39,11 @@
 # above the worst leakage (fs) and 29x below the weakest DC path.  Neither
 # limit can pass a DC path or fail on leakage.
 #
-# Output: "PASS static <cell> <corner> max I=... in state ..." (exit 0),
+# --part K/N: only decks K, K+N, K+2N, ... (of 64 pairs each, numbered from
+# 1), so that the runner can spread a cell with many hold pairs over N jobs
+# (a cell says so in cells/<cell>/<cell>.char: static_parts N); a part
+# without a deck is bad input.
+# Output: "PASS static <cell> <corner>[ part K/N] max I=... in state ..." (exit 0),
 # "FAIL static <cell> <corner>: state ... draws ..." (exit 1); bad input
 # (unknown cell or corner, missing netlist or model, no ngspice) gives one
 # line naming the file on stderr, exit 2.  Cells without signal pins
@@ -75,7 +79,7 @@ set tmax     100e-9   ;# largest time step (see "Settling" above)
 set limit    ""       ;# default from the corner's temperature, see header
 
 proc usage {} {
-    puts stderr "usage: tclsh tests/checks/static.tcl <cell> \[corner\] \[--netlist FILE\] \[--verilog FILE\] \[--limit AMPS\]"
+    puts stderr "usage: tclsh tests/checks/static.tcl <cell> \[corner\] \[--netlist FILE\] \[--verilog FILE\] \[--limit AMPS\] \[--part K/N\]"
     exit 2
 }
 proc badinput {msg} { puts stderr "static: $msg"; exit 2 }
@@ -90,8 +94,8 @@ proc guarded {body} {
     return $res
 }
 proc fail {msg} {
-    global cell corner
-    puts "FAIL static $cell $corner: $msg"; exit 1
+    global cell corner partK partN
+    puts "FAIL static $cell $corner[expr {$partN > 1 ? " part $partK/$partN" : ""}]: $msg"; exit 1
 }
 proc fmtA {a} {
     set x [expr {abs($a)}]
@@ -109,12 +113,16 @@ if {[llength $args] && ![string match -* [lindex $args 0]]} {
     set corner [lindex $args 0]; set args [lrange $args 1 end]
 }
 set netlist ""; set vfile ""
+set partK 1; set partN 1
 foreach {opt val} $args {
     if {$val eq ""} usage
     switch -- $opt {
         --netlist { set netlist $val }
         --verilog { set vfile $val }
         --limit   { if {![string is double -strict $val] || $val <= 0} usage; set limit $val }
+        --part    {
+            if {![regexp {^(\d+)/(\d+)$} $val -> partK partN] || $partK < 1 || $partK > $partN} usage
+        }
         default   usage
     }
 }
@@ -138,6 +146,7 @@ set dir [file join build $cell static_$corner]
 if {$overrides} {
     append dir _[format %08x [zlib crc32 "[file normalize $netlist]|$vfile"]]
 }
+if {$partN > 1} { append dir _p${partK}of$partN }
 file mkdir $dir
 
 guarded {simlib::compile_check $vfile $cell $dir}
@@ -220,6 +229,16 @@ set pairs [lsort -integer -index 3 [lmap pr $pairs {linsert $pr end [llength [li
 # current within 1e-4 of the default solver's).  Only the measured
 # vectors are saved.
 set chunk [expr {[info exists env(STATIC_CHUNK)] ? $env(STATIC_CHUNK) : 64}]
+if {$partN > 1} {
+    # this part's decks, in order: every chunk-th slice d with d % N = K - 1
+    set ndeck [expr {([llength $pairs] + $chunk - 1) / $chunk}]
+    if {$partK > $ndeck} { badinput "part $partK/$partN: $cell has only $ndeck deck(s) of $chunk hold pairs" }
+    set mine {}
+    for {set d [expr {$partK - 1}]} {$d < $ndeck} {incr d $partN} {
+        lappend mine {*}[lrange $pairs [expr {$d * $chunk}] [expr {$d * $chunk + $chunk - 1}]]
+    }
+    set pairs $mine
+}
 set mv [dict create]
 set out ""
 for {set c0 0} {$c0 < [llength $pairs]} {incr c0 $chunk} {
@@ -305,10 +324,10 @@ foreach pr $pairs {
 }
 set secs [expr {([clock milliseconds]-$t0)/1000.0}]
 if {[llength $bad]} {
-    puts "FAIL static $cell $corner: [lindex $bad 0] > [fmtA $limit] limit[expr {[llength $bad] > 1 ? " (and [expr {[llength $bad]-1}] more of [llength $pairs] hold pairs)" : ""}]"
+    puts "FAIL static $cell $corner[expr {$partN > 1 ? " part $partK/$partN" : ""}]: [lindex $bad 0] > [fmtA $limit] limit[expr {[llength $bad] > 1 ? " (and [expr {[llength $bad]-1}] more of [llength $pairs] hold pairs)" : ""}]"
     exit 1
 }
 lassign [lindex $pairs $worstk] s v
-puts [format "PASS static %s %s max I=%s in state %s, inputs %s (%d hold pairs, limit %s, %.0f s)" \
-          $cell $corner [fmtA $worst] [statestr $s] [vecstr $v] [llength $pairs] [fmtA $limit] $secs]
+puts [format "PASS static %s %s%s max I=%s in state %s, inputs %s (%d hold pairs, limit %s, %.0f s)" \
+          $cell $corner [expr {$partN > 1 ? " part $partK/$partN" : ""}] [fmtA $worst] [statestr $s] [vecstr $v] [llength $pairs] [fmtA $limit] $secs]
 exit 0

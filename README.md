@@ -88,7 +88,11 @@ high is simulated (the `resim` check walks all of them: drcd4_1's F1->D
 rise within 0.2 %; `reports/equiv.md` compares every table entry with a
 characterisation over all conditions). A cell whose outputs settle later
 than the corner's step says so too (`step_scale <corner> <factor>`: mutex_1
-and lctrl_1 at tt and ff). State-holding cells are written as a `statetable` with one
+and lctrl_1 at tt and ff). A rail-equivalent cell's leakage is simulated
+for one state per class plus, per bit and output state, the difference
+between its two rails (drcd4_1: 38 copies for its 145 states; every state's
+value within 0.81 % of the full simulation, `reports/equiv.md`).
+State-holding cells are written as a `statetable` with one
 internal node per output and `function` naming that node: OpenSTA 3.1 reads
 it without warnings and times through it (the `sta` check reports every
 arc), and Yosys `read_liberty -lib` reads it. The mutex's tau goes in as a
@@ -136,7 +140,8 @@ One line per check and cell, `PASS ...` or `FAIL ...: reason`:
    source at VDD: no DC path in any hold state (`tests/damage_static.tcl`:
    a 100 kohm VPWR-VGND resistor must be caught). Each pair is walked into
    and held 1 us + 1 us (mean over the second); pairs go into decks of 64 in
-   order of their input path length.
+   order of their input path length; a cell with many hold pairs runs them
+   as several jobs (`static_parts 2` in drcd4_1's `.char`: 430 pairs).
 9. `liberty`: the committed Liberty files equal the regenerated ones
    (`committed`); area = LEF, pins = Verilog, every arc of the model present
    with its timing sense (`cells`); OpenSTA reads the three files without a
