@@ -86,12 +86,14 @@ validity in a gate of their own says so in `cells/<cell>/<cell>.char`
 conditions that differ only in which rail of a valid, non-switching bit is
 high is simulated (the `resim` check walks all of them: drcd4_1's F1->D
 rise within 0.2 %; `reports/equiv.md` compares every table entry with a
-characterisation over all conditions). A cell whose outputs settle later
+characterisation over all conditions: transitions up to 1.7 % off, see
+there). A cell whose outputs settle later
 than the corner's step says so too (`step_scale <corner> <factor>`: mutex_1
 and lctrl_1 at tt and ff). A rail-equivalent cell's leakage is simulated
 for one state per class plus, per bit and output state, the difference
 between its two rails (drcd4_1: 38 copies for its 145 states; every state's
-value within 0.81 % of the full simulation, `reports/equiv.md`).
+value within 0.81 % of the full simulation, `reports/equiv.md`; timing and
+power tables unchanged).
 State-holding cells are written as a `statetable` with one
 internal node per output and `function` naming that node: OpenSTA 3.1 reads
 it without warnings and times through it (the `sta` check reports every
@@ -182,7 +184,12 @@ missing tool, an unknown cell, a `.mag` that does not load).
   `reports/unmet.md`, printed by the check just before its count.
 - Declared reductions (a cell's `.char`: `rail_equivalent`) against the full
   condition sets: `reports/equiv.md` (`tclsh scripts/equiv.tcl`, part of
-  `make report`): every table entry of drcd4_1 within 0.5 %.
+  `make report`; the full drcd4_1 takes 1.5-2 CPU-hours per corner). It does
+  NOT hold within its 0.5 %: drcd4_1's delays within 0.66 %, transitions
+  within 1.7 % (the full set finds a slower rail configuration at the
+  smallest load), input-pin power up to 21 % (that table is the mean over the
+  walk's non-switching changes, a different set in each walk), leakage within
+  0.81 %; rows in `reports/unmet.md`.
 - Block test alone: `time taskset -c 5-7 tclsh tests/checks/block.tcl --cores 3`:
   routed in 74 s (c2_1 + drcd4_1 only) and 296 s (the committed mix, machine
   loaded); details in `designs/stage8/README.md`.
