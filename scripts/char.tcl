@@ -47,6 +47,10 @@
 #   * Leakage: per stable (state, inputs) pair a copy walked into the pair and
 #     held for 10 us; mean supply current over the last 1 us (see the leakage
 #     deck below); when = inputs and outputs.  cell_leakage_power = mean.
+#     A rail_equivalent cell simulates one pair per class and each bit's
+#     rail difference (char::leak_plan).
+#   * Step length: per corner (stepT below), times the cell's step_scale for
+#     that corner if its .char declares one (char::options).
 #   * Cells without signal pins (tap, fill, decap): area, pg_pins, leakage
 #     (DC, only if the netlist has devices).
 #   * State-holding cells are written with a statetable (inputs, one internal

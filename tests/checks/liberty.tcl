@@ -186,8 +186,9 @@ resim {
     set r [expr {$slew * 1e-9 / 0.6}]
     # the steps that only lead from one condition to the next switch their
     # input in 10 ps and last T / 3: only a measured step needs the table's
-    # slew and the long settling (drcd4_1: 64 steps, 8 measured; 278 s ->
-    # see reports/ci_time.md).  Start time of each step:
+    # slew and the long settling (drcd4_1: 64 steps, 8 measured; 240 s ->
+    # 100 s, the table values it finds for c2_1, mutex_1 and drcd4_1 moved
+    # by at most 0.1 %).  Start time of each step:
     set rs 10e-12
     set tstep {}
     set tt 1e-9
