@@ -68,7 +68,7 @@ if {[file exists $dir/repo/build/times.txt]} {
 }
 set date [clock format [clock seconds] -format "%Y-%m-%d %H:%M UTC" -gmt 1]
 set t "# Build and check time on $n cores\n\n"
-append t "Made by `tclsh scripts/bench.tcl -n $n --report` (a clean clone of $head,\n"
+append t "Made by `tclsh scripts/bench.tcl [join $argv]` (a clean clone of $head,\n"
 append t "taskset to cores $cores, empty HOME), $date.\n\n"
 append t "| part | command | wall time |\n|---|---|---|\n"
 append t [format "| build | `make -j%d` | %.1f min%s |\n" $n [expr {$tb / 60.0}] [expr {$rcb ? " (FAILED)" : ""}]]

@@ -174,7 +174,8 @@ missing tool, an unknown cell, a `.mag` that does not load).
 ## Measured
 
 - Time of the build and of the check: `reports/ci_time.md` (the last 2-core
-  measurement, its date and command), made by `make bench`
+  measurement, its date and command: 3dcb645, build 17.6 min + check
+  14.7 min = 32.3 min, 223 passed, 0 failed), made by `make bench`
   (`tclsh scripts/bench.tcl -n 2 --report`: a clean clone, taskset to 2
   cores, empty HOME; the ten slowest jobs of each part). Per job wall times
   of any check run: `build/times.txt` (longest first). The check's jobs run

@@ -6,8 +6,8 @@ at the end of every check. No release is tagged while it holds a row.
 
 | goal | measured | command | date |
 |---|---|---|---|
-| characterisation of every cell, 3 corners, 2 cores: at most 10 min (issue 12) | build (views, 45 characterisation jobs, merges) BUILDMIN min on 2 cores; drcd4_1 alone DRCD4CPU CPU-min of it | `make bench` (reports/ci_time.md) | 2026-12-16 |
-| no job longer than 3 min on one core (issue 12) | check jobs: longest CHECKMAX s; characterisation jobs of spmuller__drcd4_1: DRCD4JOBS s (one ngspice process each) | `make bench` (reports/ci_time.md) | 2026-12-16 |
+| characterisation of every cell, 3 corners, 2 cores: at most 10 min (issue 12) | build (views, 45 characterisation jobs, merges) 17.6 min on 2 cores (whole check 32.3 min: met); drcd4_1 alone 21.9 CPU-min of it (ss 494 s, tt 419 s, ff 401 s) | `make bench` (reports/ci_time.md) | 2026-12-16 |
+| no job longer than 3 min on one core (issue 12) | check jobs: longest 128 s (met); characterisation jobs of spmuller__drcd4_1: 401-494 s (one ngspice process each) | `make bench` (reports/ci_time.md) | 2026-12-16 |
 | C-element area at most 0.9 x the hd construction (tt) | c2_1 1.92, c2_2 1.42, lctrl_1 1.74, drcd2_1 1.28, c2r_1 1.18, c3_1 1.18, ac2_1 1.17 | `tclsh scripts/vs_kit.tcl` (reports/vs_kit.md) | 2026-12-16 |
 | C-element area at most 0.9 x the hs construction (tt) | c2_1 1.50, lctrl_1 1.36, c2_2 1.00, drcd2_1 1.00, ac2_1 0.92, c2r_1 0.92 (met: c3_1 0.86) | `tclsh scripts/vs_kit.tcl` (reports/vs_kit.md) | 2026-12-16 |
 | C-element slower-edge delay at most 0.7 x the hd construction (tt) | c2_1 0.85, c2_2 0.88, ac2_1 0.80, lctrl_1 1.31 (met: c2r_1 0.66, c3_1 0.69, drcd2_1 0.69) | `tclsh scripts/vs_kit.tcl` (reports/vs_kit.md) | 2026-12-16 |
