@@ -377,6 +377,7 @@ proc char::leak_plan {m} {
     set pairs [dict get $m pairs]
     set sims {}
     set rep [dict create]
+    set keyof [dict create]
     foreach sv $stable {
         set key [list [lindex $sv 0] {*}[lmap pr $pairs {expr {[string index [lindex $sv 1] [lindex $pr 0]] | [string index [lindex $sv 1] [lindex $pr 1]]}}]]
         if {![dict exists $rep $key]} { dict set rep $key [llength $sims]; lappend sims $sv }
