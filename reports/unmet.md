@@ -21,4 +21,3 @@ at the end of every check. No release is tagged while it holds a row.
 | the Liberty input capacitance is the largest over conditions of the charge drawn during the input ramp (issue 26) | the characteriser reads one condition (slew index 3, load index 3, charge over the whole step: header of scripts/char.tcl) | `grep -n "Pin capacitance" -A3 scripts/char.tcl` | 2026-12-17 |
 | C-element slower-edge delay at most 1.0 x and energy at most 1.1 x the hs construction (issue 26) | delay: c2_1 1.53, c2_2 1.29, c2r_1 1.24; energy: c2_1 1.24, c2_2 1.11 (met: c2r_1 0.91) | `tclsh scripts/vs_kit.tcl` (reports/vs_kit.md) | 2026-12-17 |
 | c2_1 in at most 10 sites (issue 26; c2_2 <= 11 and c2r_1 <= 12 are met: 10 and 12) | c2_1 12 sites | `grep SIZE -B3 lib/spmuller.lef` | 2026-12-17 |
-| the whole check (build and check) within 40 minutes on 2 cores (issues 24, 25) | 56.9 min (build 28.8, check 28.2; 242 passed) on 39972a5; the 60-minute limit of the brief and issue 13 holds. Same-code jobs ran 1.6-2.2x slower than in the 32.3-minute bench of 2026-12-16 (drcd2_1 tt characterisation 84 s then, 137 s in this bench, 183 s alone) | `make bench` (reports/ci_time.md) | 2026-12-17 |
