@@ -242,19 +242,19 @@ missing tool, an unknown cell, a `.mag` that does not load).
 ## Measured
 
 - Time of the build and of the check: `reports/ci_time.md` (the last 2-core
-  measurement, its date and command: 39972a5, build 28.8 min + check
-  28.2 min = 56.9 min, 242 passed, 0 failed, 2026-12-17; two helper
-  simulations ran on other cores), made by `make bench`
+  measurement, its date and command: 96694ce, build 9.5 min + check
+  13.0 min = 22.5 min, 242 passed, 0 failed, 2026-12-17 06:40; a helper
+  simulated on two other cores), made by `make bench`
   (`tclsh scripts/bench.tcl -n 2 --report`: a clean clone, taskset to 2
   cores, empty HOME; the ten slowest jobs of each part). Per job wall times
   of any check run: `build/times.txt` (longest first). The check's jobs run
   longest first (cells by device count, their simulation jobs ahead), and so
   do the characterisation jobs under `make -j`.
-- The same bench of 3dcb645 (2026-12-16) took 17.6 + 14.7 = 32.3 min; the
-  characterisation of drcd2_1 at tt, whose code did not change, took 84 s
-  in it, 137 s in the bench of 39972a5 and 183 s alone on one core of the
-  otherwise idle machine (2026-12-17 04:12): this machine's speed moves by
-  up to 2x between days, so compare benches of one day only.
+- This machine's speed moves by up to 4x between runs of the same code:
+  the bench of 39972a5 (2026-12-17 04:07) took 28.8 + 28.2 = 56.9 min,
+  with drcd4_1's ss characterisation at 818 s; that of 96694ce, two hours
+  later, 22.5 min with the same job at 206 s. Compare benches by their
+  characterisation times (listed in the report), or of one hour only.
 - Goals not yet met, each with its measured value and command:
   `reports/unmet.md`, printed by the check just before its count.
 - Declared reductions (a cell's `.char`: `rail_equivalent`) against the full
