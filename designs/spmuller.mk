@@ -21,6 +21,8 @@ export ADDITIONAL_GDS  = $(foreach c,$(SPMULLER_CELLS),$(SPMULLER_ROOT)/build/$(
 # them (the statetable cells are black boxes to it, and drcd1_1's V = T | F
 # would otherwise be an OR gate to it)
 export DONT_USE_CELLS = $(notdir $(wildcard $(SPMULLER_ROOT)/cells/spmuller__*))
+# the floorplan step's setup repair runs before the flow applies them
+export PRE_FLOORPLAN_TCL = $(SPMULLER_ROOT)/designs/dont_use.tcl
 
 # 25 %: the sky130hs PDN puts met5 straps (15.2 um wide with their offset
 # 13.6 um) on the core; at 40 % stage8's core (26.6 um) was too narrow for

@@ -41,9 +41,11 @@
 #     the supply energy of a full output cycle), worst over the conditions.
 #     Input pins: the same supply energy of a change that switches no output
 #     (mean over the walk's such changes), per slew.
-#   * Pin capacitance: charge drawn from the input source over the step / VDD,
-#     largest over the walk's changes of that pin edge, at slew index 3 /
-#     load index 3 (0.122 ns, the middle of the grid).
+#   * Pin capacitance (rise / fall): charge drawn from the input's source
+#     during its ramp / VDD, the largest over every change of that pin edge
+#     in the walk and every (slew, load) point of the grid; capacitance = the
+#     larger of the two.  A pin that feeds current into the cell while the
+#     cell switches shows it here, at the condition where it is worst.
 #   * Leakage: per stable (state, inputs) pair a copy walked into the pair and
 #     held for 10 us; mean supply current over the last 1 us (see the leakage
 #     deck below); when = inputs and outputs.  cell_leakage_power = mean.
@@ -146,8 +148,6 @@ proc char_cell {cell corner {tscale 1.0}} {
     foreach p [concat $ins $outs] {
         if {$p ni $ports} { error "$rc: .subckt $cell has no pin $p (from the .v)" }
     }
-    lassign $char::capPoint ci cj
-    set kcap [expr {$ci * 7 + $cj}]
 
     # ---- deck: 7 copies (one per load); the 7 slews are run one after the
     # other in one ngspice process (alter of the input PWLs, then tran)
@@ -181,7 +181,7 @@ proc char_cell {cell corner {tscale 1.0}} {
         append d "Vd$j vd$j 0 $vdd\n"
         lappend saves i(vd$j)
         foreach p [concat $ins $outs] { lappend saves v(n${j}_[string tolower $p]) }
-        if {$j == $cj} { foreach p $ins { lappend saves i(vi${j}_[string tolower $p]) } }
+        foreach p $ins { lappend saves i(vi${j}_[string tolower $p]) }
         append d [char::inst X$j $cell $ports vd$j 0 $map]
         foreach p $outs o [split $st0 ""] {
             append d "Cl${j}_[string tolower $p] n${j}_[string tolower $p] 0 [lindex $loads $j]p\n"
@@ -215,9 +215,6 @@ proc char_cell {cell corner {tscale 1.0}} {
             if {$sw || $j == 0} {
                 append meas ".meas tran e${s}_$j INTEG i(vd$j) FROM=$ts TO=$te\n"
             }
-            if {$j == $cj} {
-                append meas ".meas tran c${s}_$j INTEG i(vi${j}_$pin) FROM=$ts TO=$te\n"
-            }
             if {$j == 6 || $sw} {
                 set oi 0
                 foreach o $outs {
@@ -248,6 +245,17 @@ proc char_cell {cell corner {tscale 1.0}} {
         }
         append d "echo \"@@ GROUP $i\"\n"
         append d "tran 10p [format %.9g $tstop] 0 [format %.9g $tmax]\n"
+        # charge drawn from the switching input's source during its ramp,
+        # every copy (load) of this group (slew)
+        for {set j 0} {$j < 7} {incr j} {
+            set s 0
+            foreach ei $walk {
+                set ts [expr {$t0 + $s * $T}]
+                set pin [string tolower [dict get [lindex $evs $ei] pin]]
+                append d "meas tran c${s}_$j INTEG i(vi${j}_$pin) FROM=[format %.9g $ts] TO=[format %.9g [expr {$ts + $r}]]\n"
+                incr s
+            }
+        }
     }
     append d "rusage traniter tranpoints trantime\n.endc\n.end\n"
     char::writefile [file join $dir char.sp] $d
@@ -318,7 +326,6 @@ proc char_cell {cell corner {tscale 1.0}} {
             dict set val ${n}_[expr {$i * 7 + $j}] $v
         }
     }
-    set kcap [expr {$ci * 7 + $cj}]
     # ---- checks: every output at the end of every switching step (and of
     # every step for the largest load) is at its logic level and settled
     set s 0
@@ -404,8 +411,10 @@ proc char_cell {cell corner {tscale 1.0}} {
             set e [lindex $evs $ei]
             if {[dict get $e ip] == $ip} {
                 set ie [dict get $e iedge]
-                set q [expr {abs([need $val c${s}_$kcap]) / $vdd * 1e12}]
-                if {$q > [dict get $cap $ie]} { dict set cap $ie $q }
+                for {set k 0} {$k < 49} {incr k} {
+                    set q [expr {abs([need $val c${s}_$k]) / $vdd * 1e12}]
+                    if {$q > [dict get $cap $ie]} { dict set cap $ie $q }
+                }
                 if {![llength [dict get $e outs]]} {
                     for {set i 0} {$i < 7} {incr i} {
                         set k [expr {$i * 7}]

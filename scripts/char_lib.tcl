@@ -41,8 +41,6 @@ namespace eval char {
     # slew thresholds 20/80 %, delay thresholds 50 %
     variable lo 0.2
     variable hi 0.8
-    # table point used for pin capacitances (slew, load index)
-    variable capPoint {3 3}
 }
 
 proc char::readfile {f} { set fh [open $f]; set t [read $fh]; close $fh; return $t }
@@ -699,15 +697,18 @@ proc char::models {cd} {
 proc char::ngspice {dir deck} {
     set here [pwd]
     cd $dir
-    set rc [catch {exec ngspice -b $deck 2>@1} out]
+    # stderr apart: unbuffered, it would land inside a buffered stdout line
+    set err [file rootname $deck].err
+    set rc [catch {exec ngspice -b $deck 2> $err} out]
+    set errt [readfile $err]
     cd $here
-    writefile [file join $dir [file rootname $deck].log] $out
-    foreach line [split $out \n] {
+    writefile [file join $dir [file rootname $deck].log] "$out\n$errt"
+    foreach line [split "$out\n$errt" \n] {
         if {[regexp -nocase {^\s*(error|.*fatal|.*singular matrix|.*timestep too small|.*could not find|.*no such vector)} $line]} {
             error "ngspice ($dir/$deck): [string trim $line]"
         }
     }
-    if {$rc} { error "ngspice ($dir/$deck) failed: [lindex [split [string trim $out] \n] end]" }
+    if {$rc} { error "ngspice ($dir/$deck) failed: [lindex [split [string trim "$out\n$errt"] \n] end]" }
     return $out
 }
 # "name = value" lines of .meas / print output -> dict (names lower case)

@@ -292,11 +292,13 @@ missing tool, an unknown cell, a `.mag` that does not load).
 - lctrl_1: window 234 mV at ss (limit 200 mV); its window comes mostly from the
   keeper.
 - The C-elements' inputs are heavy: the Schmitt feedback pair's far
-  terminal sits on input A, so A's driver supplies the feedback current
-  while the cell switches (Liberty: c2_1 A 14.0 fF against maj3_1's 5.3 fF,
-  `reports/vs_kit.md`), and the Liberty reads the pin capacitance at one
-  condition (slew index 3, load index 3, charge over the whole step), not
-  as the largest over conditions. Rows in `reports/unmet.md` (issue 26).
+  terminal sits on an input (A of c2_1, c2_2, c2r_1; C of c3_1; P and M of
+  ac2_1; Rin of lctrl_1; F1 of drcd2_1), so that input's driver supplies
+  the feedback current while the cell switches. The Liberty's pin
+  capacitance is the largest over the table's slews and loads of the charge
+  drawn during the input ramp, so it shows it: c2_1 A 73.3 fF at tt
+  against maj3_1's 5.3 fF (`reports/vs_kit.md`); every other input is
+  3-7 fF at every condition. Rows in `reports/unmet.md` (issue 26).
 - The flow's synthesis only keeps the library's cells: they are
   instantiated by hand, and the designs' `DONT_USE_CELLS` keeps the mapper
   off them (the statetable cells are black boxes to it, and `drcd1_1`'s

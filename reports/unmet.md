@@ -17,7 +17,6 @@ at the end of every check. No release is tagged while it holds a row.
 | the same, input-pin internal power | up to 21 % (->F0 rise_power, 0.0015 vs 0.0019 pJ): the table is the mean over the walk's non-switching changes, a different set in the reduced and the full walk | `tclsh scripts/equiv.tcl` (reports/equiv.md) | 2026-12-16 |
 | the same, leakage (one state per class plus each bit's rail difference) | 0.81 % at ff on one state (0.3784 vs 0.3814 nW); tt 0.18 %, ss 0.03 % | `tclsh scripts/equiv.tcl` (reports/equiv.md) | 2026-12-16 |
 | c2_1, c2_2, c2r_1 redrawn with a non-fighting hold path and a feedback pair fed from the rails (issue 26) | not built: the three cells still have the long-channel keeper (NK/PK L 1.8) and the feedback pair's far terminal on input A | `grep -n "^X" cells/spmuller__c2_1/spmuller__c2_1.spice` | 2026-12-17 |
-| C-element every input pin no heavier than the kit construction's (issue 26: c2_1 and c2r_1 <= 5.4 fF, c2_2 <= 5.6 fF) | c2_1 14.0 fF, c2_2 14.5 fF, c2r_1 13.0 fF (heaviest data input, tt Liberty; maj3_1 5.3 fF, maj3_2 5.6 fF) | `tclsh scripts/vs_kit.tcl` (reports/vs_kit.md, heaviest input column) | 2026-12-17 |
-| the Liberty input capacitance is the largest over conditions of the charge drawn during the input ramp (issue 26) | the characteriser reads one condition (slew index 3, load index 3, charge over the whole step: header of scripts/char.tcl) | `grep -n "Pin capacitance" -A3 scripts/char.tcl` | 2026-12-17 |
+| C-element every input pin no heavier than the kit construction's (issue 26: c2_1 and c2r_1 <= 5.4 fF, c2_2 <= 5.6 fF) | c2_1 73.3 fF, c2_2 81.3 fF, c2r_1 69.1 fF (pin A, tt Liberty: the largest over the 7 x 7 grid of the charge drawn during the input ramp; 14.0, 14.5, 13.0 fF at the grid's middle point; maj3_1 5.3 fF, maj3_2 5.6 fF) | `tclsh scripts/vs_kit.tcl` (reports/vs_kit.md, heaviest input column) | 2026-12-17 |
 | C-element slower-edge delay at most 1.0 x and energy at most 1.1 x the hs construction (issue 26) | delay: c2_1 1.53, c2_2 1.29, c2r_1 1.24; energy: c2_1 1.24, c2_2 1.11 (met: c2r_1 0.91) | `tclsh scripts/vs_kit.tcl` (reports/vs_kit.md) | 2026-12-17 |
 | c2_1 in at most 10 sites (issue 26; c2_2 <= 11 and c2r_1 <= 12 are met: 10 and 12) | c2_1 12 sites | `grep SIZE -B3 lib/spmuller.lef` | 2026-12-17 |

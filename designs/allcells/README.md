@@ -1,6 +1,6 @@
 # allcells: routed block
 
-Written whole by `tclsh tests/checks/block.tcl --design allcells --every --cores 2` (the block test, part of `make check`) on 2026-12-17 04:17 UTC; `make report` copies it here. Do not edit by hand.
+Written whole by `tclsh tests/checks/block.tcl --design allcells --every --cores 2` (the block test, part of `make check`) on 2026-12-17 06:41 UTC; `make report` copies it here. Do not edit by hand.
 
 ## What it is
 
@@ -64,13 +64,13 @@ OpenROAD-flow-scripts (`$FLOW_HOME`), `config.mk` (with `designs/spmuller.mk`) a
 
 | figure | value |
 |---|---|
-| flow time (to finish) | 153 s on 2 cores |
+| flow time (to finish) | 69 s on 2 cores |
 | core | 48.00 x 43.29 um = 2077.9 um^2 |
-| cell area (logic, 70 instances) | 845.6 um^2 |
-| utilisation (logic area / core) | 40.7 % |
-| tap, fill and decap cells (245 instances) | 1232.4 um^2 |
-| signal nets routed | 90 |
-| wire length (detailed routing) | 991 um |
+| cell area (logic, 75 instances) | 891.9 um^2 |
+| utilisation (logic area / core) | 42.9 % |
+| tap, fill and decap cells (242 instances) | 1186.0 um^2 |
+| signal nets routed | 95 |
+| wire length (detailed routing) | 1057 um |
 | detailed-routing violations | 0 |
 | check_placement | legal |
 
@@ -80,7 +80,9 @@ Instances the netlist does not name were placed by the flow: its port buffers, t
 
 | master | type | instances | in the netlist | area each (um^2) |
 |---|---|---|---|---|
-| sky130_fd_sc_hs__buf_1 | CORE | 40 | 0 | 6.39 |
+| sky130_fd_sc_hs__buf_1 | CORE | 43 | 0 | 6.39 |
+| sky130_fd_sc_hs__buf_2 | CORE | 1 | 0 | 7.99 |
+| sky130_fd_sc_hs__buf_8 | CORE | 1 | 0 | 19.18 |
 | sky130_fd_sc_hs__dlxtn_1 | CORE | 6 | 6 | 22.38 |
 | sky130_fd_sc_hs__inv_1 | CORE | 1 | 1 | 4.80 |
 | spmuller__ac2_1 | CORE | 2 | 2 | 17.58 |
@@ -92,9 +94,9 @@ Instances the netlist does not name were placed by the flow: its port buffers, t
 | spmuller__drcd1_1 | CORE | 1 | 1 | 6.39 |
 | spmuller__drcd2_1 | CORE | 1 | 1 | 28.77 |
 | spmuller__drcd4_1 | CORE | 1 | 1 | 39.96 |
-| spmuller__fill_1 | CORE_SPACER | 29 | 0 | 1.60 |
-| spmuller__fill_2 | CORE_SPACER | 28 | 0 | 3.20 |
-| spmuller__fill_4 | CORE_SPACER | 156 | 0 | 6.39 |
+| spmuller__fill_1 | CORE_SPACER | 32 | 0 | 1.60 |
+| spmuller__fill_2 | CORE_SPACER | 32 | 0 | 3.20 |
+| spmuller__fill_4 | CORE_SPACER | 146 | 0 | 6.39 |
 | spmuller__lctrl_1 | CORE | 1 | 1 | 23.98 |
 | spmuller__mutex_1 | CORE | 1 | 1 | 12.79 |
 | spmuller__tap_1 | CORE_WELLTAP | 22 | 0 | 1.60 |
