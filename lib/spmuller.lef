@@ -120,7 +120,7 @@ MACRO spmuller__c2_1
   CLASS CORE ;
   FOREIGN spmuller__c2_1 ;
   ORIGIN 0.000 0.000 ;
-  SIZE 5.760 BY 3.330 ;
+  SIZE 5.280 BY 3.330 ;
   SYMMETRY X Y ;
   SITE unit ;
   PIN VGND
@@ -128,11 +128,12 @@ MACRO spmuller__c2_1
     USE GROUND ;
     PORT
       LAYER li1 ;
-        RECT 0.545 0.085 0.875 0.590 ;
-        RECT 3.705 0.085 4.035 0.590 ;
-        RECT 0.000 -0.085 5.760 0.085 ;
+        RECT 0.630 0.085 0.800 0.585 ;
+        RECT 1.580 0.085 1.750 0.585 ;
+        RECT 4.400 0.085 4.570 0.585 ;
+        RECT 0.000 -0.085 5.280 0.085 ;
       LAYER met1 ;
-        RECT 0.000 -0.245 5.760 0.245 ;
+        RECT 0.000 -0.245 5.280 0.245 ;
     END
   END VGND
   PIN VPWR
@@ -140,11 +141,12 @@ MACRO spmuller__c2_1
     USE POWER ;
     PORT
       LAYER li1 ;
-        RECT 0.000 3.245 5.760 3.415 ;
-        RECT 0.625 2.185 0.795 3.245 ;
-        RECT 3.705 2.720 4.035 3.245 ;
+        RECT 0.000 3.245 5.280 3.415 ;
+        RECT 0.630 2.665 0.800 3.245 ;
+        RECT 1.580 2.665 1.750 3.245 ;
+        RECT 4.400 2.665 4.570 3.245 ;
       LAYER met1 ;
-        RECT 0.000 3.085 5.760 3.575 ;
+        RECT 0.000 3.085 5.280 3.575 ;
     END
   END VPWR
   PIN VNB
@@ -152,7 +154,7 @@ MACRO spmuller__c2_1
     USE GROUND ;
     PORT
       LAYER pwell ;
-        RECT 0.000 0.000 5.760 1.660 ;
+        RECT 0.000 0.000 5.280 1.660 ;
     END
   END VNB
   PIN VPB
@@ -160,62 +162,84 @@ MACRO spmuller__c2_1
     USE POWER ;
     PORT
       LAYER nwell ;
-        RECT -0.190 1.660 5.950 3.520 ;
+        RECT -0.190 1.660 5.470 3.520 ;
     END
   END VPB
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 0.279000 ;
-    ANTENNADIFFAREA 0.382200 ;
+    ANTENNAGATEAREA 0.453000 ;
     PORT
       LAYER li1 ;
-        RECT 4.775 1.830 5.285 2.160 ;
-        RECT 3.095 1.335 3.265 1.740 ;
-        RECT 5.115 0.715 5.285 1.830 ;
+        RECT 2.640 1.515 2.970 1.685 ;
+        RECT 4.620 1.515 4.950 1.685 ;
       LAYER met1 ;
-        RECT 3.065 1.900 5.315 2.100 ;
-        RECT 3.065 1.485 3.295 1.900 ;
-        RECT 5.085 1.355 5.315 1.900 ;
+        RECT 2.660 1.670 2.950 1.715 ;
+        RECT 4.640 1.670 4.930 1.715 ;
+        RECT 2.660 1.530 4.930 1.670 ;
+        RECT 2.660 1.485 2.950 1.530 ;
+        RECT 4.640 1.485 4.930 1.530 ;
     END
   END A
   PIN B
     DIRECTION INPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 0.279000 ;
+    ANTENNAGATEAREA 0.405000 ;
     PORT
       LAYER li1 ;
-        RECT 3.615 1.335 3.785 1.665 ;
+        RECT 1.500 1.515 1.830 1.685 ;
     END
   END B
   PIN Q
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 1.512000 ;
-    ANTENNADIFFAREA 0.530100 ;
+    ANTENNAGATEAREA 0.252000 ;
+    ANTENNADIFFAREA 0.492900 ;
     PORT
       LAYER li1 ;
-        RECT 0.195 1.130 0.365 2.965 ;
-        RECT 0.195 0.960 1.665 1.130 ;
-        RECT 0.195 0.340 0.365 0.960 ;
+        RECT 0.175 2.275 0.345 2.995 ;
+        RECT 0.870 1.265 1.040 1.765 ;
+        RECT 2.240 1.265 2.410 1.765 ;
+        RECT 0.175 1.095 2.410 1.265 ;
+        RECT 0.175 0.335 0.345 1.095 ;
+      LAYER met1 ;
+        RECT 0.145 1.035 0.375 2.595 ;
     END
   END Q
   OBS
       LAYER li1 ;
-        RECT 2.925 2.305 3.095 2.970 ;
-        RECT 2.600 2.135 3.095 2.305 ;
-        RECT 3.275 1.910 4.595 2.080 ;
-        RECT 0.580 1.335 0.750 1.665 ;
-        RECT 4.435 1.335 4.605 1.665 ;
-        RECT 2.600 0.830 3.095 1.000 ;
-        RECT 2.925 0.340 3.095 0.830 ;
-        RECT 3.275 0.795 4.595 0.965 ;
+        RECT 1.105 2.445 1.275 2.995 ;
+        RECT 2.215 2.745 2.670 2.915 ;
+        RECT 2.900 2.445 3.070 2.995 ;
+        RECT 3.275 2.745 3.605 2.915 ;
+        RECT 3.945 2.530 4.115 2.995 ;
+        RECT 1.105 2.275 3.070 2.445 ;
+        RECT 3.540 2.360 4.115 2.530 ;
+        RECT 0.390 1.935 3.370 2.105 ;
+        RECT 0.390 1.435 0.560 1.935 ;
+        RECT 3.200 1.435 3.370 1.935 ;
+        RECT 1.105 0.755 3.150 0.925 ;
+        RECT 1.105 0.335 1.275 0.755 ;
+        RECT 2.215 0.415 2.670 0.585 ;
+        RECT 2.900 0.335 3.070 0.755 ;
+        RECT 3.540 0.585 3.710 2.360 ;
+        RECT 4.855 2.105 5.025 2.995 ;
+        RECT 3.275 0.415 3.710 0.585 ;
+        RECT 3.880 0.665 4.050 2.085 ;
+        RECT 4.220 1.935 5.025 2.105 ;
+        RECT 4.220 1.265 4.390 1.935 ;
+        RECT 4.220 1.095 5.025 1.265 ;
+        RECT 3.880 0.415 4.115 0.665 ;
+        RECT 3.945 0.335 4.115 0.415 ;
+        RECT 4.855 0.335 5.025 1.095 ;
       LAYER met1 ;
-        RECT 0.550 1.300 0.780 1.645 ;
-        RECT 2.605 1.300 2.835 2.370 ;
-        RECT 4.405 1.300 4.635 1.645 ;
-        RECT 0.550 1.150 4.635 1.300 ;
-        RECT 2.605 0.770 2.835 1.150 ;
+        RECT 2.155 2.715 2.445 2.945 ;
+        RECT 3.295 2.715 4.080 2.945 ;
+        RECT 2.230 2.165 2.370 2.715 ;
+        RECT 2.185 1.875 2.415 2.165 ;
+        RECT 2.230 0.615 2.370 1.875 ;
+        RECT 3.850 1.855 4.080 2.715 ;
+        RECT 2.155 0.385 2.445 0.615 ;
   END
 END spmuller__c2_1
 

@@ -27,7 +27,12 @@
 # A far terminal on another node (drcd2_1's N side: a node pulled up from
 # the top devices' inputs through pass devices) is recognised as `node` and
 # modelled as `input` (an approximation: with the inputs tied that node sits
-# about a threshold below Vi).
+# about a threshold below Vi).  A far node that one device of the other
+# type connects to the same rail (c2_1: N2's far node FN from VPWR through
+# PF, gated by !A) is `fed`: the pair's current comes from the rail through
+# that device, which is on at the trip the pair widens; modelled as `rail`.
+# The keeper is every device gated by the output (the conditional keeper of
+# c2_1 has devices on X and Y as well as on QB).
 # N and P side are recognised separately.  Cells without such a pair are not
 # C-elements (window::analyse returns "").
 #
@@ -173,6 +178,17 @@ proc window::fbcands {devs type rail} {
                     set topo node; set top [dict get $t name]
                 }
             }
+            # a far node that a device of the other type connects to this
+            # side's rail (the NMOS's far node to VPWR through a PMOS):
+            # fed, the pair's current comes from the rail through it
+            # (modelled as rail: with the inputs tied, the feed is on at the
+            # trip it widens)
+            if {$topo eq "node"} {
+                set otype [expr {$type eq "n" ? "p" : "n"}]
+                foreach f $devs {
+                    if {[dict get $f type] eq $otype && [touches $f $far] && [other $f $far] eq $rail} { set topo fed; break }
+                }
+            }
             if {$topo ne ""} { lappend out [list $d $x $far $topo $top] }
         }
     }
@@ -201,9 +217,11 @@ proc window::analyse {devs} {
             if {$t ni {VPWR VGND} && $t ni $invout} { lappend invout $t }
         }
     }
+    # keeper: every device gated by the output (a conditional keeper, QB =
+    # !maj(inputs, Q), has some on the stack nodes, not on QB)
     set keep {}
     foreach d $devs {
-        if {[touches $d $qb] && [dict get $d g] in $invout} { lappend keep [dict get $d name] }
+        if {[dict get $d g] in $invout} { lappend keep [dict get $d name] }
     }
     foreach side {n p} fb [list $fn $fp] rail {VGND VPWR} x [list $xn $yp] {
         dict set res [expr {$side eq "n" ? "x" : "y"}] $x
@@ -491,8 +509,8 @@ proc window::model_params {info ext vdd} {
     dict set p kp [expr {$b0(p)/$b0(n)}]
     # feedback topology (rail / input) and, for the input variant, the
     # feedback devices' DIBL (their drain is at Vi, not at VDD)
-    dict set p far [string map {node input} [dict get $info topo_n]]
-    dict set p farp [string map {node input} [dict get $info topo_p]]
+    dict set p far [string map {node input fed rail} [dict get $info topo_n]]
+    dict set p farp [string map {node input fed rail} [dict get $info topo_p]]
     dict set p dibl [dict get [dict get $ext [devkey [dict get $info fbn]]] dibl]
     dict set p diblp [dict get [dict get $ext [devkey [dict get $info fbp]]] dibl]
     # keeper and inverter (one device each per type expected; several in
@@ -607,9 +625,12 @@ proc window::run_mc {cell info cn n seed netlist ramp {par 5} {batch 20}} {
     # MC decks: batches of `batch` copies (the transient's cost grows faster
     # than linearly with the copies, every copy adding its own switching
     # events), each batch its own process and seed (seed*1000 + batch).
-    # Maximum step ramp/250: on the nominal cell the switching points move
-    # < 1 mV against ramp/1000 (measured at tt and ss).
-    set saved $nstep; set nstep 250
+    # Maximum step ramp/1000, as the corners.  The step must stay short in
+    # absolute terms too: with 100 us ramps (100 ns steps) 4 of 200 ss_n40
+    # samples of the redrawn c2_1 flipped early (ViH 0.73-0.75 V, a
+    # numerical glitch: one of them rerun at 20 ns gives 1.087 V); with
+    # --ramp 1e-5 (10 ns steps) none does.
+    set saved $nstep; set nstep 1000
     set jobs {}; set sizes {}; set dirs {}
     for {set b 0; set left $n} {$left > 0} {incr b; incr left -$batch} {
         set k [expr {min($batch, $left)}]

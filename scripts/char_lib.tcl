@@ -309,7 +309,7 @@ proc char::options {cell} {
     variable root
     variable corners
     set f [file join $root cells $cell $cell.char]
-    set o [dict create rail_equivalent 0 step_scale {} static_parts 1 keepers {}]
+    set o [dict create rail_equivalent 0 step_scale {} static_parts 1 keepers {} onevector {} damage_site {}]
     if {![file exists $f]} { return $o }
     foreach line [split [readfile $f] \n] {
         set line [string trim $line]
@@ -324,8 +324,13 @@ proc char::options {cell} {
             dict set o static_parts $a
         } elseif {$k eq "keepers" && [llength $line] >= 2} {
             dict set o keepers [lrange $line 1 end]
+        } elseif {$k eq "onevector" && [llength $line] == 3} {
+            dict set o onevector $a $b
+        } elseif {$k eq "damage_site" && [llength $line] == 6
+                  && [llength [lsearch -all -not -regexp [lrange $line 2 end] {^-?[0-9.]+$}]] == 0} {
+            dict set o damage_site $a [lrange $line 2 end]
         } else {
-            error "$f: bad line '$line' (expected: rail_equivalent 0|1, step_scale <corner> <factor >= 1>, static_parts <n >= 1> or keepers <device> ...)"
+            error "$f: bad line '$line' (expected: rail_equivalent 0|1, step_scale <corner> <factor >= 1>, static_parts <n >= 1>, keepers <device> ..., onevector <input> <device> or damage_site <name> x1 y1 x2 y2)"
         }
     }
     # CHAR_FULL=1: every condition, for the equivalence report (scripts/equiv.tcl)

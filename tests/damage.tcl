@@ -4,12 +4,22 @@
 # line), after an undamaged twin (the same copy without the damage, through
 # the same views; for sim this run's own job) has passed the same check.
 #   (a) li1 spacing cut below the rule in a copy of c2_1  -> drc_magic and drc_klayout
-#   (b) the only contact of a node removed (c2_1 node X)  -> lvs
+#   (b) the only contact of a node removed (a piece of X) -> lvs
 #   (c) an inner node of the C-element cut (QB strap)     -> lvs and sim
 #   (d) a LEF pin moved off its shape                     -> lef
+# Where each layout damage goes is particular to the drawing: the cell's
+# .char declares it (damage_site <name> x1 y1 x2 y2, um), and the damage
+# follows the cell when it is redrawn.
 source [file dirname [info script]]/checks/common.tcl
+set ::char_no_main 1
+source [file dirname [info script]]/../scripts/char_lib.tcl
 need_env PDK_ROOT
 set cell spmuller__c2_1
+set sites [dict get [char::options $cell] damage_site]
+proc site {name} {
+    if {![dict exists $::sites $name]} { die "damage: cells/$::cell/$::cell.char: no damage_site $name" }
+    return [join [lmap v [dict get $::sites $name] {format %sum $v}]]
+}
 set D $root/build/damage
 # only this test's own folders (other damage tests write beside them)
 foreach d {twin a_li_spacing b_contact c_inner_node d_lef_pin} { file delete -force $D/$d }
@@ -33,16 +43,16 @@ proc views {dir} { return [copy_views $::cell $dir] }
 set twin [damaged twin {}]
 set tv [views $twin]
 
-# (a) a 0.17 x 0.17 li1 square 0.10 um right of the Q strip (li.3 asks 0.17)
-set dir [damaged a_li_spacing {box values 0.465um 2.5um 0.635um 2.67um; paint locali}]
+# (a) a 0.17 x 0.17 li1 square 0.10 um from an li1 strip (li.3 asks 0.17)
+set dir [damaged a_li_spacing "box values [site li_spacing]; paint locali"]
 damage_expect a_li_spacing [list \
     drc_magic [list tclsh $root/tests/checks/drc.tcl $cell --celldir $twin --out $twin/drc] \
               [list tclsh $root/tests/checks/drc.tcl $cell --celldir $dir --out $dir/drc] {: [1-9]\d* errors: .*li\.3} \
     drc_klayout [list tclsh $root/tests/checks/drc.tcl $cell --celldir $twin --out $twin/drc] \
               [list tclsh $root/tests/checks/drc.tcl $cell --celldir $dir --out $dir/drc] {: [1-9]\d* violations: .*li\.3}]
 
-# (b) node X: its only contact on the N0/N1 junction (3.44, 0.88) removed
-set dir [damaged b_contact {box values 3.355um 0.795um 3.525um 0.965um; erase ndiffc; paint ndiff}]
+# (b) the only contact of a diffusion node removed (a piece of node X)
+set dir [damaged b_contact "box values [site contact]; erase ndiffc; paint ndiff"]
 set v [views $dir]
 # a mismatch (netgen's final result says so either way)
 set lvs_cause {: netgen: (Netlists do not match|Top level cell failed pin matching)}
@@ -50,8 +60,8 @@ damage_expect b_contact [list \
     lvs [list tclsh $root/tests/checks/lvs.tcl $cell --layout $tv/$cell.lvs.spice --out $tv] \
         [list tclsh $root/tests/checks/lvs.tcl $cell --layout $v/$cell.lvs.spice --out $v] $lvs_cause]
 
-# (c) inner node QB: the met1 strap (x 2.605..2.835) from the n stack to the p stack cut
-set dir [damaged c_inner_node {box values 2.605um 1.60um 2.835um 1.95um; erase metal1}]
+# (c) inner node QB: its met1 strap from the n stack to the p stack cut
+set dir [damaged c_inner_node "box values [site inner_node]; erase metal1"]
 set v [views $dir]
 lassign [twin sim $cell tt] simtwin
 damage_expect c_inner_node [list \

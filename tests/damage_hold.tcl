@@ -17,10 +17,12 @@
 #                device of its own type (W 0.42, L 0.15) gated by that
 #                input, so that it keeps QB only in the hold vectors where
 #                the input is 1: static must fail, whichever vector is the
-#                cut one. (sim's static copy holds one vector per state: of
-#                c2_1's two copies it fails onevector_B and passes
-#                onevector_A, tt and ss, measured 2026-12-17; so sim is
-#                not asked here.)
+#                cut one.  A cell whose keeper is conditional (each path
+#                already serves one vector) declares per input the device
+#                of its hold path to cut (`onevector <input> <device>` in
+#                its .char: the path of the vector where that input is 0).
+#                (sim's static copy holds one vector per state, so it
+#                sees at most one of the two copies: sim is not asked.)
 # Any other outcome (a check that passes, "no ngspice measurement", a
 # crash, a missing file) fails the test.
 source [file dirname [info script]]/checks/common.tcl
@@ -58,6 +60,11 @@ proc sdev {name} {
     die "damage_hold: $::sch: no device $name (cells/$::cell/$::cell.char keepers)"
 }
 foreach k $keepers { sdev $k }
+set cuts [dict get [char::options $cell] onevector]
+dict for {g k} $cuts {
+    if {$g ni $ins} { die "damage_hold: cells/$cell/$cell.char: onevector $g: not an input of $cell" }
+    sdev $k
+}
 
 # one edited copy of each view: drop = keeper names removed; cut = keeper
 # name whose rail terminal gets a series device gated by input $gate
@@ -123,7 +130,10 @@ proc floating {chk line} {
     return [regexp {^FAIL sim \S+ \S+: hold step \d+ .*measured [-0-9.]+ V (at end|worst over|after \S+ s \(static copy\))} $line]
 }
 set cases [list keeperless [edit keeperless $keepers {} {}] {static sim} {}]
-foreach g $ins { lappend cases onevector_$g [edit onevector_$g {} [lindex $keepers 0] $g] {static} {} }
+foreach g $ins {
+    set k [expr {[dict exists $cuts $g] ? [dict get $cuts $g] : [lindex $keepers 0]}]
+    lappend cases onevector_$g [edit onevector_$g {} $k $g] {static} {}
+}
 foreach {case dir must may} $cases {
     # the copy is a consistent circuit: its LVS netlist matches its schematic
     lassign [run tests/checks/lvs.tcl $cell --layout $dir/$cell.lvs.spice --schematic $dir/$cell.spice --out $dir] rc line last

@@ -13,13 +13,14 @@
 #           that side                                             -> FAIL, the pin named
 # Each case must fail for the pin it was built for (DRT-0073 naming it),
 # and only for it.
-#   tclsh tests/damage_pinaccess.tcl [cell pin]     (default spmuller__c2_1 Q:
-#   at the cell's edge, far from the other pins, so that the covered region
-#   leaves them alone)
+#   tclsh tests/damage_pinaccess.tcl [cell pin]     (default spmuller__c2_1 B:
+#   one li1 pad, and the covered region around it leaves the other pins a
+#   place to take a via; Q of the redrawn c2_1 runs across the cell on li1,
+#   so its region covered B)
 source [file dirname [info script]]/checks/common.tcl
 need_env FLOW_HOME
 cd $root
-lassign [expr {[llength $argv] == 2 ? $argv : {spmuller__c2_1 Q}}] cell pin
+lassign [expr {[llength $argv] == 2 ? $argv : {spmuller__c2_1 B}}] cell pin
 set lef $root/lib/spmuller.lef
 set tlef $env(FLOW_HOME)/platforms/sky130hs/lef/sky130_fd_sc_hs.tlef
 foreach f [list $lef $tlef] { if {![file readable $f]} { die "damage_pinaccess: $f: missing" } }

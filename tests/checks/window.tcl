@@ -94,7 +94,10 @@ foreach side {n p} rep_r [list $rn $rp] label {N P} {
 
 # ---- 2. window on the extracted netlist at tt and ss
 if {![file readable $netlist]} { fail "$netlist: missing (build the views first)" }
-set window::nstep 250
+# maximum time step ramp / 1000 (100 ns): at ramp / 250 the redrawn c2_1
+# flipped early in a numerical glitch (tt ViH 789 mV against 1193 mV); every
+# cell's switching points agree within 2 mV with ramp / 5000 (2026-12-17)
+set window::nstep 1000
 set tag check_
 if {[file normalize $netlist] ne [file normalize [file join $root build $cell $cell.rc.spice]]} {
     set tag check_[format %08x [zlib crc32 [file normalize $netlist]]]_

@@ -144,8 +144,9 @@ One line per check and cell, `PASS ...` or `FAIL ...: reason`:
    declares its `keepers`: c2_1 and c3_1, tt and ss): the keepers removed
    must fail `static` and `sim`, a keeper cut by a series device gated by
    one input (one copy per input) must fail `static` (sim's static copy
-   holds one vector per state: it fails c2_1's B-gated copy and passes the
-   A-gated one, measured). The copies are made from the cell's own
+   holds one vector per state, so it is not asked; c2_1's keeper is
+   conditional, and its `.char` names per input the hold-path device to
+   cut: `onevector A KN3`, `onevector B KN1`). The copies are made from the cell's own
    netlists by the schematic's device names (`tests/checks/netmap.tcl`
    finds them in the extraction), in the R+C netlist, the LVS netlist and
    the schematic alike (their LVS must match). A pass, another kind of
@@ -219,11 +220,11 @@ One line per check and cell, `PASS ...` or `FAIL ...: reason`:
    and `lctrl_1` Aout (DRT-0073), redrawn since.
    `tests/damage_pinaccess.tcl` takes its limit from the tech LEF (the
    met1 landing of via `L1M1_PR`, met1's minimum spacing, the
-   manufacturing grid) on a copy of `c2_1`'s macro: met1 over pin Q's whole
-   box must fail; met1 over Q's neighbourhood but for a horizontal corridor
+   manufacturing grid) on a copy of `c2_1`'s macro: met1 over pin B's whole
+   box must fail; met1 over B's neighbourhood but for a horizontal corridor
    of the landing plus exactly the spacing above and below must pass, and
    the same corridor one grid step narrower from below or from above must
-   fail, each for pin Q alone (the undamaged twin first passes). A window
+   fail, each for pin B alone (the undamaged twin first passes). A window
    closed on all four sides at exactly the spacing fails too (measured; an
    access point needs a way out of its landing, as we read it), so the
    corridor is open at both ends.
@@ -278,12 +279,16 @@ missing tool, an unknown cell, a `.mag` that does not load).
 
 ## Known defects (open)
 
-- Every C-element misses its area goal (c2_1: 12 sites against 6; see
-  `reports/vs_kit.md`: area 1.2-1.9 x the hd constructions). A conditional
-  keeper (the keeper's path cut by the inputs during a reset, as drawn in
-  drcd2_1) would remove the long-channel keeper of the other C-elements.
-- Delay goal (0.7 x the hd construction's slower edge at tt) met by c2r_1,
-  c3_1 and drcd2_1 only; against hs no C-element meets it.
+- Every C-element misses its area goal (c2_1: 11 sites against 6; see
+  `reports/vs_kit.md`: area 1.2-1.8 x the hd constructions). c2_1 is
+  redrawn (issue 26) with a conditional keeper (QB = !maj(A, B, Q), no
+  fight, every L 0.15) and a feedback pair fed from the rails; its 11 sites
+  are set by the N row (4.84 um by the rules for two diffusion trails, over
+  the 4.80 um of 10 sites: its schematic header). c2_2, c2r_1, c3_1,
+  ac2_1 and lctrl_1 still hold by the long-channel keeper.
+- Delay goal (0.7 x the hd construction's slower edge at tt) met by c2_1,
+  c2r_1, c3_1 and drcd2_1 only; against hs no C-element meets it (c2_1
+  1.17 x maj3_1).
 - drcd4_1 departs from the library's hold path: its C-element (Z over the
   four bits' NOR outputs E0..E3) holds by a conditional keeper, not by a
   Schmitt feedback pair (reports/drcd4.md). Its stack inputs are the NOR
@@ -291,14 +296,16 @@ missing tool, an unknown cell, a `.mag` that does not load).
   has no feedback pair to measure in it and prints nothing for it.
 - lctrl_1: window 234 mV at ss (limit 200 mV); its window comes mostly from the
   keeper.
-- The C-elements' inputs are heavy: the Schmitt feedback pair's far
-  terminal sits on an input (A of c2_1, c2_2, c2r_1; C of c3_1; P and M of
+- The older C-elements' inputs are heavy: the Schmitt feedback pair's far
+  terminal sits on an input (A of c2_2 and c2r_1; C of c3_1; P and M of
   ac2_1; Rin of lctrl_1; F1 of drcd2_1), so that input's driver supplies
   the feedback current while the cell switches. The Liberty's pin
   capacitance is the largest over the table's slews and loads of the charge
-  drawn during the input ramp, so it shows it: c2_1 A 73.3 fF at tt
-  against maj3_1's 5.3 fF (`reports/vs_kit.md`); every other input is
-  3-7 fF at every condition. Rows in `reports/unmet.md` (issue 26).
+  drawn during the input ramp, so it shows it: c2_2 A 81.3 fF at tt
+  against maj3_2's 5.6 fF (`reports/vs_kit.md`); every other input is
+  3-7 fF at every condition. The redrawn c2_1 feeds its pair from the
+  rails: A 5.55 fF, B 4.60 fF (maj3_1 5.3 fF). Rows in `reports/unmet.md`
+  (issue 26).
 - The flow's synthesis only keeps the library's cells: they are
   instantiated by hand, and the designs' `DONT_USE_CELLS` keeps the mapper
   off them (the statetable cells are black boxes to it, and `drcd1_1`'s

@@ -417,7 +417,13 @@ and Y (PMOS) to a far terminal that is either
 * the rail, VPWR for the NMOS and VGND for the PMOS (`rail`, the paper's circuit), or
 * the gate input of the stack device of the same type that connects X (Y) to QB
   (`input`, the cells' circuit since the static-current fix; X must be the node
-  directly between that device and the rest of the stack).
+  directly between that device and the rest of the stack), or
+* a node that one device of the other type connects to the same rail (`fed`: the
+  redrawn c2_1's FN, fed from VPWR through PF, and FP, fed from VGND through NF,
+  both gated by AN = !A; modelled as `rail`: the feed is on at the trip it widens).
+
+The keeper is every device gated by the output inverter's output (the redrawn c2_1's
+conditional keeper has devices on X and Y as well as on QB).
 
 Each side is recognised on its own (`window::fbcands` in `model/window.tcl`), and the
 model is run with the topology found (`far`, `farp`). Cells without such a pair
@@ -442,7 +448,7 @@ c3_1 (two series devices on the output side) and drcd2_1 (parallel pairs).
 
 | cell | N side β2/β0 (drawn W/L) | P side β2/β0 (drawn W/L) | devices (W/L, µm) | feedback far terminal N / P (schematics of this round) |
 |---|---|---|---|---|
-| spmuller__c2_1 | 0.568 | 0.375 | N2 0.42/0.15 over N0 0.74/0.15; P2 0.42/0.15 over P0 1.12/0.15 | A / A (input) |
+| spmuller__c2_1 | 1.135 | 0.375 | N2 0.84/0.15 over N0 0.74/0.15; P2 0.42/0.15 over P0 1.12/0.15 (redrawn, issue 26: section 4.8) | FN / FP (fed: from VPWR through PF, from VGND through NF, both gated by AN = !A) |
 | spmuller__c2_2 | 0.500 | 0.339 | N2 0.42 over N0 0.84; P2 0.42 over P0 1.24 | A / A (input) |
 | spmuller__c2r_1 | 0.568 | 0.375 | as c2_1 (reset NMOS 0.74 in series below N0) | A / A (input) |
 | spmuller__c3_1 | 0.568 | 0.336 | NF 0.42 over N1 0.74 (X = n2: top device N2 gate C, two devices below); PF 0.42 over P1 1.25 | C / C (input) |
@@ -735,3 +741,81 @@ MC at tt_mm), ViW in mV:
 | spmuller__drcd2_1 | 377.8 (sf_100) | 444.9 | 21.8 | 383.5 | 346.6 | pass |
 
 c2_1's lowest ViL is 126.1 mV (sf_n40), drcd2_1's 474.3 mV (sf_n40).
+
+### 4.8 c2_1 redrawn (issue 26, 2026-12-17): feedback pair fed from the rails
+
+The cell was redrawn with a conditional keeper (QB = !maj(A, B, Q), KN1..KN3 /
+KP1..KP3) and a feedback pair whose far terminals are fed from the rails: N2
+(0.84/0.15) from X to FN, FN from VPWR through PF (0.84) gated by AN = !A; P2
+(0.42/0.15) from Y to FP, FP from VGND through NF (0.42) gated by AN; AN from a
+skewed inverter NA 0.74 / PA 0.42 (schematic header). Drawn ratio N 1.135,
+P 0.375 (section 4.1). Measured on the extracted netlist of the 11-site layout
+with `taskset -c 0-5 tclsh model/window.tcl spmuller__c2_1 --mc 200 --mc-corners
+"tt ss ss_n40 sf_n40 fs_n40 fs_100" --seed 26 -j 6 --ramp 1e-5` (12.6 min):
+a 10 µs ramp each way, maximum step 10 ns. With the default 100 µs ramp and
+100 ns steps four of the 200 ss_n40 samples switched early (ViH 0.73–0.75 V):
+a numerical glitch, one of them rerun with 20 ns steps gives ViH 1.087 V. The
+nominal corners move by at most 23 mV (ss_n40 ViH) between the two ramps.
+
+**ngspice, mV:**
+
+| corner | T (C) | VDD | extracted ViH / ViL / ViW | schematic ViH / ViL / ViW | schematic without keeper ViH / ViL / ViW |
+|---|---|---|---|---|---|
+| tt | 25 | 1.8 | 1195.4 / 687.8 / 507.5 | 1190.8 / 698.4 / 492.4 | 1174.3 / 860.4 / 313.9 |
+| ss | 100 | 1.6 | 1090.9 / 755.5 / 335.4 | 1087.0 / 757.3 / 329.7 | 1069.1 / 812.6 / 256.5 |
+| ff | -40 | 1.95 | 1253.4 / 710.0 / 543.4 | 1252.9 / 724.3 / 528.6 | 1238.4 / 889.2 / 349.2 |
+| sf | 25 | 1.8 | 1125.3 / 632.5 / 492.9 | 1122.8 / 641.2 / 481.6 | 1112.7 / 779.4 / 333.3 |
+| fs | 25 | 1.8 | 1257.0 / 741.7 / 515.3 | 1254.3 / 754.5 / 499.8 | 1230.3 / 941.9 / 288.5 |
+| sf_100 | 100 | 1.6 | 1029.8 / 600.8 / 429.0 | 1024.6 / 606.6 / 418.0 | 1008.4 / 739.4 / 269.0 |
+| fs_100 | 100 | 1.6 | 1150.2 / 716.7 / 433.5 | 1147.0 / 725.1 / 421.9 | 1120.1 / 897.8 / 222.3 |
+| ss_n40 | -40 | 1.6 | 1093.8 / 537.6 / 556.2 | 1084.4 / 545.6 / 538.8 | 1078.5 / 724.1 / 354.4 |
+| sf_n40 | -40 | 1.6 | 1014.0 / 504.8 / 509.3 | 1008.2 / 508.3 / 499.9 | 1003.8 / 643.2 / 360.6 |
+| fs_n40 | -40 | 1.6 | 1133.1 / 600.6 / 532.6 | 1127.2 / 611.8 / 515.5 | 1112.8 / 817.4 / 295.5 |
+| sf_n40_1v95 | -40 | 1.95 | 1173.0 / 651.7 / 521.3 | 1178.8 / 660.2 / 518.6 | 1174.4 / 805.9 / 368.5 |
+
+**Monte Carlo** (mismatch sections `<corner>_mm`, 200 samples each, seed 26,
+extracted netlist), mV:
+
+| corner | ViH mean / min | ViL mean / max | ViW nominal | ViW mean | ViW σ | ViW min | ViW mean − 4.5σ |
+|---|---|---|---|---|---|---|---|
+| tt | 1196.6 / 1149.3 | 717.2 / 852.2 | 507.5 | 479.4 | 53.2 | 365.4 | 240.1 |
+| ss | 1092.0 / 1044.2 | 711.1 / 804.8 | 335.4 | 381.0 | 54.4 | 301.3 | 136.3 |
+| ss_n40 | 1094.1 / 1040.8 | 588.0 / 726.5 | 556.2 | 506.0 | 76.5 | 358.5 | 161.8 |
+| sf_n40 | 1012.3 / 959.2 | 530.1 / 643.3 | 509.3 | 482.2 | 52.9 | 352.7 | 244.1 |
+| fs_n40 | 1134.4 / 1082.4 | 612.7 / 812.8 | 532.6 | 521.7 | 52.4 | 324.2 | 286.0 |
+| fs_100 | 1151.1 / 1103.0 | 749.3 / 886.4 | 433.5 | 401.8 | 57.6 | 280.5 | 142.7 |
+
+Every one of the 1200 samples keeps ViW ≥ 280.5 mV (fs_100), so issue 26's
+goal (≥ 200 mV at every corner and in 200 samples) holds; ViL ≥ 465.7 mV and
+ViH ≤ 1264.7 mV (0.70 VDD) everywhere. The criterion of section 4.2, mean −
+4.5σ > 200 mV, does not hold at ss (136 mV), fs_100 (143 mV) and ss_n40
+(162 mV): there the ViL distribution has two modes (the P side's feed NF is on
+at the falling trip only where AN has risen before it), which widens σ; a row
+of `reports/unmet.md` says so.
+
+**Model against ngspice** (st.tcl numerical; the `fed` far terminals modelled
+as `rail`), mV, error = model − ngspice:
+
+| corner | ratio N / P (fitted beta) | model with keeper ViH / ViL / ViW | error vs extracted | model without keeper | error vs schematic without keeper | (20)-(23) without keeper ViW (error) |
+|---|---|---|---|---|---|---|
+| tt | 1.153 / 0.413 | 1515.5 / n/a / n/a | +320.1 / n/a / n/a | 1226.5 / 769.5 / 457.0 | +52.2 / -90.9 / +143.1 | 453.3 (+139.4) |
+| ss | 1.153 / 0.382 | 1406.5 / n/a / n/a | +315.6 / n/a / n/a | 1116.5 / 716.5 / 400.0 | +47.4 / -96.1 / +143.5 | 398.0 (+141.5) |
+| ff | 1.120 / 0.474 | 1551.5 / n/a / n/a | +298.1 / n/a / n/a | 1300.5 / 802.5 / 498.0 | +62.1 / -86.7 / +148.8 | 487.1 (+137.9) |
+| sf | 1.151 / 0.397 | 1396.5 / n/a / n/a | +271.2 / n/a / n/a | 1184.5 / 715.5 / 469.0 | +71.8 / -63.9 / +135.7 | 467.5 (+134.3) |
+| fs | 1.156 / 0.415 | 1622.5 / n/a / n/a | +365.5 / n/a / n/a | 1269.5 / 823.5 / 446.0 | +39.2 / -118.4 / +157.5 | 438.9 (+150.4) |
+| sf_100 | 1.151 / 0.412 | 1279.5 / n/a / n/a | +249.7 / n/a / n/a | 1066.5 / 678.5 / 388.0 | +58.1 / -60.9 / +119.0 | 382.3 (+113.2) |
+| fs_100 | 1.158 / 0.423 | 1491.5 / n/a / n/a | +341.3 / n/a / n/a | 1150.5 / 789.5 / 361.0 | +30.4 / -108.3 / +138.7 | 352.4 (+130.1) |
+| ss_n40 | 1.165 / 0.360 | 1330.5 / n/a / n/a | +236.7 / n/a / n/a | 1162.5 / 554.5 / 608.0 | +84.0 / -169.6 / +253.6 | 608.5 (+254.1) |
+| sf_n40 | 1.148 / 0.359 | 1218.5 / n/a / n/a | +204.5 / n/a / n/a | 1105.5 / 574.5 / 531.0 | +101.7 / -68.7 / +170.4 | 530.2 (+169.6) |
+| fs_n40 | 1.152 / 0.391 | 1470.5 / n/a / n/a | +337.4 / n/a / n/a | 1182.5 / 648.5 / 534.0 | +69.7 / -168.9 / +238.5 | 533.8 (+238.3) |
+| sf_n40_1v95 | 1.147 / 0.379 | 1471.5 / n/a / n/a | +298.5 / n/a / n/a | 1281.5 / 740.5 / 541.0 | +107.1 / -65.4 / +172.5 | 540.2 (+171.7) |
+
+The model without keeper overestimates the window by 113–254 mV: it puts the
+P side's far terminal at VGND through the whole falling sweep, while in the
+cell NF turns on only when AN rises (at about the inverter's low threshold),
+so the falling trip without keeper lies 61–169 mV higher than modelled; ViH is
+within +30..+107 mV. The model with keeper treats the keeper as one device
+from QB to a rail gated by Q; the conditional keeper (devices on X and Y, in
+series with B) is not that, and the model finds no falling trip (n/a). The
+measured keeper's share is the difference between the extracted and the
+no-keeper columns: 79–237 mV of window.

@@ -13,7 +13,7 @@ Goal for state-holding (C-element) cells: area <= 0.9 x and slower-edge delay <=
 | cell | kit construction | area um^2 ours / kit (ratio) | rise ns ours / kit (ratio) | fall ns ours / kit (ratio) | slower edge ratio | energy pJ ours / kit (ratio) | heaviest input fF ours / kit (ratio) |
 |---|---|---|---|---|---|---|---|
 | spmuller__ac2_1 | a22o_1 + or2_1 | 17.582 / 15.014 (1.17) | 0.2325 / 0.1747 (1.33) | 0.3667 / 0.4546 (0.81) | 0.81 | 0.0583 / 0.0407 (1.43) | 68.9 / 3.8 (18.05) |
-| spmuller__c2_1 | maj3_1 | 19.181 / 10.010 (1.92) | 0.2322 / 0.2009 (1.16) | 0.3372 / 0.3985 (0.85) | 0.85 | 0.0537 / 0.0271 (1.98) | 73.3 / 2.7 (26.71) |
+| spmuller__c2_1 | maj3_1 | 17.582 / 10.010 (1.76) | 0.1874 / 0.2009 (0.93) | 0.2564 / 0.3985 (0.64) | 0.64 | 0.0397 / 0.0271 (1.47) | 5.6 / 2.7 (2.02) |
 | spmuller__c2_2 | maj3_2 | 15.984 / 11.261 (1.42) | 0.1872 / 0.2119 (0.88) | 0.3044 / 0.3452 (0.88) | 0.88 | 0.0565 / 0.0331 (1.71) | 81.3 / 3.2 (25.05) |
 | spmuller__c2r_1 | maj3_1 + and2_1 | 19.181 / 16.266 (1.18) | 0.2832 / 0.3002 (0.94) | 0.3465 / 0.5265 (0.66) | 0.66 | 0.0553 / 0.0389 (1.42) | 69.1 / 2.7 (25.19) |
 | spmuller__c3_1 | a32o_1 + or3_1 | 19.181 / 16.266 (1.18) | 0.2744 / 0.2036 (1.35) | 0.4206 / 0.6128 (0.69) | 0.69 | 0.0569 / 0.0409 (1.39) | 69.7 / 4.0 (17.55) |
@@ -28,7 +28,7 @@ Goal for state-holding (C-element) cells: area <= 0.9 x and slower-edge delay <=
 | cell | kit construction | area um^2 ours / kit (ratio) | rise ns ours / kit (ratio) | fall ns ours / kit (ratio) | slower edge ratio | energy pJ ours / kit (ratio) | heaviest input fF ours / kit (ratio) |
 |---|---|---|---|---|---|---|---|
 | spmuller__ac2_1 | a22o_1 + or2_1 | 17.582 / 19.181 (0.92) | 0.2325 / 0.1421 (1.64) | 0.3667 / 0.2485 (1.48) | 1.48 | 0.0583 / 0.0579 (1.01) | 68.9 / 5.0 (13.76) |
-| spmuller__c2_1 | maj3_1 | 19.181 / 12.787 (1.50) | 0.2322 / 0.1586 (1.46) | 0.3372 / 0.2197 (1.53) | 1.53 | 0.0537 / 0.0434 (1.24) | 73.3 / 5.3 (13.70) |
+| spmuller__c2_1 | maj3_1 | 17.582 / 12.787 (1.38) | 0.1874 / 0.1586 (1.18) | 0.2564 / 0.2197 (1.17) | 1.17 | 0.0397 / 0.0434 (0.92) | 5.6 / 5.3 (1.04) |
 | spmuller__c2_2 | maj3_2 | 15.984 / 15.984 (1.00) | 0.1872 / 0.1500 (1.25) | 0.3044 / 0.2353 (1.29) | 1.29 | 0.0565 / 0.0511 (1.11) | 81.3 / 5.6 (14.42) |
 | spmuller__c2r_1 | maj3_1 + and2_1 | 19.181 / 20.779 (0.92) | 0.2832 / 0.2215 (1.28) | 0.3465 / 0.2798 (1.24) | 1.24 | 0.0553 / 0.0607 (0.91) | 69.1 / 5.3 (12.92) |
 | spmuller__c3_1 | a32o_1 + or3_1 | 19.181 / 22.378 (0.86) | 0.2744 / 0.1588 (1.73) | 0.4206 / 0.3042 (1.38) | 1.38 | 0.0569 / 0.0666 (0.85) | 69.7 / 5.1 (13.56) |
@@ -43,7 +43,7 @@ Goal for state-holding (C-element) cells: area <= 0.9 x and slower-edge delay <=
 | cell | kit construction | area um^2 ours / kit (ratio) | rise ns ours / kit (ratio) | fall ns ours / kit (ratio) | slower edge ratio | energy pJ ours / kit (ratio) | heaviest input fF ours / kit (ratio) |
 |---|---|---|---|---|---|---|---|
 | spmuller__ac2_1 | a22o_1 + or2_1 | 17.582 / 15.014 (1.17) | 0.3178 / 0.3329 (0.95) | 0.4626 / 0.9063 (0.51) | 0.51 | 0.0447 / 0.0339 (1.32) | 47.5 / 3.8 (12.58) |
-| spmuller__c2_1 | maj3_1 | 19.181 / 10.010 (1.92) | 0.3127 / 0.3627 (0.86) | 0.4249 / 0.8317 (0.51) | 0.51 | 0.0412 / 0.0210 (1.96) | 52.7 / 2.6 (20.03) |
+| spmuller__c2_1 | maj3_1 | 17.582 / 10.010 (1.76) | 0.2609 / 0.3627 (0.72) | 0.3413 / 0.8317 (0.41) | 0.41 | 0.0315 / 0.0210 (1.50) | 5.5 / 2.6 (2.08) |
 | spmuller__c2_2 | maj3_2 | 15.984 / 11.261 (1.42) | 0.2536 / 0.4032 (0.63) | 0.3812 / 0.6871 (0.55) | 0.55 | 0.0434 / 0.0261 (1.66) | 56.2 / 3.2 (17.59) |
 | spmuller__c2r_1 | maj3_1 + and2_1 | 19.181 / 16.266 (1.18) | 0.3970 / 0.5648 (0.70) | 0.4414 / 1.1043 (0.40) | 0.40 | 0.0425 / 0.0307 (1.38) | 47.8 / 2.6 (18.18) |
 | spmuller__c3_1 | a32o_1 + or3_1 | 19.181 / 16.266 (1.18) | 0.3828 / 0.4125 (0.93) | 0.5472 / 1.2842 (0.43) | 0.43 | 0.0437 / 0.0336 (1.30) | 48.5 / 3.9 (12.33) |
@@ -58,7 +58,7 @@ Goal for state-holding (C-element) cells: area <= 0.9 x and slower-edge delay <=
 | cell | against | area ratio | met | slower-edge delay ratio | met |
 |---|---|---|---|---|---|
 | spmuller__ac2_1 | sky130_fd_sc_hd | 1.17 | NO | 0.81 | NO |
-| spmuller__c2_1 | sky130_fd_sc_hd | 1.92 | NO | 0.85 | NO |
+| spmuller__c2_1 | sky130_fd_sc_hd | 1.76 | NO | 0.64 | yes |
 | spmuller__c2_2 | sky130_fd_sc_hd | 1.42 | NO | 0.88 | NO |
 | spmuller__c2r_1 | sky130_fd_sc_hd | 1.18 | NO | 0.66 | yes |
 | spmuller__c3_1 | sky130_fd_sc_hd | 1.18 | NO | 0.69 | yes |
@@ -66,7 +66,7 @@ Goal for state-holding (C-element) cells: area <= 0.9 x and slower-edge delay <=
 | spmuller__lctrl_1 | sky130_fd_sc_hd | 1.74 | NO | 1.31 | NO |
 | spmuller__mutex_1 | sky130_fd_sc_hd | 0.64 | yes | 0.79 | NO |
 | spmuller__ac2_1 | sky130_fd_sc_hs | 0.92 | NO | 1.48 | NO |
-| spmuller__c2_1 | sky130_fd_sc_hs | 1.50 | NO | 1.53 | NO |
+| spmuller__c2_1 | sky130_fd_sc_hs | 1.38 | NO | 1.17 | NO |
 | spmuller__c2_2 | sky130_fd_sc_hs | 1.00 | NO | 1.29 | NO |
 | spmuller__c2r_1 | sky130_fd_sc_hs | 0.92 | NO | 1.24 | NO |
 | spmuller__c3_1 | sky130_fd_sc_hs | 0.86 | yes | 1.38 | NO |

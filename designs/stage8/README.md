@@ -1,6 +1,6 @@
 # stage8: routed block
 
-Written whole by `tclsh tests/checks/block.tcl --design stage8 --cores 2` (the block test, part of `make check`) on 2026-12-17 06:40 UTC; `make report` copies it here. Do not edit by hand.
+Written whole by `tclsh tests/checks/block.tcl --design stage8 --cores 2` (the block test, part of `make check`) on 2026-12-17 08:40 UTC; `make report` copies it here. Do not edit by hand.
 
 ## What it is
 
@@ -54,13 +54,13 @@ OpenROAD-flow-scripts (`$FLOW_HOME`), `config.mk` (with `designs/spmuller.mk`) a
 
 | figure | value |
 |---|---|
-| flow time (to finish) | 67 s on 2 cores |
-| core | 41.76 x 39.96 um = 1668.7 um^2 |
-| cell area (logic, 57 instances) | 669.7 um^2 |
-| utilisation (logic area / core) | 40.1 % |
-| tap, fill and decap cells (139 instances) | 999.0 um^2 |
+| flow time (to finish) | 56 s on 2 cores |
+| core | 40.32 x 36.63 um = 1476.9 um^2 |
+| cell area (logic, 57 instances) | 641.0 um^2 |
+| utilisation (logic area / core) | 43.4 % |
+| tap, fill and decap cells (113 instances) | 836.0 um^2 |
 | signal nets routed | 74 |
-| wire length (detailed routing) | 745 um |
+| wire length (detailed routing) | 689 um |
 | detailed-routing violations | 0 |
 | check_placement | legal |
 
@@ -71,13 +71,13 @@ Instances the netlist does not name were placed by the flow: its port buffers, t
 | master | type | instances | in the netlist | area each (um^2) |
 |---|---|---|---|---|
 | sky130_fd_sc_hs__buf_1 | CORE | 34 | 0 | 6.39 |
-| sky130_fd_sc_hs__fill_1 | CORE_SPACER | 19 | 0 | 1.60 |
-| sky130_fd_sc_hs__fill_2 | CORE_SPACER | 28 | 0 | 3.20 |
-| sky130_fd_sc_hs__fill_4 | CORE_SPACER | 22 | 0 | 6.39 |
-| sky130_fd_sc_hs__fill_8 | CORE_SPACER | 56 | 0 | 12.79 |
+| sky130_fd_sc_hs__fill_1 | CORE_SPACER | 18 | 0 | 1.60 |
+| sky130_fd_sc_hs__fill_2 | CORE_SPACER | 20 | 0 | 3.20 |
+| sky130_fd_sc_hs__fill_4 | CORE_SPACER | 11 | 0 | 6.39 |
+| sky130_fd_sc_hs__fill_8 | CORE_SPACER | 51 | 0 | 12.79 |
 | sky130_fd_sc_hs__inv_1 | CORE | 2 | 2 | 4.80 |
-| sky130_fd_sc_hs__tapvpwrvgnd_1 | CORE_WELLTAP | 14 | 0 | 1.60 |
-| spmuller__c2_1 | CORE | 18 | 18 | 19.18 |
+| sky130_fd_sc_hs__tapvpwrvgnd_1 | CORE_WELLTAP | 13 | 0 | 1.60 |
+| spmuller__c2_1 | CORE | 18 | 18 | 17.58 |
 | spmuller__drcd2_1 | CORE | 2 | 2 | 28.77 |
 | spmuller__drcd4_1 | CORE | 1 | 1 | 39.96 |
 
