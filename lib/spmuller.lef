@@ -369,7 +369,7 @@ MACRO spmuller__c2r_1
   CLASS CORE ;
   FOREIGN spmuller__c2r_1 ;
   ORIGIN 0.000 0.000 ;
-  SIZE 5.760 BY 3.330 ;
+  SIZE 6.240 BY 3.330 ;
   SYMMETRY X Y ;
   SITE unit ;
   PIN VGND
@@ -377,11 +377,11 @@ MACRO spmuller__c2r_1
     USE GROUND ;
     PORT
       LAYER li1 ;
-        RECT 0.545 0.085 0.875 0.590 ;
-        RECT 4.135 0.085 4.465 0.590 ;
-        RECT 0.000 -0.085 5.760 0.085 ;
+        RECT 0.525 0.085 1.375 0.925 ;
+        RECT 5.345 0.085 5.515 0.585 ;
+        RECT 0.000 -0.085 6.240 0.085 ;
       LAYER met1 ;
-        RECT 0.000 -0.245 5.760 0.245 ;
+        RECT 0.000 -0.245 6.240 0.245 ;
     END
   END VGND
   PIN VPWR
@@ -389,11 +389,13 @@ MACRO spmuller__c2r_1
     USE POWER ;
     PORT
       LAYER li1 ;
-        RECT 0.000 3.245 5.760 3.415 ;
-        RECT 0.625 2.185 0.795 3.245 ;
-        RECT 3.785 2.640 3.955 3.245 ;
+        RECT 0.000 3.245 6.240 3.415 ;
+        RECT 0.605 2.665 0.775 3.245 ;
+        RECT 1.580 2.665 1.750 3.245 ;
+        RECT 2.525 2.665 2.695 3.245 ;
+        RECT 5.345 2.665 5.515 3.245 ;
       LAYER met1 ;
-        RECT 0.000 3.085 5.760 3.575 ;
+        RECT 0.000 3.085 6.240 3.575 ;
     END
   END VPWR
   PIN VNB
@@ -401,7 +403,7 @@ MACRO spmuller__c2r_1
     USE GROUND ;
     PORT
       LAYER pwell ;
-        RECT 0.000 0.000 5.760 1.660 ;
+        RECT 0.000 0.000 6.240 1.660 ;
     END
   END VNB
   PIN VPB
@@ -409,73 +411,97 @@ MACRO spmuller__c2r_1
     USE POWER ;
     PORT
       LAYER nwell ;
-        RECT -0.190 1.660 5.950 3.520 ;
+        RECT -0.190 1.660 6.430 3.520 ;
     END
   END VPB
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 0.279000 ;
-    ANTENNADIFFAREA 0.239400 ;
+    ANTENNAGATEAREA 0.453000 ;
     PORT
       LAYER li1 ;
-        RECT 5.205 1.820 5.375 2.150 ;
-        RECT 3.090 1.335 3.260 1.740 ;
-        RECT 5.205 0.715 5.375 1.045 ;
+        RECT 3.585 1.515 3.915 1.685 ;
+        RECT 5.565 1.515 5.895 1.685 ;
       LAYER met1 ;
-        RECT 5.175 2.100 5.405 2.130 ;
-        RECT 3.060 1.900 5.405 2.100 ;
-        RECT 3.060 1.485 3.290 1.900 ;
-        RECT 5.175 0.735 5.405 1.900 ;
+        RECT 3.605 1.670 3.895 1.715 ;
+        RECT 5.585 1.670 5.875 1.715 ;
+        RECT 3.605 1.530 5.875 1.670 ;
+        RECT 3.605 1.485 3.895 1.530 ;
+        RECT 5.585 1.485 5.875 1.530 ;
     END
   END A
   PIN B
     DIRECTION INPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 0.279000 ;
+    ANTENNAGATEAREA 0.405000 ;
     PORT
       LAYER li1 ;
-        RECT 3.570 1.335 3.740 1.665 ;
+        RECT 2.445 1.515 2.775 1.685 ;
     END
   END B
   PIN RESET_B
     DIRECTION INPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 0.279000 ;
+    ANTENNAGATEAREA 0.300000 ;
     PORT
       LAYER li1 ;
-        RECT 4.050 1.335 4.220 1.665 ;
+        RECT 1.325 1.435 1.495 1.765 ;
     END
   END RESET_B
   PIN Q
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 1.512000 ;
-    ANTENNADIFFAREA 0.530100 ;
+    ANTENNAGATEAREA 0.252000 ;
+    ANTENNADIFFAREA 0.492900 ;
     PORT
       LAYER li1 ;
-        RECT 0.195 1.130 0.365 2.965 ;
-        RECT 0.195 0.960 1.675 1.130 ;
-        RECT 0.195 0.340 0.365 0.960 ;
+        RECT 0.175 2.275 0.345 2.995 ;
+        RECT 1.815 1.265 1.985 1.765 ;
+        RECT 3.185 1.265 3.355 1.765 ;
+        RECT 0.175 1.095 3.355 1.265 ;
+        RECT 0.175 0.335 0.345 1.095 ;
+      LAYER met1 ;
+        RECT 0.145 1.035 0.375 2.595 ;
     END
   END Q
   OBS
       LAYER li1 ;
-        RECT 2.925 2.135 3.095 2.970 ;
-        RECT 4.215 2.640 4.385 2.970 ;
-        RECT 4.990 2.560 5.160 2.890 ;
-        RECT 3.275 2.215 4.945 2.385 ;
-        RECT 4.775 1.820 4.945 2.215 ;
-        RECT 0.580 1.335 0.750 1.665 ;
-        RECT 2.925 0.340 3.095 1.000 ;
-        RECT 3.275 0.795 5.025 0.965 ;
+        RECT 1.125 2.105 1.295 2.995 ;
+        RECT 2.050 2.445 2.220 2.995 ;
+        RECT 3.160 2.745 3.615 2.915 ;
+        RECT 3.845 2.445 4.015 2.995 ;
+        RECT 4.220 2.745 4.550 2.915 ;
+        RECT 4.890 2.530 5.060 2.995 ;
+        RECT 2.050 2.275 4.015 2.445 ;
+        RECT 4.485 2.360 5.060 2.530 ;
+        RECT 0.390 1.935 4.315 2.105 ;
+        RECT 0.390 1.435 0.560 1.935 ;
+        RECT 4.145 1.435 4.315 1.935 ;
+        RECT 2.050 0.755 4.095 0.925 ;
+        RECT 1.580 0.335 1.750 0.665 ;
+        RECT 2.050 0.335 2.220 0.755 ;
+        RECT 2.445 0.415 2.775 0.585 ;
+        RECT 3.160 0.415 3.615 0.585 ;
+        RECT 3.845 0.335 4.015 0.755 ;
+        RECT 4.485 0.585 4.655 2.360 ;
+        RECT 5.800 2.105 5.970 2.995 ;
+        RECT 4.220 0.415 4.655 0.585 ;
+        RECT 4.825 0.665 4.995 2.085 ;
+        RECT 5.165 1.935 5.970 2.105 ;
+        RECT 5.165 1.265 5.335 1.935 ;
+        RECT 5.165 1.095 5.970 1.265 ;
+        RECT 4.825 0.415 5.060 0.665 ;
+        RECT 4.890 0.335 5.060 0.415 ;
+        RECT 5.800 0.335 5.970 1.095 ;
       LAYER met1 ;
-        RECT 2.660 2.690 5.220 2.920 ;
-        RECT 0.550 1.300 0.780 1.645 ;
-        RECT 2.660 1.300 2.890 2.690 ;
-        RECT 0.550 1.150 2.890 1.300 ;
-        RECT 2.660 1.060 2.890 1.150 ;
-        RECT 2.660 0.770 3.125 1.060 ;
+        RECT 3.100 2.715 3.390 2.945 ;
+        RECT 4.240 2.715 5.025 2.945 ;
+        RECT 3.175 2.165 3.315 2.715 ;
+        RECT 3.130 1.875 3.360 2.165 ;
+        RECT 3.175 0.615 3.315 1.875 ;
+        RECT 4.795 1.855 5.025 2.715 ;
+        RECT 1.520 0.385 2.755 0.615 ;
+        RECT 3.100 0.385 3.390 0.615 ;
   END
 END spmuller__c2r_1
 

@@ -1,73 +1,86 @@
 * spmuller__c2r_1 -- two-input Muller C-element with active-low asynchronous
-* reset RESET_B (Q = 0 while RESET_B = 0), non-inverting output Q.
+* reset RESET_B, non-inverting output Q: RESET_B = 0 forces Q = 0 from any
+* state (also with A = B = 1); RESET_B = 1 gives Q = C(A,B).
 * Written by hand from the circuit (LVS reference), not from the layout.
+* 20 devices, nfet_01v8 / pfet_01v8, every L = 0.15 (no long-channel device).
 *
-* Core: the c2_1 circuit (classical CMOS Schmitt trigger with its input split
-* in two) with a reset device added to each side.
-*   pull-down stack  QB -N1(A)- X -N0(B)- Z -NR(RESET_B)- VGND
-*   pull-up stack    QB -P1(A)- Y -P0(B)- VPWR
-*   reset pull-up    PR: QB to VPWR, gate RESET_B
-*   feedback pair    N2: X to A, gate QB        P2: Y to A, gate QB
-*   keeper           NK, PK (W 0.42, L 1.8), gate Q, on QB
-*   output inverter  NI / PI: QB -> Q
-*
-* Reset dominates: with RESET_B = 0, NR cuts the set path (so A = B = 1
-* cannot pull QB low) and PR holds QB at VPWR, so Q = 0 whatever A, B are.
-* PR (1.12/0.15) overpowers the only device that fights it, the weak keeper
-* NK (0.42/1.0) when reset is applied with Q = 1.  When RESET_B rises with
-* A = B = 1 the set path conducts again and QB falls against the keeper PK
-* only: Q rises, exactly the C-element rule with its set condition true
-* (the .v re-evaluates on the RESET_B edge and says the same).
-* With RESET_B = 1 the cell is the c2_1 C-element: Q rises on A = B = 1,
-* falls on A = B = 0, holds otherwise.
-*
-* Feedback to A, not to the rails (no static current).  The feedback
-* devices end on the gate input of the stack device next to QB (A: N1 and
-* P1), and X / Y are the nodes directly below / above that device.  With N2
-* on VPWR and P2 on VGND (the earlier circuit) a hold state with disagreeing
-* inputs had a rail-to-rail path: A = 0, B = 1, Q = 0 (QB = 1): VPWR -N2- X
-* -N0- Z -NR- VGND, 110 uA at tt; A = 1, B = 0, Q = 1 (QB = 0): VPWR -P0- Y
-* -P2- VGND, 54 uA.  Now N2 only conducts when QB is high and then ties X to
-* A: if A = 0, N1 is off and X at 0 V draws nothing; if A = 1, X sits near
-* A - Vt as before.  Same for P2 (on when QB is low, Y tied to A).  Every
-* hold state, also every input state under RESET_B = 0 (NR off, PR on, QB =
-* 1, N2 ties X to A, P1/P0/P2 cannot reach VGND), draws leakage only: 0.3 to
-* 0.6 nA at tt, below 3.6 nA at ss (schematic, every stable state).  While A
-* is 1 (0 on the p side) the feedback still fights the transition exactly as
-* before, so with A = B tied the circuit is still the Schmitt trigger.
-* The feedback pair sets the hysteresis; it cannot hold QB while the inputs
-* disagree (X or Y is left floating), so the keeper makes the cell static.
-* NK must lose against the two-PMOS pull-up stack when A = B = 0 clears the
-* cell (QB rising from 0 with Q = 1, NK fully on).  L = 1.0 was too strong
-* at cold skewed corners: with NK fully on the stack only lifted QB to
-* 0.46 V at sf -40 C 1.6 V, 0.72 V at ss -40 C 1.6 V, 0.81 V at sf -40 C
-* 1.95 V, against an inverter trip of about 0.8 V.  Both keeper devices
-* are therefore L = 1.8 (one poly column, NK and PK share it).  With
-* L = 1.8 (this schematic, Q held at the rail so the keeper is fully on):
-*   clear, A = B = 0 vs NK:  QB lifted to 1.17 V at sf -40 C 1.6 V (worst;
-*     inverter trip 0.67 V there: 0.51 V margin), 1.34 V at ss -40 C 1.6 V
-*     (trip 0.74 V), 1.51 V at sf -40 C 1.95 V (trip 0.82 V)
-*   set, A = B = RESET_B = 1, three-NMOS stack vs PK: QB pulled to <= 0.034 V at every corner
-*     (inverter trip >= 0.67 V)
-* PR alone beats NK easily (reset with Q = 1).  Checked at schematic level
-* and on the R+C netlist, every transition and the 10 us / static hold:
-* tt 25 C 1.8 V, ss 100 C and -40 C 1.6 V, ff -40 C and 100 C 1.95 V, sf and
-* fs at -40 C 1.6 V, -40 C 1.95 V and 100 C 1.6 V.
-*
-* Feedback ratio drawn (interim, as c2_1; to be redesigned with the model):
-*   n side beta2/beta0 = (0.42/0.15)/(0.74/0.15) = 0.568
-*   p side beta2/beta0 = (0.42/0.15)/(1.12/0.15) = 0.375
+* Circuit: the c2_1 circuit plus a reset pair, with the N devices of the
+* core ending on Z instead of VGND.
+* Stacks.  QB -N1(A)- X -N0(B)- Z  and  QB -P1(A)- Y -P0(B)- VPWR.
+* Hold path.  Conditional keeper, part of the same complementary gate:
+*   KN1 (X to Z, gate Q), KN2-KN3 (QB-W-Z, gates Q, B); KP1 (Y to VPWR,
+*   gate Q), KP2-KP3 (QB-V-VPWR, gates Q, B).  So QB = !maj(A,B,Q): in every
+*   state exactly one network conducts, and nothing fights a switching edge.
+* Schmitt feedback pair.  N2 (gate QB) from X to FN, P2 (gate QB) from Y to
+*   FP; FN is fed from VPWR by PF, FP from VGND by NF, both gated by AN = !A
+*   (inverter NA / PA, skewed low), as in c2_1.  The pins drive gates only.
+* Reset.  NR (Z to VGND, gate RESET_B) is the rail side of the whole
+*   pull-down network (N0, KN1 and KN3 all end on Z); PR (QB to VPWR, gate
+*   RESET_B) pulls QB up.  With RESET_B = 0, NR cuts every path from QB to
+*   VGND (the stacks and both keeper branches), so no device pulls against
+*   PR in any state: the reset does not fight the keeper.  The feedback pair
+*   cannot fight it either: N2 only pulls X up (from FN), P2 is off once QB
+*   is high.  When RESET_B rises with A = B = 1 the set path N1-N0-NR
+*   conducts and Q rises (the C-element's set condition holds); otherwise Q
+*   stays 0, a legal C-element state for every other input.
+* Why no stable state draws static current.  N2 conducts only while QB = 1
+*   (Q = 0).  The only Q = 0 state with a path from X to VGND is A=0 B=1
+*   RESET_B=1 (N0, NR on); there A = 0 makes AN = 1, so PF is off.  In A=1
+*   B=0 Q=0, PF is on but X only reaches QB through N1 (N0 and KN1 are off).
+*   P side, with Q = 1: the only state with a path from Y to VPWR is A=1
+*   B=0 (P0 on); there AN = 0, NF is off.  Under reset (QB = 1, Q = 0) NR is
+*   off, so X, Z and W reach no rail downwards; PF may lift X (A = 1), but X
+*   reaches only Z and QB; P2 is off.  So no state, with RESET_B at 1 or 0,
+*   has a chain of conducting devices from VPWR to VGND: leakage only.
+*   Floating nodes are gate-less series nodes only (X, Z, W, FN, FP, Y, V in
+*   some states); QB, Q and AN are driven in every state.
+* Feedback ratio by drawn W/L:  N side beta2/beta0 = (1.00/0.15)/(0.74/0.15)
+*   = 1.35 (N2 in series with PF, W 1.00; N0 in series with NR, W 1.00);
+*   P side = (0.42/0.15)/(1.12/0.15) = 0.375 (P2 in series with NF, W 0.42).
+*   N2 and PF are W 1.00 (c2_1: 0.84): NR in series lifts the falling trip
+*   point, and the wider N-side feed keeps the window there.
+* Inputs kept light.  A drives only gates: N1 0.74, P1 1.12, NA 0.74, PA 0.42
+*   (3.02 um); B: N0 0.74, P0 1.12, KN3 0.42, KP3 0.42 (2.70 um); RESET_B:
+*   NR 1.00, PR 1.00 (2.00 um).  No diffusion on any pin.
+* Output inverter NI 0.74 / PI 1.12 (c2_1's drive).
+* Width: 13 sites (6.24 um), set by the P row: its diffusion graph has six
+*   odd nodes (VPWR 7 devices, QB 3 with PR, AN, FN, FP, Q), so 3 trails and
+*   2 breaks, and 10 gates need at least 2 x 0.40 (edge 0.135 = half of
+*   difftap.3 0.27, + end 0.265 = licon.11 0.055 + licon 0.17 + licon.5a
+*   0.04) + 10 x 0.15 + 2 x 0.80 (breaks: 0.265 + difftap.3 0.27 + 0.265)
+*   + 0.21 (poly.2, the uncontacted V gap) + 6 x 0.28 (contacted gaps, 2 x
+*   licon.11 + 0.17) = 5.79 um, over the 5.76 um of 12 sites.  Splitting PI
+*   in two fingers (2 trails, 1 break, 11 gates: 5.70 um) leaves four P
+*   widths (1.12, 1.00, 0.56, 0.42) in two trails, so at least two width
+*   changes away from the break, each gap 0.325 (poly.7 0.25 + poly.4 0.075)
+*   instead of 0.28: 5.79 um again.  The drawn order needs 6.06 um by the
+*   same rules (six width-change gaps; drawn: 6.145 um of diffusion span
+*   plus edges).
 .subckt spmuller__c2r_1 A B RESET_B Q VGND VNB VPB VPWR
-XNR Z RESET_B VGND VNB sky130_fd_pr__nfet_01v8 w=0.74 l=0.15
+* stacks
 XN0 X B Z VNB sky130_fd_pr__nfet_01v8 w=0.74 l=0.15
 XN1 QB A X VNB sky130_fd_pr__nfet_01v8 w=0.74 l=0.15
-XN2 A QB X VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XP0 Y B VPWR VPB sky130_fd_pr__pfet_01v8 w=1.12 l=0.15
 XP1 QB A Y VPB sky130_fd_pr__pfet_01v8 w=1.12 l=0.15
-XP2 A QB Y VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
-XPR QB RESET_B VPWR VPB sky130_fd_pr__pfet_01v8 w=1.12 l=0.15
-XNK QB Q VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=1.8
-XPK QB Q VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=1.8
+* conditional keeper, with the stacks QB = !maj(A,B,Q)
+XKN1 X Q Z VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XKN2 QB Q W VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XKN3 W B Z VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XKP1 Y Q VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XKP2 QB Q V VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XKP3 V B VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+* AN = !A, skewed low (strong pull-down)
+XNA AN A VGND VNB sky130_fd_pr__nfet_01v8 w=0.74 l=0.15
+XPA AN A VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+* Schmitt feedback pair, each fed from its rail through one device gated by AN
+XN2 X QB FN VNB sky130_fd_pr__nfet_01v8 w=1.0 l=0.15
+XPF FN AN VPWR VPB sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
+XP2 Y QB FP VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XNF FP AN VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+* reset pair: NR on the rail side of the whole pull-down network, PR on QB
+XNR Z RESET_B VGND VNB sky130_fd_pr__nfet_01v8 w=1.0 l=0.15
+XPR QB RESET_B VPWR VPB sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
+* output inverter
 XNI Q QB VGND VNB sky130_fd_pr__nfet_01v8 w=0.74 l=0.15
 XPI Q QB VPWR VPB sky130_fd_pr__pfet_01v8 w=1.12 l=0.15
 .ends

@@ -284,11 +284,13 @@ missing tool, an unknown cell, a `.mag` that does not load).
   redrawn (issue 26) with a conditional keeper (QB = !maj(A, B, Q), no
   fight, every L 0.15) and a feedback pair fed from the rails; its 11 sites
   are set by the N row (4.84 um by the rules for two diffusion trails, over
-  the 4.80 um of 10 sites: its schematic header). c2_2, c2r_1, c3_1,
+  the 4.80 um of 10 sites: its schematic header). c2r_1 is redrawn the same
+  way with its reset pair (NR under the whole pull-down network, PR on QB):
+  13 sites, one more than before (its P row needs three trails). c2_2, c3_1,
   ac2_1 and lctrl_1 still hold by the long-channel keeper.
 - Delay goal (0.7 x the hd construction's slower edge at tt) met by c2_1,
-  c2r_1, c3_1 and drcd2_1 only; against hs no C-element meets it (c2_1
-  1.17 x maj3_1).
+  c2r_1, c3_1 and drcd2_1 only; against hs no C-element meets it (c2r_1
+  0.97 x maj3_1 + and2_1, c2_1 1.17 x maj3_1).
 - drcd4_1 departs from the library's hold path: its C-element (Z over the
   four bits' NOR outputs E0..E3) holds by a conditional keeper, not by a
   Schmitt feedback pair (reports/drcd4.md). Its stack inputs are the NOR
@@ -297,15 +299,15 @@ missing tool, an unknown cell, a `.mag` that does not load).
 - lctrl_1: window 234 mV at ss (limit 200 mV); its window comes mostly from the
   keeper.
 - The older C-elements' inputs are heavy: the Schmitt feedback pair's far
-  terminal sits on an input (A of c2_2 and c2r_1; C of c3_1; P and M of
+  terminal sits on an input (A of c2_2; C of c3_1; P and M of
   ac2_1; Rin of lctrl_1; F1 of drcd2_1), so that input's driver supplies
   the feedback current while the cell switches. The Liberty's pin
   capacitance is the largest over the table's slews and loads of the charge
   drawn during the input ramp, so it shows it: c2_2 A 81.3 fF at tt
   against maj3_2's 5.6 fF (`reports/vs_kit.md`); every other input is
-  3-7 fF at every condition. The redrawn c2_1 feeds its pair from the
-  rails: A 5.55 fF, B 4.60 fF (maj3_1 5.3 fF). Rows in `reports/unmet.md`
-  (issue 26).
+  3-7 fF at every condition. The redrawn c2_1 and c2r_1 feed their pair
+  from the rails: A 5.55 / 5.53 fF, B 4.60 / 4.53 fF at tt (maj3_1
+  5.3 fF). Rows in `reports/unmet.md` (issue 26).
 - The flow's synthesis only keeps the library's cells: they are
   instantiated by hand, and the designs' `DONT_USE_CELLS` keeps the mapper
   off them (the statetable cells are black boxes to it, and `drcd1_1`'s

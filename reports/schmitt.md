@@ -450,7 +450,7 @@ c3_1 (two series devices on the output side) and drcd2_1 (parallel pairs).
 |---|---|---|---|---|
 | spmuller__c2_1 | 1.135 | 0.375 | N2 0.84/0.15 over N0 0.74/0.15; P2 0.42/0.15 over P0 1.12/0.15 (redrawn, issue 26: section 4.8) | FN / FP (fed: from VPWR through PF, from VGND through NF, both gated by AN = !A) |
 | spmuller__c2_2 | 0.500 | 0.339 | N2 0.42 over N0 0.84; P2 0.42 over P0 1.24 | A / A (input) |
-| spmuller__c2r_1 | 0.568 | 0.375 | as c2_1 (reset NMOS 0.74 in series below N0) | A / A (input) |
+| spmuller__c2r_1 | 1.351 | 0.375 | N2 1.00/0.15 over N0 0.74/0.15 (reset NMOS NR 1.00 below the whole pull-down network); P2 0.42 over P0 1.12 (redrawn, issue 26: section 4.9) | FN / FP (fed, as c2_1) |
 | spmuller__c3_1 | 0.568 | 0.336 | NF 0.42 over N1 0.74 (X = n2: top device N2 gate C, two devices below); PF 0.42 over P1 1.25 | C / C (input) |
 | spmuller__ac2_1 | 0.568 | 0.375 | as c2_1 | P / M (input) |
 | spmuller__drcd2_1 | 0.568 | 0.336 | N2 0.42 over NT1 (‖ NF1) 0.74; P2 0.42 over PT1 1.25 | VPWR / VGND (rail: not yet converted when measured) |

@@ -1,6 +1,6 @@
 # allcells: routed block
 
-Written whole by `tclsh tests/checks/block.tcl --design allcells --every --cores 2` (the block test, part of `make check`) on 2026-12-17 08:40 UTC; `make report` copies it here. Do not edit by hand.
+Written whole by `tclsh tests/checks/block.tcl --design allcells --every --cores 2` (the block test, part of `make check`) on 2026-12-17 09:07 UTC; `make report` copies it here. Do not edit by hand.
 
 ## What it is
 
@@ -64,13 +64,13 @@ OpenROAD-flow-scripts (`$FLOW_HOME`), `config.mk` (with `designs/spmuller.mk`) a
 
 | figure | value |
 |---|---|
-| flow time (to finish) | 58 s on 2 cores |
+| flow time (to finish) | 92 s on 2 cores |
 | core | 47.04 x 43.29 um = 2036.4 um^2 |
-| cell area (logic, 75 instances) | 859.9 um^2 |
-| utilisation (logic area / core) | 42.2 % |
-| tap, fill and decap cells (237 instances) | 1176.4 um^2 |
-| signal nets routed | 95 |
-| wire length (detailed routing) | 1029 um |
+| cell area (logic, 73 instances) | 850.3 um^2 |
+| utilisation (logic area / core) | 41.8 % |
+| tap, fill and decap cells (237 instances) | 1186.0 um^2 |
+| signal nets routed | 93 |
+| wire length (detailed routing) | 1109 um |
 | detailed-routing violations | 0 |
 | check_placement | legal |
 
@@ -80,22 +80,22 @@ Instances the netlist does not name were placed by the flow: its port buffers, t
 
 | master | type | instances | in the netlist | area each (um^2) |
 |---|---|---|---|---|
-| sky130_fd_sc_hs__buf_1 | CORE | 44 | 0 | 6.39 |
+| sky130_fd_sc_hs__buf_1 | CORE | 42 | 0 | 6.39 |
 | sky130_fd_sc_hs__buf_2 | CORE | 1 | 0 | 7.99 |
 | sky130_fd_sc_hs__dlxtn_1 | CORE | 6 | 6 | 22.38 |
 | sky130_fd_sc_hs__inv_1 | CORE | 1 | 1 | 4.80 |
 | spmuller__ac2_1 | CORE | 2 | 2 | 17.58 |
 | spmuller__c2_1 | CORE | 12 | 12 | 17.58 |
 | spmuller__c2_2 | CORE | 1 | 1 | 15.98 |
-| spmuller__c2r_1 | CORE | 2 | 2 | 19.18 |
+| spmuller__c2r_1 | CORE | 2 | 2 | 20.78 |
 | spmuller__c3_1 | CORE | 1 | 1 | 19.18 |
 | spmuller__decap_4 | CORE_SPACER | 10 | 0 | 6.39 |
 | spmuller__drcd1_1 | CORE | 1 | 1 | 6.39 |
 | spmuller__drcd2_1 | CORE | 1 | 1 | 28.77 |
 | spmuller__drcd4_1 | CORE | 1 | 1 | 39.96 |
-| spmuller__fill_1 | CORE_SPACER | 30 | 0 | 1.60 |
+| spmuller__fill_1 | CORE_SPACER | 28 | 0 | 1.60 |
 | spmuller__fill_2 | CORE_SPACER | 28 | 0 | 3.20 |
-| spmuller__fill_4 | CORE_SPACER | 147 | 0 | 6.39 |
+| spmuller__fill_4 | CORE_SPACER | 149 | 0 | 6.39 |
 | spmuller__lctrl_1 | CORE | 1 | 1 | 23.98 |
 | spmuller__mutex_1 | CORE | 1 | 1 | 12.79 |
 | spmuller__tap_1 | CORE_WELLTAP | 22 | 0 | 1.60 |

@@ -1,6 +1,6 @@
 # stage8: routed block
 
-Written whole by `tclsh tests/checks/block.tcl --design stage8 --cores 2` (the block test, part of `make check`) on 2026-12-17 08:40 UTC; `make report` copies it here. Do not edit by hand.
+Written whole by `tclsh tests/checks/block.tcl --design stage8 --cores 2` (the block test, part of `make check`) on 2026-12-17 09:07 UTC; `make report` copies it here. Do not edit by hand.
 
 ## What it is
 
@@ -54,7 +54,7 @@ OpenROAD-flow-scripts (`$FLOW_HOME`), `config.mk` (with `designs/spmuller.mk`) a
 
 | figure | value |
 |---|---|
-| flow time (to finish) | 56 s on 2 cores |
+| flow time (to finish) | 88 s on 2 cores |
 | core | 40.32 x 36.63 um = 1476.9 um^2 |
 | cell area (logic, 57 instances) | 641.0 um^2 |
 | utilisation (logic area / core) | 43.4 % |
