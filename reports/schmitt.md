@@ -819,3 +819,68 @@ from QB to a rail gated by Q; the conditional keeper (devices on X and Y, in
 series with B) is not that, and the model finds no falling trip (n/a). The
 measured keeper's share is the difference between the extracted and the
 no-keeper columns: 79–237 mV of window.
+
+### 4.9 c2r_1 redrawn (issue 26, 2026-12-17)
+
+c2_1's circuit (section 4.8) with the reset pair: NR (RESET_B, W 1.00) is the rail
+side of the whole pull-down network (N0, KN1 and KN3 end on Z), PR (RESET_B,
+W 1.00) pulls QB up; N2 and PF are W 1.00 (c2_1: 0.84), since NR in series
+raises the falling trip. Drawn ratio N 1.351, P 0.375 (section 4.1). 13 sites.
+RESET_B is held at VDD. Measured on the extracted netlist with `taskset -c 0-5
+tclsh model/window.tcl spmuller__c2r_1 --mc 200 --mc-corners "tt ss ss_n40
+sf_n40 fs_n40 fs_100" --seed 26 -j 6 --ramp 1e-5` (10 µs ramps, 10 ns steps, as
+in 4.8).
+
+**ngspice, mV:**
+
+| corner | T (C) | VDD | extracted ViH / ViL / ViW | schematic ViH / ViL / ViW | schematic without keeper ViH / ViL / ViW |
+|---|---|---|---|---|---|
+| tt | 25 | 1.8 | 1254.9 / 689.2 / 565.7 | 1245.0 / 698.5 / 546.5 | 1226.7 / 864.5 / 362.3 |
+| ss | 100 | 1.6 | 1133.6 / 762.3 / 371.3 | 1125.8 / 762.9 / 362.9 | 1107.3 / 815.9 / 291.4 |
+| ff | -40 | 1.95 | 1339.1 / 711.7 / 627.4 | 1324.0 / 726.3 / 597.7 | 1307.0 / 895.7 / 411.3 |
+| sf | 25 | 1.8 | 1196.0 / 634.9 / 561.1 | 1183.6 / 641.2 / 542.4 | 1168.7 / 783.1 / 385.6 |
+| fs | 25 | 1.8 | 1315.8 / 743.1 / 572.7 | 1305.3 / 753.9 / 551.5 | 1281.9 / 945.0 / 336.9 |
+| sf_100 | 100 | 1.6 | 1078.7 / 602.8 / 475.9 | 1070.1 / 608.6 / 461.5 | 1053.6 / 744.0 / 309.6 |
+| fs_100 | 100 | 1.6 | 1197.0 / 717.6 / 479.4 | 1191.7 / 726.4 / 465.3 | 1161.7 / 903.4 / 258.4 |
+| ss_n40 | -40 | 1.6 | 1132.7 / 536.9 / 595.8 | 1118.3 / 544.2 / 574.1 | 1112.5 / 723.4 / 389.1 |
+| sf_n40 | -40 | 1.6 | 1072.3 / 505.6 / 566.7 | 1056.1 / 508.8 / 547.3 | 1050.4 / 643.2 / 407.2 |
+| fs_n40 | -40 | 1.6 | 1171.9 / 600.8 / 571.2 | 1161.6 / 610.4 / 551.3 | 1147.1 / 817.4 / 329.7 |
+| sf_n40_1v95 | -40 | 1.95 | 1287.8 / 651.0 / 636.8 | 1268.5 / 660.4 / 608.1 | 1263.1 / 808.2 / 454.9 |
+
+**Monte Carlo** (mismatch sections `<corner>_mm`, 200 samples each, seed 26,
+extracted netlist), mV:
+
+| corner | ViH mean / min | ViL mean / max | ViW nominal | ViW mean | ViW σ | ViW min | ViW mean − 4.5σ |
+|---|---|---|---|---|---|---|---|
+| tt | 1255.3 / 1213.3 | 729.3 / 837.6 | 565.7 | 526.1 | 60.3 | 408.2 | 254.5 |
+| ss | 1133.8 / 1093.8 | 727.3 / 800.0 | 371.3 | 406.5 | 53.3 | 328.6 | 166.4 |
+| ss_n40 | 1132.9 / 1079.0 | 587.7 / 724.8 | 595.8 | 545.2 | 76.4 | 393.3 | 201.2 |
+| sf_n40 | 1070.7 / 1011.8 | 530.0 / 632.0 | 566.7 | 540.8 | 51.7 | 410.4 | 308.2 |
+| fs_n40 | 1172.0 / 1123.1 | 607.4 / 813.4 | 571.2 | 564.6 | 45.2 | 369.3 | 361.2 |
+| fs_100 | 1197.4 / 1156.0 | 766.3 / 882.3 | 479.4 | 431.1 | 66.2 | 313.5 | 133.2 |
+
+Every one of the 1200 samples keeps ViW ≥ 313.5 mV (fs_100); the nominal
+minimum is 371.3 mV (ss). Mean − 4.5σ (section 4.2's criterion) is below 200 mV
+at fs_100 (133 mV) and ss (166 mV), for the reason given for c2_1 (two-moded
+ViL); a row of `reports/unmet.md` says so.
+
+**Model against ngspice** (st.tcl numerical; `fed` modelled as `rail`), mV,
+error = model − ngspice:
+
+| corner | ratio N / P (fitted beta) | model with keeper ViH / ViL / ViW | error vs extracted | model without keeper | error vs schematic without keeper | (20)-(23) without keeper ViW (error) |
+|---|---|---|---|---|---|---|
+| tt | 2.429 / 0.413 | 1641.5 / n/a / n/a | +386.6 / n/a / n/a | 1329.5 / 783.5 / 546.0 | +102.8 / -81.0 / +183.7 | 545.8 (+183.5) |
+| ss | 2.424 / 0.382 | 1529.5 / n/a / n/a | +395.9 / n/a / n/a | 1202.5 / 725.5 / 477.0 | +95.2 / -90.4 / +185.6 | 475.9 (+184.4) |
+| ff | 2.296 / 0.474 | 1678.5 / n/a / n/a | +339.4 / n/a / n/a | 1412.5 / 822.5 / 590.0 | +105.5 / -73.2 / +178.7 | 588.9 (+177.6) |
+| sf | 2.417 / 0.397 | 1512.5 / n/a / n/a | +316.5 / n/a / n/a | 1292.5 / 731.5 / 561.0 | +123.8 / -51.6 / +175.4 | 560.6 (+175.0) |
+| fs | 2.447 / 0.415 | 1771.5 / n/a / n/a | +455.7 / n/a / n/a | 1368.5 / 834.5 / 534.0 | +86.6 / -110.5 / +197.1 | 532.5 (+195.6) |
+| sf_100 | 2.426 / 0.412 | 1382.5 / n/a / n/a | +303.8 / n/a / n/a | 1155.5 / 696.5 / 459.0 | +101.9 / -47.5 / +149.4 | 458.8 (+149.1) |
+| fs_100 | 2.453 / 0.423 | n/a / 1599.5 / n/a | n/a / +881.9 / n/a | 1235.5 / 802.5 / 433.0 | +73.8 / -100.9 / +174.6 | 431.2 (+172.8) |
+| ss_n40 | 2.496 / 0.360 | 1415.5 / n/a / n/a | +282.8 / n/a / n/a | 1243.5 / 554.5 / 689.0 | +131.0 / -168.9 / +299.9 | 689.2 (+300.1) |
+| sf_n40 | 2.408 / 0.359 | 1311.5 / n/a / n/a | +239.2 / n/a / n/a | 1193.5 / 574.5 / 619.0 | +143.1 / -68.7 / +211.8 | 618.3 (+211.0) |
+| fs_n40 | 2.430 / 0.391 | 1597.5 / n/a / n/a | +425.6 / n/a / n/a | 1265.5 / 648.5 / 617.0 | +118.4 / -168.9 / +287.3 | 616.7 (+287.0) |
+| sf_n40_1v95 | 2.412 / 0.379 | 1598.5 / n/a / n/a | +310.7 / n/a / n/a | 1401.5 / 755.5 / 646.0 | +138.4 / -52.7 / +191.1 | 646.1 (+191.3) |
+
+The model's errors have the sign and size of c2_1's (section 4.8), for the same
+reasons: the P side's feed engages only when AN has risen, and the conditional
+keeper is not the one-device keeper the model knows.

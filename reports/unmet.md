@@ -20,4 +20,4 @@ at the end of every check. No release is tagged while it holds a row.
 | C-element every input pin no heavier than the kit construction's at every corner (issue 26: c2_1 and c2r_1 <= 5.4 fF, c2_2 <= 5.6 fF) | c2_1 A 5.55 / 5.46 / 5.64 fF (tt / ss / ff; B 4.60 at tt), c2r_1 A 5.53 / 5.43 / 5.62 (B 4.53, RESET_B 3.10 at tt): set by A's gates N1 0.74 / P1 1.12 / NA 0.74 / PA 0.42 and their Miller charge at the grid's slow slews (c2_1 A 4.63 fF at 0.01 ns); c2_2 81.3 fF (old circuit). The largest over the 7 x 7 grid of the charge drawn during the input ramp; maj3_1 5.3 fF, maj3_2 5.6 fF | `tclsh scripts/vs_kit.tcl` (reports/vs_kit.md, heaviest input column) | 2026-12-17 |
 | C-element slower-edge delay at most 1.0 x and energy at most 1.1 x the hs construction (issue 26) | delay: c2_1 1.17 (Q fall 0.256 ns against 0.220: QB rises through the 2-high PMOS stack while P2 and NF, the hysteresis, hold Y low), c2_2 1.29; energy: c2_2 1.11 (met: c2r_1 delay 0.97 and energy 0.70, c2_1 energy 0.92) | `tclsh scripts/vs_kit.tcl` (reports/vs_kit.md) | 2026-12-17 |
 | c2_1 in at most 10 sites, c2r_1 in at most 12 (issue 26; c2_2 <= 11 is met by the old circuit, 10 sites) | c2_1 11 sites: 18 devices, its N row needs two diffusion trails (AN, FN, FP and Q end one each), 4.84 um by the rules against the 4.80 um of 10 sites; c2r_1 13 sites (was 12): 20 devices, its P row has six odd nodes (3 trails, 2 breaks), 5.79 um by the rules against 5.76 for 12 (schematic headers) | `grep SIZE -B3 lib/spmuller.lef` | 2026-12-17 |
-| window mean - 4.5 sigma of 200 Monte Carlo samples > 200 mV at every corner (reports/schmitt.md 4.2) | c2_1 (redrawn): ss 136 mV, fs_100 143 mV, ss_n40 162 mV (tt 240, sf_n40 244, fs_n40 286); every sample >= 280.5 mV: the ViL distribution has two modes (NF on or not at the falling trip), so sigma is wide | `tclsh model/window.tcl spmuller__c2_1 --mc 200 --mc-corners "tt ss ss_n40 sf_n40 fs_n40 fs_100" --seed 26 --ramp 1e-5` (reports/schmitt.md 4.8) | 2026-12-17 |
+| window mean - 4.5 sigma of 200 Monte Carlo samples > 200 mV at every corner (reports/schmitt.md 4.2) | c2_1 (redrawn): ss 136 mV, fs_100 143 mV, ss_n40 162 mV (tt 240, sf_n40 244, fs_n40 286), every sample >= 280.5 mV; c2r_1 (redrawn): fs_100 133 mV, ss 166 mV, every sample >= 313.5 mV: the ViL distribution has two modes (NF on or not at the falling trip), so sigma is wide | `tclsh model/window.tcl spmuller__c2_1 --mc 200 --mc-corners "tt ss ss_n40 sf_n40 fs_n40 fs_100" --seed 26 --ramp 1e-5` (reports/schmitt.md 4.8; the same for spmuller__c2r_1: 4.9) | 2026-12-17 |
