@@ -22,4 +22,3 @@ at the end of every check. No release is tagged while it holds a row.
 | c2_1 in at most 10 sites (issue 26; c2_2 <= 11 and c2r_1 <= 12 are met: 10 and 12) | c2_1 11 sites: its N row needs two diffusion trails, 4.84 um by the rules against 4.80 for 10; c2r_1 no longer meets its 12: 13 sites (row below) | `grep SIZE -B3 lib/spmuller.lef` | 2026-12-17 |
 | c2r_1 in at most 12 sites (issue 26) | 13 sites (redrawn; was 12): its P row has six odd nodes, three diffusion trails, 5.79 um by the rules against 5.76 for 12 | `grep SIZE -B3 lib/spmuller.lef` | 2026-12-17 |
 | window mean - 4.5 sigma of 200 Monte Carlo samples > 200 mV at every corner (reports/schmitt.md 4.2) | c2_1 (redrawn): ss 136 mV, fs_100 143 mV, ss_n40 162 mV (tt 240, sf_n40 244, fs_n40 286), every sample >= 280.5 mV; c2r_1 (redrawn): fs_100 133 mV, ss 166 mV, every sample >= 313.5 mV: the ViL distribution has two modes (NF on or not at the falling trip), so sigma is wide | `tclsh model/window.tcl spmuller__c2_1 --mc 200 --mc-corners "tt ss ss_n40 sf_n40 fs_n40 fs_100" --seed 26 --ramp 1e-5` (reports/schmitt.md 4.8; the same for spmuller__c2r_1: 4.9) | 2026-12-17 |
-| the Liberty input capacitance is the largest over conditions of the charge drawn during the input ramp (issue 26) | the characteriser reads one condition (slew index 3, load index 3, charge over the whole step: header of scripts/char.tcl) | `grep -n "Pin capacitance" -A3 scripts/char.tcl` | 2026-12-17 |
